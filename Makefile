@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/python
+
+CELLS := $(basename $(notdir $(wildcard cells/src/*.cell)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all schematics netlists levels test signoff loop-edges clean
+
+all: netlists
+
+schematics: $(CELLS:%=cells/%.sch)
+
+# the schematics are written from their descriptions, and committed
+cells/%.sch: cells/src/%.cell tools/schematic.py
+	$(PYTHON) tools/schematic.py $< $@
+
+netlists: $(NETLISTS)
+
+# one xschem run a leaf; undo_type memory avoids the failures of many runs started together
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/diavern.toml
+
+clean:
+	rm -rf build
+
+# levels whose port lists are written by a script
+levels:
+	$(PYTHON) tools/levels.py spice
+
+# reference and feedback edges of the typical transistor loop run, for the monitor's replay bench
+loop-edges: netlists
+	$(PYTHON) benches/loop.py --corner tt --dir build/loop-edges --edges tests/cases/loop_edges_tt.csv

@@ -1,0 +1,579 @@
+#!/usr/bin/env python3
+"""Monitor bench: step, untrimmed INL, thresholds, comparator offsets and power."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+import numpy as np  # noqa: E402
+
+from diavern import measure, sim, vernier  # noqa: E402
+
+PERIOD = 10e-9
+REF_EDGE = 150e-12
+FB_EDGE = 40e-12
+SOURCE_OHMS = 50
+BRANCH_LOAD = "10f"
+Q_LOAD = "5f"
+DECISION_MARGIN = 0.25
+RISE = 0.3e-9
+
+# tap deck: one rising edge, fb aligned with ref at the edge buffers' outputs. Steps of 5 ps
+# move the tap skews by at most 0.12 ps against steps of 2 ps (tt).
+TAP_STOP = 3.3e-9
+LINE_STEP = 5e-12
+
+# comparator deck: bisection on the input skew, one short tran a pass
+CMP_CODES = (0, 4, 7)
+CMP_STOP = 1.25e-9
+CMP_SPAN = 16e-12
+CMP_PASSES = 8
+RESOLVE_STOP = 4.0e-9
+RESOLVE_STEPS = 0.01
+
+# cell deck: difference on, and trims at the ends of their range
+CELL_CASES = (("fine", 0b01, 8), ("coarse", 0b01, 8), ("fine", 0, 0), ("fine", 0, 15),
+              ("coarse", 0, 0), ("coarse", 0, 15))
+CELL_STOP = 1.5e-9
+
+# real input paths: fb from a divider stage clocked at 200 MHz through about the output of the
+# stage ahead, and each edge buffer loaded like the PLL's other branches
+CLOCK_PERIOD = 5e-9
+CLOCK_START = 50e-12
+CLOCK_OHMS = 4000
+PATH_LOAD = "6f"
+PATH_CASES = (0, 10, -10)
+PATH_TOLERANCE = 0.1
+SETTLE_MARGIN = 0.25e-9
+EVALUATION = 3e-9
+
+# Under mismatch the 16 comparators differ from the one measured by about 0.5 step (one
+# sigma, from 16 comparators in one sample at tt), so the bits are checked against the
+# thresholds only beyond four sigma of that.
+MISMATCH_MARGIN = 2.0
+
+OFFSET = ["o1", "o2", "o3", "o4", "o5"]
+COARSE = [f"c{j}" for j in range(1, 9)]
+FINE = [[f"f{j}_{k}" for k in range(1, 5)] for j in range(1, 9)]
+CMPS = [f"k{i}" for i in range(1, 17)]
+
+
+# Mismatch is drawn device by device in netlist order, so every deck that holds the monitor
+# places the same cells ahead of it: both edge buffers, then a divider stage, idle where
+# fb comes from a source. Each deck then sees the same monitor in one mismatch sample.
+IDLE_DIVIDER = "xdiv lo div div_b vdrv 0 tspc2\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cell_codes(name, sel, trim=8):
+    bits = {f"{name}_sel1": sel >> 1 & 1, f"{name}_sel0": sel & 1}
+    bits.update({f"{name}_trim{k}": trim >> k & 1 for k in range(4)})
+    return bits
+
+
+def normal_codes():
+    """Codes of the measuring monitor: the offset cells reversed, every other cell with its
+    difference on, every trim and offset at mid-scale."""
+    codes = {}
+    for name in OFFSET + COARSE + [cell for line in FINE for cell in line]:
+        codes.update(cell_codes(name, 0b10 if name in OFFSET else 0b01))
+    for name in CMPS:
+        codes.update({f"{name}_off{k}": 4 >> k & 1 for k in range(3)})
+    return codes
+
+
+def monitor_ports():
+    text = (ROOT / "spice" / "monitor.spice").read_text()
+    match = re.search(r"^\.subckt monitor((?:.*\n\+)*.*)$", text, re.M)
+    if not match:
+        raise BenchError("spice/monitor.spice has no .subckt monitor")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def mosfet_count(netlist):
+    """MOSFETs in one monitor, through its hierarchy."""
+    text = (Path(netlist).read_text() + "\n" + (ROOT / "spice" / "monitor.spice").read_text()).replace("\n+", " ")
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "xX":
+            master = next((w for w in words[1:] if "=" not in w and w.startswith("sg13_lv_")), None)
+            if master is None:
+                master = [w for w in words if "=" not in w][-1]
+            bodies[current].append(master)
+
+    def count(name):
+        if name.startswith("sg13_lv_"):
+            return 1
+        if name not in bodies:
+            raise BenchError(f"no subckt {name} in the netlist")
+        return sum(count(child) for child in bodies[name])
+
+    return count("monitor")
+
+
+def subckt_nets(netlist, name):
+    """Ports and inner nets of one subckt in a netlist."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt {name} (.*)$((?:.*\n)*?)^\.ends", text, re.M | re.I)
+    if not match:
+        raise BenchError(f"no subckt {name} in {netlist}")
+    ports = match.group(1).split()
+    nets = set()
+    for line in match.group(2).splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0] in "xX":
+            nets.update(words[1:-1])
+        elif words[0][0] in "mM":
+            nets.update(words[1:5])
+        elif words[0][0] in "rRcC":
+            nets.update(words[1:3])
+    return ports, sorted(nets - set(ports) - {"0"})
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution in an ngspice log."""
+    match = re.search(r"Initial Transient Solution\s+-+\s+Node\s+Voltage\s*\n\s*-+\s+-+\s*\n", log)
+    values = {}
+    for line in (log[match.end():].splitlines() if match else []):
+        words = line.split()
+        if len(words) != 2:
+            break
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            break
+    return values
+
+
+class Bench:
+    def __init__(self, ctx, log):
+        self.ctx = ctx
+        self.vdd = ctx.vdd
+        self.log = log
+        self.ports = monitor_ports()
+        self.monitor = ROOT / "spice" / "monitor.spice"
+
+    def head(self, title):
+        return f"* {title}\n{self.ctx.preamble()}.include {self.monitor}\n.options method=trap\n"
+
+    def supplies(self):
+        return f"vdrv vdrv 0 {self.vdd}\nvmon vmon 0 {self.vdd}\nvhi hi 0 {self.vdd}\nvlo lo 0 0\n"
+
+    def pulse(self, element, node, rises, skew, edge, high=None):
+        """PWL source of rising edges at rises + skew, each falling high seconds later."""
+        points = [(0.0, 0.0)]
+        for rise in rises:
+            points += [(rise + skew, 0.0), (rise + skew + edge, self.vdd)]
+            if high is not None:
+                points += [(rise + skew + high, self.vdd), (rise + skew + high + edge, 0.0)]
+        return f"{element} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+    def inputs(self, rises, skew, high=None):
+        """ref from a 50 ohm source with a slow edge, fb with a CMOS edge, both regenerated
+        by edge buffers whose other branches are an equal capacitance."""
+        return (self.pulse("vref", "ref_s", rises, 0.0, REF_EDGE, high) + f"\nrref ref_s ref_a {SOURCE_OHMS}\n"
+                + self.pulse("vfb", "fb_s", rises, skew, FB_EDGE, high) + f"\nrfb fb_s fb_a {SOURCE_OHMS}\n"
+                "xebr ref_a ref_m vdrv 0 edgebuf\nxebf fb_a fb_m vdrv 0 edgebuf\n" + IDLE_DIVIDER
+                + f"cbr ref_m 0 {BRANCH_LOAD}\ncbf fb_m 0 {BRANCH_LOAD}\n")
+
+    def monitor_line(self, codes):
+        nets = []
+        for port in self.ports:
+            if port in ("ref", "fb"):
+                nets.append(f"{port}_m")
+            elif port == "cal":
+                nets.append("lo")
+            elif port == "en":
+                nets.append("en")
+            elif port in codes:
+                nets.append("hi" if codes[port] else "lo")
+            elif re.fullmatch(r"q\d+", port):
+                nets.append(port)
+            elif port == "vdd":
+                nets.append("vmon")
+            elif port == "vss":
+                nets.append("0")
+            else:
+                raise BenchError(f"monitor port {port} has no connection in the bench")
+        lines = ["xmon " + " ".join(nets) + " monitor"]
+        lines += [f"cq{i} q{i} 0 {Q_LOAD}" for i in range(1, 17)]
+        return "\n".join(lines) + "\n"
+
+    def crossing(self, data, net, count=1):
+        times = measure.crossings(data["time"], data[f"v({net})"], self.vdd / 2, "rise")
+        if times.size != count:
+            raise BenchError(f"{net}: {times.size} rising edges, expected {count}")
+        return times[0] if count == 1 else times
+
+    def run(self, name, deck, nets):
+        sim.run(deck, self.ctx.folder, name)
+        return sim.read_wrdata(self.ctx.folder / f"{name}.dat", [f"v({net})" for net in nets])
+
+    def wrdata(self, name, nets):
+        vectors = " ".join(f"v({net})" for net in nets)
+        return f"set wr_singlescale\nset wr_vecnames\nwrdata {self.ctx.folder}/{name}.dat {vectors}\n"
+
+    # cell differences and trim range, and the skew that the two input edges add
+    def cells(self):
+        lines = [self.supplies() + self.inputs([RISE], 0.0)]
+        lines.append(self.pulse("vc", "inc", [RISE], 0.0, FB_EDGE))
+        lines.append(f"rc inc ic {SOURCE_OHMS}")
+        nets = ["ref_m", "fb_m"]
+        for n, (kind, sel, trim) in enumerate(CELL_CASES):
+            codes = cell_codes("x", sel, trim)
+            bits = " ".join("hi" if codes[f"x_{b}"] else "lo" for b in
+                            ("sel1", "sel0", "trim3", "trim2", "trim1", "trim0"))
+            lines += [f"xt{n} ic ic tr{n} ts{n} {bits} vdrv 0 moncell_{kind}",
+                      f"xu{n} tr{n} ts{n} ur{n} us{n} lo lo hi lo lo lo vdrv 0 moncell_fine"]
+            lines += dummy_inputs([f"tr{n}", f"ts{n}"], "vdrv")
+            nets += [f"tr{n}", f"ts{n}"]
+
+        # the input stage with one edge on both inputs, measuring and calibrating
+        lines.append("xec ic jc vdrv 0 edgebuf")
+        for mode, cal in (("normal", "lo"), ("cal", "hi")):
+            lines += [f"xin_{mode} jc jc {cal} hi ir_{mode} is_{mode} vdrv 0 moninbuf",
+                      f"xo_{mode} ir_{mode} is_{mode} or_{mode} os_{mode} hi lo hi lo lo lo vdrv 0 moncell_fine"]
+            nets += [f"ir_{mode}", f"is_{mode}"]
+        deck = (self.head("cell differences and trim range") + "\n".join(lines)
+                + f"\n.tran 1p {CELL_STOP} 0 2p\n.control\nrun\n" + self.wrdata("monitor_cells", nets)
+                + ".endc\n.end\n")
+        data = self.run("monitor_cells", deck, nets)
+        edge_skew = self.crossing(data, "fb_m") - self.crossing(data, "ref_m")
+        differences = {case: self.crossing(data, f"ts{n}") - self.crossing(data, f"tr{n}")
+                       for n, case in enumerate(CELL_CASES)}
+        for mode in ("normal", "cal"):
+            differences[mode] = self.crossing(data, f"is_{mode}") - self.crossing(data, f"ir_{mode}")
+        return edge_skew, differences
+
+    # comparator offsets by bisection on the skew of the edges that drive them
+    def comparators(self, nominal_step):
+        vdd = self.vdd
+        lines = [self.supplies()]
+        params = []
+        for n, code in enumerate(CMP_CODES):
+            params.append(f"sk{n}=0")
+            bits = " ".join("hi" if code >> k & 1 else "lo" for k in (2, 1, 0))
+            lines += [
+                self.pulse(f"va{n}", f"ina{n}", [RISE], 0.0, FB_EDGE),
+                f"vb{n} inb{n} 0 pwl(0 0 {{{RISE}+sk{n}}} 0 {{{RISE + FB_EDGE}+sk{n}}} {vdd})",
+                f"ra{n} ina{n} ia{n} {SOURCE_OHMS}", f"rb{n} inb{n} ib{n} {SOURCE_OHMS}",
+                f"xd{n} ia{n} ib{n} a{n} b{n} lo hi hi lo lo lo vdrv 0 moncell_fine",
+                f"xk{n} a{n} b{n} q{n} qb{n} {bits} vmon 0 moncmp",
+                f"cq{n} q{n} 0 {Q_LOAD}",
+            ]
+            lines += dummy_inputs([f"a{n}", f"b{n}"], "vdrv")
+        nets = []
+        for n in range(len(CMP_CODES)):
+            nets += [f"a{n}", f"b{n}", f"xk{n}.s", f"xk{n}.sb"]
+        control = []
+        for n in range(len(CMP_CODES)):
+            control += [f"let lo{n} = {-CMP_SPAN}", f"let hi{n} = {CMP_SPAN}"]
+        control += ["let pass = 0", f"while pass < {CMP_PASSES}"]
+        for n in range(len(CMP_CODES)):
+            control += [f"let mid{n} = (lo{n} + hi{n}) / 2", f"alterparam sk{n}=$&mid{n}"]
+        control += ["reset", f"tran 1p {CMP_STOP} 0 2p"]
+        for n in range(len(CMP_CODES)):
+            control += [f"meas tran qv{n} find v(q{n}) at={CMP_STOP - 0.05e-9}",
+                        f"if qv{n} > {vdd / 2}", f"let hi{n} = mid{n}", "else", f"let lo{n} = mid{n}", "end"]
+        control += ["let pass = pass + 1", "end"]
+        control += [f"print lo{n} hi{n}" for n in range(len(CMP_CODES))]
+
+        # one more pass just past each flip, for the skew the driver adds and the time to resolve
+        for n in range(len(CMP_CODES)):
+            control += [f"let mid{n} = (lo{n} + hi{n}) / 2 + {RESOLVE_STEPS * nominal_step}",
+                        f"alterparam sk{n}=$&mid{n}", f"print mid{n}"]
+        control += ["reset", f"tran 1p {RESOLVE_STOP} 0 2p", self.wrdata("monitor_comparators", nets).strip()]
+        deck = (self.head("comparator offsets") + "\n".join(lines) + "\n.param " + " ".join(params)
+                + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+        text = sim.run(deck, self.ctx.folder, "monitor_comparators")
+        values = sim.meas_values(text)
+        data = sim.read_wrdata(self.ctx.folder / "monitor_comparators.dat", [f"v({net})" for net in nets])
+
+        # the offset is the input skew at the flip: the source skew there plus what the
+        # driving cell adds, measured in the last pass
+        offsets, resolve = {}, []
+        for n, code in enumerate(CMP_CODES):
+            low, high, last = (values.get(f"{key}{n}") for key in ("lo", "hi", "mid"))
+            if low is None or high is None or last is None:
+                raise BenchError(f"comparator code {code}: bisection left no bracket")
+            if min(abs(low), abs(high)) >= CMP_SPAN * 0.999:
+                raise BenchError(f"comparator code {code}: no flip within +-{CMP_SPAN * 1e12:.0f} ps")
+            t_a, t_b = self.crossing(data, f"a{n}"), self.crossing(data, f"b{n}")
+            offsets[code] = (low + high) / 2 + (t_b - t_a) - last
+            time = data["time"]
+            later = max(t_a, t_b)
+            split = np.abs(data[f"v(xk{n}.s)"] - data[f"v(xk{n}.sb)"]) > 0.5 * vdd
+            done = time[(time > later) & split]
+            if done.size == 0:
+                raise BenchError(f"comparator code {code}: not resolved by {RESOLVE_STOP * 1e9:.1f} ns")
+            resolve.append(done[0] - later)
+        return offsets, max(resolve)
+
+    # tap skews at one input edge, and the bits it leaves
+    def taps(self, skew):
+        nets = ["ref_m", "fb_m"]
+        for j, line in enumerate(FINE):
+            for name in (f"c{j}", line[1], line[3]):
+                nets += [f"xmon.r_{name}", f"xmon.s_{name}"]
+        deck = (self.head("monitor tap arrival times") + self.supplies() + self.inputs([RISE], skew)
+                + f"ven en 0 {self.vdd}\n" + self.monitor_line(normal_codes())
+                + f".tran 1p {TAP_STOP} 0 {LINE_STEP}\n.control\nrun\n"
+                + self.wrdata("monitor_taps", nets + [f"q{i}" for i in range(1, 17)]) + ".endc\n.end\n")
+        data = self.run("monitor_taps", deck, nets + [f"q{i}" for i in range(1, 17)])
+        rises = {net: self.crossing(data, net) for net in nets}
+        sample = data["time"][-1]
+        bits = [int(data[f"v(q{i})"][-1] > self.vdd / 2) for i in range(1, 17)]
+        self.log.write(f"bits sampled at {sample * 1e9:.2f} ns: {bits}\n")
+
+        # the later decks start from this operating point and stop once the bits have settled
+        point = operating_point((self.ctx.folder / "monitor_taps.log").read_text())
+        self.nodesets = {net: value for net, value in point.items() if net.startswith("xmon.")}
+        outputs = [data[f"v(q{i})"] for i in range(1, 17)]
+        self.settle = (vernier.resolved_at(data["time"], outputs, self.vdd)
+                       - max(rises["ref_m"], rises["fb_m"]))
+        self.log.write(f"bits settled {self.settle * 1e9:.2f} ns after the later input edge\n")
+        return rises, bits
+
+    def nodeset_lines(self):
+        return "".join(f".nodeset v({net})={value:.6g}\n" for net, value in self.nodesets.items())
+
+    def path_stage(self, clock):
+        """Edge buffers with the PLL's branch load, fed by the reference source and by a divider
+        stage clocked from clock."""
+        return (f"rref ref_s ref_a {SOURCE_OHMS}\nrclk {clock} clk {CLOCK_OHMS}\n"
+                "xebr ref_a ref_m vdrv 0 edgebuf\nxebf fb_a fb_m vdrv 0 edgebuf\n"
+                "xdiv clk fb_a fb_b vdrv 0 tspc2\n"
+                f"cbr ref_m 0 {PATH_LOAD}\ncbf fb_m 0 {PATH_LOAD}\n")
+
+    def clock(self, start, cycles):
+        return self.pulse("vclk", "clk_s", [start + k * CLOCK_PERIOD for k in range(cycles)], 0.0,
+                          FB_EDGE, CLOCK_PERIOD / 2) + "\n"
+
+    # the divider stage running at 200 MHz: the delay from each source to its edge buffer's
+    # output, and the stage's state just before a rising output edge
+    def divider(self, step):
+        ports, inner = subckt_nets(self.ctx.netlist, "tspc2")
+        if ports[:3] != ["clk", "out", "outb"] or "q" not in inner:
+            raise BenchError(f"tspc2 has ports {ports} and nets {inner}; the bench expects clk out outb and q")
+        state = {f"xdiv.{net}": f"v(xdiv.{net})" for net in inner}
+        state.update({"fb_a": "v(fb_a)", "fb_b": "v(fb_b)"})
+        nets = ["clk", "ref_a", "ref_m", "fb_m"] + list(state)
+
+        # q starts high, so the first clock edge takes the output low and the second and fourth raise it
+        stop = CLOCK_START + 3 * CLOCK_PERIOD + 1.5e-9
+        deck = (self.head("divider stage into its edge buffer") + self.supplies()
+                + self.pulse("vref", "ref_s", [RISE], 0.0, REF_EDGE) + "\n"
+                + self.clock(CLOCK_START, 4) + self.path_stage("clk_s")
+                + "xin ref_m fb_m lo hi ir is vmon 0 moninbuf\nxlr ir vmon 0 monload\nxls is vmon 0 monload\n"
+                + f".ic v(xdiv.q)={self.vdd}\n.tran 1p {stop:.6e} 0 {LINE_STEP}\n.control\nrun\n"
+                + self.wrdata("monitor_divider", nets) + ".endc\n.end\n")
+        data = self.run("monitor_divider", deck, nets)
+        time = data["time"]
+        rises = measure.crossings(time, data["v(fb_m)"], self.vdd / 2, "rise")
+        falls = measure.crossings(time, data["v(fb_m)"], self.vdd / 2, "fall")
+        if rises.size != 2 or falls.size != 2:
+            raise BenchError(f"the divider stage gave {rises.size} rising and {falls.size} falling "
+                             "edges on four clock edges")
+        first, last = (rises[k] - (CLOCK_START + (2 * k + 1) * CLOCK_PERIOD) for k in (0, 1))
+        if abs(last - first) > PATH_TOLERANCE * step:
+            raise BenchError(f"the divider's rising edges differ by {(last - first) * 1e12:.2f} ps "
+                             "from one 100 MHz cycle to the next")
+        fb_delay = last
+        ref_delay = self.crossing(data, "ref_m") - RISE
+
+        # the state at the same phase of the last cycle as time 0 of a deck whose clock starts at CLOCK_START
+        snapshot = 3 * CLOCK_PERIOD
+        values = {net: float(np.interp(snapshot, time, data[vector])) for net, vector in state.items()}
+        for name, net in (("clock", "clk"), ("divider output", "fb_a"), ("reference into its buffer", "ref_a")):
+            low = measure.crossings(time, data[f"v({net})"], 0.2 * self.vdd, "rise")
+            high = measure.crossings(time, data[f"v({net})"], 0.8 * self.vdd, "rise")
+            self.log.write(f"{name}: 20-80% rise {(high[-1] - low[-1]) * 1e12:.1f} ps\n")
+        self.log.write(f"source to edge buffer output: ref {ref_delay * 1e12:.2f} ps, fb {fb_delay * 1e12:.2f} ps "
+                       f"(previous cycle {first * 1e12:.2f} ps)\n")
+        return ref_delay, fb_delay, values
+
+    # the whole monitor on the real input paths, at edge differences of 0 and +-10 steps set by
+    # the reference source; the divider stage starts from its running state
+    def paths(self, step, ref_delay, fb_delay, state):
+        starts = [CLOCK_START + fb_delay - ref_delay - target * step for target in PATH_CASES]
+        if min(starts) < 0:
+            raise BenchError("the reference edge would have to start before time 0")
+        outputs = [f"q{i}" for i in range(1, 17)]
+        nets = ["ref_m", "fb_m"] + outputs
+        waiting = [f"let waiting = waiting + (abs(v({net})[last] - {self.vdd / 2}) lt {0.4 * self.vdd})"
+                   for net in outputs]
+        control = []
+        for n, (target, start) in enumerate(zip(PATH_CASES, starts)):
+            later = CLOCK_START + fb_delay + max(0.0, -target * step)
+            points = " ".join(f"{value:.6e}" for value in (0, 0, start, 0, start + REF_EDGE, self.vdd))
+            if n:
+                control.append(f"alter @vref[pwl] = [ {points} ]")
+            control += [f"tran 1p {later + self.settle + SETTLE_MARGIN:.6e} 0 {LINE_STEP}",
+                        "let last = length(time) - 1", "let waiting = 0"]
+            control += waiting
+
+            # a comparator left near its threshold gets the whole evaluation window
+            control += ["if waiting > 0", f"tran 1p {later + EVALUATION:.6e} 0 {LINE_STEP}", "end",
+                        self.wrdata(f"monitor_paths_{n}", nets).strip()]
+        deck = (self.head("monitor on the real input paths") + self.supplies()
+                + self.pulse("vref", "ref_s", [starts[0]], 0.0, REF_EDGE) + "\n"
+                + self.clock(CLOCK_START, 1) + self.path_stage("clk_s")
+                + f"ven en 0 {self.vdd}\n" + self.monitor_line(normal_codes())
+                + ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in state.items()) + "\n"
+                + self.nodeset_lines() + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+        sim.run(deck, self.ctx.folder, "monitor_paths")
+
+        cases = []
+        for n, target in enumerate(PATH_CASES):
+            data = sim.read_wrdata(self.ctx.folder / f"monitor_paths_{n}.dat", [f"v({net})" for net in nets])
+            t_ref, t_fb = self.crossing(data, "ref_m"), self.crossing(data, "fb_m")
+            if abs(t_fb - CLOCK_START - fb_delay) > PATH_TOLERANCE * step:
+                raise BenchError(f"the divider's edge came {(t_fb - CLOCK_START - fb_delay) * 1e12:+.2f} ps "
+                                 "away from its running edge")
+            try:
+                bits = vernier.bits([data[f"v({net})"][-1] for net in outputs], self.vdd)
+            except vernier.VernierError as error:
+                raise BenchError(f"path case {target:+d}: {error}") from None
+            difference = t_fb - t_ref
+            cases.append((bits, difference))
+            self.log.write(f"path case {target:+d} steps: difference {difference * 1e12:+.2f} ps "
+                           f"({vernier.in_steps(difference, step):+.2f} steps), bits {bits}, "
+                           f"reading {vernier.reading(bits):+d}, sampled at {data['time'][-1] * 1e9:.2f} ns\n")
+        return vernier.reading_error([bits for bits, _ in cases], [difference for _, difference in cases], step)
+
+    # power over one 100 MHz period with en high, then one with en low; the time the line
+    # takes to reset after the falling edge, and the bits held from the falling edge, where
+    # the logic samples them, through the precharge to the next rising edge
+    def power(self, skew):
+        rises = [RISE + 0.2e-9, RISE + 0.2e-9 + PERIOD]
+        off = rises[1] - 0.3e-9
+        stop = rises[1] + PERIOD - 0.2e-9
+        last = ["xmon.r_f8_4", "xmon.s_f8_4"]
+        outputs = [f"q{i}" for i in range(1, 17)]
+        deck = (self.head("monitor power, active then idle") + self.supplies()
+                + self.inputs(rises, skew, PERIOD / 2)
+                + f"ven en 0 pwl(0 {self.vdd} {off:.6e} {self.vdd} {off + 50e-12:.6e} 0)\n"
+                + self.monitor_line(normal_codes())
+                + f".tran 5p {stop:.6e} 0 100p\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+                f"wrdata {self.ctx.folder}/monitor_power.dat i(vmon) v(ref_m) "
+                + " ".join(f"v({net})" for net in last + outputs) + "\n.endc\n.end\n")
+        sim.run(deck, self.ctx.folder, "monitor_power")
+        data = sim.read_wrdata(self.ctx.folder / "monitor_power.dat",
+                               ["i(vmon)", "v(ref_m)"] + [f"v({net})" for net in last + outputs])
+        time, current = data["time"], -data["i(vmon)"]
+        result = []
+        for start in (rises[0] - 0.2e-9, off + 0.1e-9):
+            keep = (time >= start) & (time <= min(start + PERIOD, time[-1]))
+            result.append(measure.average_power(time[keep], current[keep], self.vdd))
+        fall = measure.crossings(time, data["v(ref_m)"], self.vdd / 2, "fall")
+        if fall.size == 0:
+            raise BenchError("no falling reference edge in the power run")
+        reset = []
+        for net in last:
+            low = measure.crossings(time, data[f"v({net})"], 0.1 * self.vdd, "fall")
+            low = low[low > fall[0]]
+            if low.size == 0:
+                raise BenchError(f"{net} never falls after the reference edge")
+            reset.append(low[0] - fall[0])
+        if max(reset) > PERIOD / 2:
+            raise BenchError(f"the line takes {max(reset) * 1e9:.2f} ns to reset, over a half period")
+        sampled, held = ([int(np.interp(t, time, data[f"v({net})"]) > self.vdd / 2) for net in outputs]
+                         for t in (fall[0], rises[1] - 0.1e-9))
+        if sampled != held:
+            raise BenchError(f"bits {sampled} at the falling edge became {held} before the next edge")
+        self.log.write(f"power run: bits {sampled} at the falling edge, held to the next edge\n")
+        return result + [max(reset)]
+
+
+def dummy_inputs(nets, supply):
+    """The input of one cell on each net, as the line's dummies."""
+    lines = []
+    for net in nets:
+        lines += [f"xdp_{net} dd_{net} {net} {supply} {supply} sg13_lv_pmos w=3u l=0.13u ng=1 m=1",
+                  f"xdn_{net} dd_{net} {net} 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=1"]
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--vdd", type=float, default=None)
+    args = parser.parse_args()
+
+    ctx = sim.Context(args.corner, folder=args.dir, temp=args.temp, vdd=args.vdd)
+    log = open(ctx.folder / "monitor_bench.txt", "w")
+    bench = Bench(ctx, log)
+    figures = {}
+
+    # cells alone, then the comparators, then the whole line from an aligned edge
+    edge_skew, cells = bench.cells()
+    offsets, resolve = bench.comparators(cells[("fine", 0b01, 8)])
+    rises, bits = bench.taps(-edge_skew)
+    input_skew = rises["fb_m"] - rises["ref_m"]
+    skew = {name: rises[f"xmon.s_{name}"] - rises[f"xmon.r_{name}"] for name in
+            [f"c{j}" for j in range(8)] + [line[k] for line in FINE for k in (1, 3)]}
+    step = vernier.step([skew[f"c{j}"] for j in range(8)], [skew[line[3]] for line in FINE])
+    taps = [skew[line[k]] for line in FINE for k in (1, 3)]
+    levels = vernier.thresholds(taps, [offsets[4]] * 16, input_skew) / step
+
+    # the bits must agree with the thresholds wherever the input is clear of them
+    applied = input_skew / step
+    margin = DECISION_MARGIN + (MISMATCH_MARGIN if ctx.seed else 0.0)
+    for k, (level, bit) in enumerate(zip(levels, bits)):
+        if abs(applied - level) > margin and bit != int(applied > level):
+            raise BenchError(f"comparator k{k + 1} read {bit} at {applied:+.2f} steps against a "
+                             f"threshold at {level:+.2f}")
+    log.write(f"input {applied:+.3f} steps, reading {vernier.reading(bits):+d}\n")
+
+    figures["step_ps"] = step * 1e12
+    figures["inl_untrimmed_steps"] = vernier.inl(levels)
+    for k, level in enumerate(levels):
+        figures[f"threshold_k{k + 1}_steps"] = level
+    # without mismatch the 16 comparators are one circuit, so the one measured stands for all
+    figures["cmp_offset_worst_steps"] = offsets[4] / step
+    figures["cmp_offset_code0_steps"] = offsets[0] / step
+    figures["cmp_offset_code7_steps"] = offsets[7] / step
+    figures["cmp_resolve_ns"] = resolve * 1e9
+    figures["inbuf_skew_steps"] = cells["normal"] / step
+    figures["inbuf_cal_error_steps"] = (cells["normal"] - cells["cal"]) / step
+    ref_delay, fb_delay, state = bench.divider(step)
+    figures["path_reading_error_steps"] = bench.paths(step, ref_delay, fb_delay, state)
+    figures["coarse_to_fine_ratio"] = cells[("coarse", 0b01, 8)] / cells[("fine", 0b01, 8)]
+    for kind in ("fine", "coarse"):
+        for trim in (0, 15):
+            figures[f"trim_{kind}_code{trim}_steps"] = cells[(kind, 0, trim)] / step
+
+    active, idle, reset = bench.power(-edge_skew)
+    figures["line_reset_ns"] = reset * 1e9
+    figures["power_active_uw"] = active * 1e6
+    figures["power_idle_uw"] = idle * 1e6
+    figures["monitor_mosfets"] = mosfet_count(ctx.netlist)
+
+    log.close()
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

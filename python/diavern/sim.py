@@ -1,0 +1,147 @@
+"""ngspice runs for the benches, under signoff or by hand."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+
+# the corners of the limits file, for runs made outside signoff
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ"),
+    "ss": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs"),
+    "ff": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs"),
+}
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Context:
+    """Where a bench runs: header, cell netlist, folder and corner values."""
+
+    def __init__(self, corner="tt", folder=None, temp=None, vdd=None):
+        env = os.environ
+        if env.get("SIGNOFF_HEADER"):
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.folder = Path(env["SIGNOFF_DIR"])
+            self.corner = env.get("SIGNOFF_CORNER", "tt")
+            self.process = env.get("SIGNOFF_PROCESS", "tt")
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.seed = env.get("SIGNOFF_SEED", "")
+        else:
+            values = dict(CORNERS[corner])
+            if temp is not None:
+                values["temp"] = temp
+            if vdd is not None:
+                values["vdd"] = vdd
+            self.corner = corner
+            self.process = values["process"]
+            self.vdd = float(values["vdd"])
+            self.temp = float(values["temp"])
+            self.seed = ""
+            self.folder = Path(folder or ROOT / "build" / "dev" / corner)
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(dev_header(values))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(dev_netlist())
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+
+    def preamble(self):
+        """Lines that every deck of the bench starts with, after its title."""
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def dev_header(values):
+    process, res, cap = values["process"], values["res"], values["cap"]
+    lines = [
+        f"* {process} temp={values['temp']} vdd={values['vdd']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".temp {values['temp']}",
+        f".param vdd={values['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dev_netlist():
+    """Every leaf netlist built from cells/ plus the hand-written leaves in spice/leaves."""
+    parts = []
+    for folder in (ROOT / "build" / "netlist", ROOT / "spice" / "leaves"):
+        for path in sorted(folder.glob("*.spice")):
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        lines.append(f"osdi {OSDI}/{name}.osdi")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name, timeout=None):
+    """Run one ngspice batch deck in folder and return its log text.
+
+    Any ngspice error, or a missing 'simulation done' marker, raises SimError."""
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice not found")
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(Error|ERROR|Fatal)", line) or "failed!" in line
+           or "simulation(s) aborted" in line or "Timestep too small" in line]
+    if proc.returncode != 0 or bad:
+        raise SimError(f"{path}: ngspice returned {proc.returncode}: " + "; ".join(bad[:5]))
+    return text
+
+
+def read_wrdata(path, names):
+    """Read a file that 'wrdata' wrote with wr_singlescale and wr_vecnames set.
+
+    Returns a dict of numpy arrays keyed by the names asked for, plus 'time'."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{path}: missing")
+    with open(path) as handle:
+        head = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if not head or data.size == 0 or data.shape[1] != len(head):
+        raise SimError(f"{path}: garbled or empty")
+    columns = {key: data[:, i] for i, key in enumerate(head)}
+    out = {"time": data[:, 0]}
+    for key in names:
+        if key not in columns:
+            raise SimError(f"{path}: no column {key}")
+        out[key] = columns[key]
+    return out
+
+
+def meas_values(text):
+    """The 'name = value' lines that .meas, print and echo leave in a log."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values

@@ -1,0 +1,182 @@
+"""Oscillator tuning figures from sampled tank waveforms and per-band frequencies.
+
+Band codes run from 0 (no units connected, highest frequency) upward, so a rising
+code must lower the frequency. Frequencies are in Hz and control voltages in V."""
+
+import numpy as np
+
+from diavern.measure import MeasureError, crossings
+
+
+def _window(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasureError("time and values must be 1-D arrays of one length")
+    if not stop > start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 4:
+        raise MeasureError(f"fewer than 4 samples between {start} and {stop}")
+    return time[keep], values[keep]
+
+
+def frequency(time, positive, negative, start, stop):
+    """Mean frequency of positive - negative from its rising zero crossings in [start, stop]."""
+    diff = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    time, diff = _window(time, diff, start, stop)
+    edges = crossings(time, diff, 0.0, "rise")
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising crossings between {start} and {stop}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(time, values, level, start, stop):
+    """Share of each period that values spend above level, averaged over whole periods."""
+    time, values = _window(time, values, start, stop)
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    if rises.size < 3 or falls.size < 2:
+        raise MeasureError("too few edges for a duty cycle")
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    highs = []
+    for rise in rises[:-1]:
+        after = falls[falls > rise]
+        if after.size:
+            highs.append(after[0] - rise)
+    return float(np.mean(highs) / period)
+
+
+def peak_swing(time, values, start, stop):
+    """Largest excursion of values from their own mean in [start, stop], above or below."""
+    _, values = _window(time, values, start, stop)
+    mean = values.mean()
+    return float(max(values.max() - mean, mean - values.min()))
+
+
+def _bands(*arrays):
+    arrays = [np.asarray(a, dtype=float) for a in arrays]
+    size = arrays[0].size
+    if size < 2 or any(a.ndim != 1 or a.size != size for a in arrays):
+        raise MeasureError("band frequencies must be 1-D arrays of one length, at least 2 bands")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise MeasureError("band frequency is not finite")
+    return arrays
+
+
+def overlaps(f_low, f_high):
+    """Overlap of each band with the next code's band, between the window thresholds.
+
+    f_low and f_high are each band's frequency at the low and high control threshold.
+    Band k+1 lies below band k, so the overlap is the top of k+1 less the bottom of k."""
+    f_low, f_high = _bands(f_low, f_high)
+    if np.any(f_high <= f_low):
+        raise MeasureError("a band does not rise with the control voltage")
+    return f_high[1:] - f_low[:-1]
+
+
+def steps(f_mid):
+    """Frequency step from each code to the next, at mid-window; positive when monotonic."""
+    (f_mid,) = _bands(f_mid)
+    return f_mid[:-1] - f_mid[1:]
+
+
+def step_shares(f_low, f_mid, f_high):
+    """Each mid-window step as a share of the smaller window tuning of its two bands."""
+    f_low, f_mid, f_high = _bands(f_low, f_mid, f_high)
+    tuning = f_high - f_low
+    if np.any(tuning <= 0):
+        raise MeasureError("a band does not rise with the control voltage")
+    return steps(f_mid) / np.minimum(tuning[:-1], tuning[1:])
+
+
+def _curve(volts, freqs, target):
+    """Control voltage where the piecewise-linear band curve reaches target, clipped to it."""
+    if target <= freqs[0]:
+        return volts[0]
+    if target >= freqs[-1]:
+        return volts[-1]
+    return float(np.interp(target, freqs, volts))
+
+
+def landing_margins(volts, f_low, f_mid, f_high, guard=0.05):
+    """Room left after a band step, in V, for each adjacent pair and both directions.
+
+    volts holds the low, mid and high control voltages of the sweep. After a step down in
+    frequency from the low threshold the loop must settle below the high threshold less
+    guard, and after a step up from the high threshold above the low threshold plus guard.
+    A negative margin breaks the landing rule."""
+    f_low, f_mid, f_high = _bands(f_low, f_mid, f_high)
+    volts = np.asarray(volts, dtype=float)
+    if volts.shape != (3,) or not (volts[0] < volts[1] < volts[2]):
+        raise MeasureError("volts must be the low, mid and high control voltages in order")
+    table = np.stack([f_low, f_mid, f_high], axis=1)
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise MeasureError("a band does not rise with the control voltage")
+    margins = []
+    for k in range(table.shape[0] - 1):
+        down = _curve(volts, table[k + 1], f_low[k])
+        up = _curve(volts, table[k], f_high[k + 1])
+        margins.append(min(volts[2] - guard - down, up - (volts[0] + guard)))
+    return np.array(margins)
+
+
+def nearest_band(volts, f_low, f_mid, f_high, target):
+    """Band whose mid-window frequency is nearest target, and the control voltage there."""
+    f_low, f_mid, f_high = _bands(f_low, f_mid, f_high)
+    volts = np.asarray(volts, dtype=float)
+    band = int(np.argmin(np.abs(f_mid - target)))
+    curve = np.array([f_low[band], f_mid[band], f_high[band]])
+    if np.any(np.diff(curve) <= 0):
+        raise MeasureError(f"band {band} does not rise with the control voltage")
+    return band, _curve(volts, curve, target)
+
+
+def kvco(f_first, f_second, v_first, v_second):
+    """Oscillator gain in Hz/V from two points of one band."""
+    if v_second == v_first:
+        raise MeasureError("kvco needs two different control voltages")
+    return (f_second - f_first) / (v_second - v_first)
+
+
+def halves(f_tank, f_divided, tolerance=1e-3):
+    """True when f_divided is half of f_tank within a relative tolerance."""
+    if f_tank <= 0 or f_divided <= 0:
+        raise MeasureError("frequencies must be positive")
+    return abs(2.0 * f_divided / f_tank - 1.0) < tolerance
+
+
+def _integral(time, values, start, stop):
+    """Trapezoidal integral of a sampled signal from start to stop."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
+
+
+def ramp_capacitance(time, current, volts, positive, negative, before, after):
+    """Capacitance of a control node from the charge it takes during a voltage ramp.
+
+    before and after are (start, stop) windows where the control voltage holds, ahead of and
+    behind the ramp. The charge is integrated between a rising zero crossing of
+    positive - negative in each window, so the current that the oscillation itself drives into
+    the node cancels over whole periods. Each end voltage is averaged over the period beside it."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    diff = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    if not (time.ndim == 1 and time.size >= 4 and current.shape == volts.shape == diff.shape == time.shape):
+        raise MeasureError("time, current, volts and tank waveforms must be 1-D arrays of one length")
+    if not (before[0] < before[1] <= after[0] < after[1]):
+        raise MeasureError("the hold windows must be in order and must not overlap")
+    edges = crossings(time, diff, 0.0, "rise")
+    first = edges[(edges >= before[0]) & (edges <= before[1])]
+    second = edges[(edges >= after[0]) & (edges <= after[1])]
+    if first.size < 2 or second.size < 2:
+        raise MeasureError("fewer than two oscillator periods in a hold window")
+    start, stop = first[-1], second[0]
+    v_start = _integral(time, volts, first[-2], start) / (start - first[-2])
+    v_stop = _integral(time, volts, stop, second[1]) / (second[1] - stop)
+    if abs(v_stop - v_start) < 1e-3:
+        raise MeasureError("the control voltage did not move during the ramp")
+    return _integral(time, current, start, stop) / (v_stop - v_start)

@@ -1,0 +1,42 @@
+import pytest
+
+from diavern import sim
+
+
+def test_wrdata_columns_by_name(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" time v(a) v(b)\n 0 0.0 1.2\n 1e-9 0.6 0.3\n 2e-9 1.2 0.0\n")
+    wave = sim.read_wrdata(path, ["v(b)", "v(a)"])
+    assert list(wave["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(wave["v(a)"]) == [0.0, 0.6, 1.2]
+    assert list(wave["v(b)"]) == [1.2, 0.3, 0.0]
+
+
+def test_wrdata_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(sim.SimError):
+        sim.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+    path = tmp_path / "short.txt"
+    path.write_text(" time v(a)\n 0 0.0\n 1e-9 0.6 7.0\n")
+    with pytest.raises((sim.SimError, ValueError)):
+        sim.read_wrdata(path, ["v(a)"])
+    path.write_text(" time v(a)\n 0 0.0\n 1e-9 0.6\n")
+    with pytest.raises(sim.SimError):
+        sim.read_wrdata(path, ["v(c)"])
+    path.write_text("")
+    with pytest.raises(sim.SimError):
+        sim.read_wrdata(path, ["v(a)"])
+
+
+def test_meas_values_reads_named_numbers_only():
+    log = "tperiod = 3.125e-10\nfoo bar\n  held = 25 \nnot = a number\nx=1e3 extra\n"
+    values = sim.meas_values(log)
+    assert values["tperiod"] == pytest.approx(3.125e-10)
+    assert values["held"] == 25
+    assert values["x"] == 1e3
+    assert "not" not in values
+
+
+def test_failed_simulation_raises(tmp_path):
+    deck = "broken deck\nr1 a 0 1k\nv1 a 0 1\n.tran 1n 10n\n.control\nrun\nmeas tran x find v(nonode) at=5n\n.endc\n.end\n"
+    with pytest.raises(sim.SimError):
+        sim.run(deck, tmp_path, "broken")

@@ -1,0 +1,215 @@
+import numpy as np
+import pytest
+
+from diavern import tuning
+from diavern.measure import MeasureError
+
+
+def tank(freq, amplitude=0.3, stop=10e-9, step=5e-12, offset=1.2):
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * freq * time
+    return time, offset + amplitude * np.sin(phase), offset - amplitude * np.sin(phase)
+
+
+def test_frequency_of_a_known_tone():
+    time, positive, negative = tank(3.2e9)
+    assert tuning.frequency(time, positive, negative, 2e-9, 9e-9) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_frequency_uses_the_difference_not_one_side():
+    time, positive, _ = tank(3.2e9)
+    flat = np.full_like(time, 1.2)
+    assert tuning.frequency(time, positive, flat, 2e-9, 9e-9) == pytest.approx(3.2e9, rel=1e-4)
+    swapped = tuning.frequency(time, flat, positive, 2e-9, 9e-9)
+    assert swapped == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_frequency_counts_only_its_window():
+    time = np.arange(0, 10e-9, 5e-12)
+    freq = np.where(time < 5e-9, 3.0e9, 3.4e9)
+    phase = 2 * np.pi * np.cumsum(freq) * 5e-12
+    diff = np.sin(phase)
+    assert tuning.frequency(time, diff, 0 * diff, 0.5e-9, 4.5e-9) == pytest.approx(3.0e9, rel=2e-3)
+    assert tuning.frequency(time, diff, 0 * diff, 5.5e-9, 9.5e-9) == pytest.approx(3.4e9, rel=2e-3)
+
+
+def test_frequency_raises_without_oscillation():
+    time = np.arange(0, 5e-9, 5e-12)
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(MeasureError):
+        tuning.frequency(time, flat, flat, 1e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        tuning.frequency(time, flat, flat, 4e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        tuning.frequency(time[:10], flat, flat, 0, 4e-9)
+
+
+def test_duty_cycle_of_a_pulse_train():
+    time = np.arange(0, 10e-9, 1e-12)
+    period = 312.5e-12
+    clock = np.where((time % period) < 0.4 * period, 1.2, 0.0)
+    assert tuning.duty_cycle(time, clock, 0.6, 1e-9, 9e-9) == pytest.approx(0.4, abs=0.01)
+    assert tuning.duty_cycle(time, 1.2 - clock, 0.6, 1e-9, 9e-9) == pytest.approx(0.6, abs=0.01)
+
+
+def test_duty_cycle_raises_on_a_flat_line():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        tuning.duty_cycle(time, np.zeros_like(time), 0.6, 1e-9, 9e-9)
+
+
+def test_peak_swing_takes_the_larger_excursion():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = 1.2 + 0.4 * np.sin(2 * np.pi * 3e9 * time)
+    assert tuning.peak_swing(time, wave, 1e-9, 9e-9) == pytest.approx(0.4, rel=1e-3)
+    spikes = np.zeros_like(time)
+    spikes[5250] = 0.3
+    down = tuning.peak_swing(time, wave - spikes, 1e-9, 9e-9)
+    up = tuning.peak_swing(time, wave + np.roll(spikes, -500), 1e-9, 9e-9)
+    assert down == pytest.approx(0.7, abs=1e-3)
+    assert up == pytest.approx(0.7, abs=1e-3)
+
+
+def bands(count=8, top=3.5e9, step=20e6, tuning_range=60e6, lower_share=1 / 3):
+    mid = top - step * np.arange(count)
+    return mid - lower_share * tuning_range, mid, mid + (1 - lower_share) * tuning_range
+
+
+def test_overlaps_of_regular_bands():
+    low, _, high = bands()
+    overlap = tuning.overlaps(low, high)
+    assert overlap.shape == (7,)
+    assert overlap == pytest.approx(np.full(7, 40e6))
+
+
+def test_overlaps_find_a_gap_wherever_it_is():
+    low, _, high = bands()
+    for k in (0, 6):
+        shifted_low, shifted_high = low.copy(), high.copy()
+        shifted_low[: k + 1] += 70e6
+        shifted_high[: k + 1] += 70e6
+        overlap = tuning.overlaps(shifted_low, shifted_high)
+        assert overlap.min() == pytest.approx(-30e6)
+        assert np.argmin(overlap) == k
+
+
+def test_overlaps_reject_a_band_that_falls_with_control():
+    low, _, high = bands()
+    with pytest.raises(MeasureError):
+        tuning.overlaps(high, low)
+    with pytest.raises(MeasureError):
+        tuning.overlaps(low[:3], high)
+    with pytest.raises(MeasureError):
+        tuning.overlaps(low[:1], high[:1])
+    with pytest.raises(MeasureError):
+        tuning.overlaps(np.full(8, np.nan), high)
+
+
+def test_steps_sign_and_share():
+    low, mid, high = bands()
+    assert tuning.steps(mid) == pytest.approx(np.full(7, 20e6))
+    shares = tuning.step_shares(low, mid, high)
+    assert shares == pytest.approx(np.full(7, 20 / 60))
+    reversed_mid = mid[::-1]
+    assert np.all(tuning.steps(reversed_mid) < 0)
+
+
+def test_step_share_takes_the_narrower_band_in_both_orders():
+    low, mid, high = bands()
+    for k in (2, 3):
+        narrow_high = high.copy()
+        narrow_high[k] = low[k] + 30e6
+        shares = tuning.step_shares(low, mid, narrow_high)
+        assert shares.max() == pytest.approx(20 / 30)
+
+
+def test_landing_margins():
+    volts = np.array([0.3, 0.6, 0.9])
+    low, mid, high = bands(lower_share=0.5)
+    margins = tuning.landing_margins(volts, low, mid, high)
+    # a 20 MHz step on a straight 100 MHz/V band moves the control 0.2 V
+    assert margins == pytest.approx(np.full(7, 0.6 - 0.2 - 0.05), abs=1e-6)
+    wide = tuning.landing_margins(volts, low, mid, high, guard=0.1)
+    assert wide == pytest.approx(margins - 0.05, abs=1e-6)
+    # bent bands: 20 MHz below mid and 40 MHz above, so the step down lands at mid
+    low, mid, high = bands()
+    margins = tuning.landing_margins(volts, low, mid, high)
+    assert margins == pytest.approx(np.full(7, 0.9 - 0.05 - 0.6), abs=1e-6)
+    high[4] = mid[4] + 1e6
+    assert tuning.landing_margins(volts, low, mid, high).min() < 0
+    with pytest.raises(MeasureError):
+        tuning.landing_margins(volts[::-1], low, mid, high)
+
+
+def test_nearest_band_and_its_control():
+    volts = np.array([0.3, 0.6, 0.9])
+    low, mid, high = bands()
+    band, vctrl = tuning.nearest_band(volts, low, mid, high, 3.448e9)
+    assert band == 3
+    assert vctrl == pytest.approx(0.6 + 0.3 * 8e6 / 40e6)
+    band, vctrl = tuning.nearest_band(volts, low, mid, high, 3.415e9)
+    assert band == 4
+    assert vctrl == pytest.approx(0.6 - 0.3 * 5e6 / 20e6)
+    band, vctrl = tuning.nearest_band(volts, low, mid, high, 3.6e9)
+    assert band == 0
+    assert vctrl == pytest.approx(0.9)
+
+
+def test_kvco_sign_and_scale():
+    assert tuning.kvco(3.2e9, 3.205e9, 0.575, 0.625) == pytest.approx(100e6)
+    assert tuning.kvco(3.205e9, 3.2e9, 0.625, 0.575) == pytest.approx(100e6)
+    assert tuning.kvco(3.205e9, 3.2e9, 0.575, 0.625) == pytest.approx(-100e6)
+    with pytest.raises(MeasureError):
+        tuning.kvco(3.2e9, 3.205e9, 0.6, 0.6)
+
+
+def test_halves():
+    assert tuning.halves(3.4e9, 1.7e9)
+    assert not tuning.halves(3.4e9, 3.4e9)
+    assert not tuning.halves(3.4e9, 1.2e9)
+    with pytest.raises(MeasureError):
+        tuning.halves(0, 1.7e9)
+
+
+def ramped_node(capacitance, ripple, start=10e-9, stop=18e-9, low=0.55, high=0.65, freq=3.2e9, end=22e-9):
+    time = np.arange(0, end, 2e-12)
+    volts = np.interp(time, [start, stop], [low, high])
+    slope = np.where((time > start) & (time < stop), (high - low) / (stop - start), 0.0)
+    phase = 2 * np.pi * freq * time
+    current = capacitance * slope + ripple * np.sin(2 * phase + 0.3)
+    return time, current, volts + 0.01 * np.cos(2 * phase), np.sin(phase), -np.sin(phase)
+
+
+def test_ramp_capacitance_of_a_known_node():
+    time, current, volts, positive, negative = ramped_node(300e-15, 0.0)
+    value = tuning.ramp_capacitance(time, current, volts, positive, negative, (6e-9, 10e-9), (18e-9, 22e-9))
+    assert value == pytest.approx(300e-15, rel=1e-3)
+
+
+def test_ramp_capacitance_rejects_the_oscillation_current():
+    # 1 mA of second-harmonic current against 3.75 uA from the ramp
+    time, current, volts, positive, negative = ramped_node(300e-15, 1e-3)
+    value = tuning.ramp_capacitance(time, current, volts, positive, negative, (6e-9, 10e-9), (18e-9, 22e-9))
+    assert value == pytest.approx(300e-15, rel=0.02)
+
+
+def test_ramp_capacitance_in_both_directions():
+    time, current, volts, positive, negative = ramped_node(450e-15, 0.0, low=0.65, high=0.55)
+    value = tuning.ramp_capacitance(time, current, volts, positive, negative, (6e-9, 10e-9), (18e-9, 22e-9))
+    assert value == pytest.approx(450e-15, rel=1e-3)
+    time, current, volts, positive, negative = ramped_node(200e-15, 0.0)
+    value = tuning.ramp_capacitance(time, current, volts, positive, negative, (6e-9, 10e-9), (18e-9, 22e-9))
+    assert value == pytest.approx(200e-15, rel=1e-3)
+
+
+def test_ramp_capacitance_raises_without_a_ramp_or_an_oscillation():
+    time, current, volts, positive, negative = ramped_node(300e-15, 0.0)
+    flat = np.full_like(time, 0.6)
+    with pytest.raises(MeasureError):
+        tuning.ramp_capacitance(time, current, flat, positive, negative, (6e-9, 10e-9), (18e-9, 22e-9))
+    with pytest.raises(MeasureError):
+        tuning.ramp_capacitance(time, current, volts, flat, flat, (6e-9, 10e-9), (18e-9, 22e-9))
+    with pytest.raises(MeasureError):
+        tuning.ramp_capacitance(time, current, volts, positive, negative, (18e-9, 22e-9), (6e-9, 10e-9))
+    with pytest.raises(MeasureError):
+        tuning.ramp_capacitance(time[:-1], current, volts, positive, negative, (6e-9, 10e-9), (18e-9, 22e-9))
