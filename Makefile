@@ -1,19 +1,29 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := $(basename $(notdir $(wildcard cells/src/*.cell)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all schematics netlists levels test signoff loop-edges clean
+.PHONY: all venv schematics netlists levels test signoff loop-edges clean
 
 all: netlists
+
+# python packages in a venv of the project's own; the benches run under it too
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 schematics: $(CELLS:%=cells/%.sch)
 
 # the schematics are written from their descriptions, and committed
-cells/%.sch: cells/src/%.cell tools/schematic.py
+cells/%.sch: cells/src/%.cell tools/schematic.py | venv
 	$(PYTHON) tools/schematic.py $< $@
 
 netlists: $(NETLISTS)
@@ -25,19 +35,19 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists
+test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists venv
 	signoff run signoff/diavern.toml
 
 clean:
 	rm -rf build
 
 # levels whose port lists are written by a script
-levels:
+levels: venv
 	$(PYTHON) tools/levels.py spice
 
 # reference and feedback edges of the typical transistor loop run, for the monitor's replay bench
-loop-edges: netlists
+loop-edges: netlists venv
 	$(PYTHON) benches/loop.py --corner tt --dir build/loop-edges --edges tests/cases/loop_edges_tt.csv

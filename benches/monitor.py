@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Monitor bench: step, untrimmed INL, thresholds, comparator offsets and power."""
+"""Monitor bench: step, untrimmed INL, thresholds, comparator offsets, the reading on the
+real input paths, and power."""
 
 import argparse
 import re
@@ -40,8 +41,8 @@ CELL_CASES = (("fine", 0b01, 8), ("coarse", 0b01, 8), ("fine", 0, 0), ("fine", 0
               ("coarse", 0, 0), ("coarse", 0, 15))
 CELL_STOP = 1.5e-9
 
-# real input paths: fb from a divider stage clocked at 200 MHz through about the output of the
-# stage ahead, and each edge buffer loaded like the PLL's other branches
+# real input paths: fb from a divider stage at 200 MHz, whose clock resistor stands for the
+# output of the stage ahead, and each edge buffer loaded like the PLL's other branches
 CLOCK_PERIOD = 5e-9
 CLOCK_START = 50e-12
 CLOCK_OHMS = 4000
@@ -398,7 +399,7 @@ class Bench:
         fb_delay = last
         ref_delay = self.crossing(data, "ref_m") - RISE
 
-        # the state at the same phase of the last cycle as time 0 of a deck whose clock starts at CLOCK_START
+        # the state one CLOCK_START ahead of the last clock edge, as at time 0 of the path deck
         snapshot = 3 * CLOCK_PERIOD
         values = {net: float(np.interp(snapshot, time, data[vector])) for net, vector in state.items()}
         for name, net in (("clock", "clk"), ("divider output", "fb_a"), ("reference into its buffer", "ref_a")):
@@ -410,8 +411,11 @@ class Bench:
         return ref_delay, fb_delay, values
 
     # the whole monitor on the real input paths, at edge differences of 0 and +-10 steps set by
-    # the reference source; the divider stage starts from its running state
+    # the reference source
     def paths(self, step, ref_delay, fb_delay, state):
+        """Largest reading error in steps. The divider stage starts from the state it had just
+        before a rising output edge in the divider deck, so that its one edge in this short
+        transient still carries the history of a stage running at 100 MHz."""
         starts = [CLOCK_START + fb_delay - ref_delay - target * step for target in PATH_CASES]
         if min(starts) < 0:
             raise BenchError("the reference edge would have to start before time 0")
@@ -555,12 +559,14 @@ def main():
     figures["cmp_resolve_ns"] = resolve * 1e9
     figures["inbuf_skew_steps"] = cells["normal"] / step
     figures["inbuf_cal_error_steps"] = (cells["normal"] - cells["cal"]) / step
-    ref_delay, fb_delay, state = bench.divider(step)
-    figures["path_reading_error_steps"] = bench.paths(step, ref_delay, fb_delay, state)
     figures["coarse_to_fine_ratio"] = cells[("coarse", 0b01, 8)] / cells[("fine", 0b01, 8)]
     for kind in ("fine", "coarse"):
         for trim in (0, 15):
             figures[f"trim_{kind}_code{trim}_steps"] = cells[(kind, 0, trim)] / step
+
+    # the same monitor on the real input paths
+    ref_delay, fb_delay, state = bench.divider(step)
+    figures["path_reading_error_steps"] = bench.paths(step, ref_delay, fb_delay, state)
 
     active, idle, reset = bench.power(-edge_skew)
     figures["line_reset_ns"] = reset * 1e9

@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 import pytest
 
 from diavern import sim
@@ -40,3 +43,13 @@ def test_failed_simulation_raises(tmp_path):
     deck = "broken deck\nr1 a 0 1k\nv1 a 0 1\n.tran 1n 10n\n.control\nrun\nmeas tran x find v(nonode) at=5n\n.endc\n.end\n"
     with pytest.raises(sim.SimError):
         sim.run(deck, tmp_path, "broken")
+
+
+def test_context_in_a_relative_folder_includes_absolute_paths(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    ctx = sim.Context("tt", folder="run")
+    for line in ctx.preamble().splitlines():
+        assert Path(line.split()[1]).is_absolute()
+        assert Path(line.split()[1]).is_file()

@@ -68,3 +68,63 @@ def test_inl_ignores_gain_and_offset():
 def test_inl_rejects_garbled_input(values):
     with pytest.raises(vernier.VernierError):
         vernier.inl(values)
+
+
+def test_bits_from_settled_outputs():
+    levels = [0.02] * 5 + [1.19] * 11
+    assert vernier.bits(levels, 1.2) == [0] * 5 + [1] * 11
+    assert vernier.reading(vernier.bits(levels, 1.2)) == 6
+
+
+@pytest.mark.parametrize("levels", [[0.02] * 15 + [0.6], [0.02] * 15, [0.02] * 15 + [np.nan], "abc"])
+def test_bits_reject_unresolved_or_garbled_outputs(levels):
+    with pytest.raises(vernier.VernierError):
+        vernier.bits(levels, 1.2)
+
+
+def test_resolved_at_takes_the_last_output_to_settle():
+    time = np.arange(6) * 1.0
+    rising = [0.0, 0.3, 0.8, 1.15, 1.2, 1.2]
+    falling = [0.6, 0.6, 0.5, 0.3, 0.1, 0.05]
+    assert vernier.resolved_at(time, [rising, falling], 1.2) == 4.0
+    assert vernier.resolved_at(time, [falling, rising], 1.2) == 4.0
+    assert vernier.resolved_at(time, [rising], 1.2) == 3.0
+
+
+def test_resolved_at_rejects_an_output_off_both_rails():
+    with pytest.raises(vernier.VernierError):
+        vernier.resolved_at([0.0, 1.0], [[0.0, 0.6]], 1.2)
+
+
+def test_in_steps_keeps_the_sign():
+    assert vernier.in_steps(28.0, 2.8) == pytest.approx(10.0)
+    assert vernier.in_steps(-28.0, 2.8) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("difference, step", [(1.0, 0.0), (1.0, -2.8), (np.nan, 2.8), ("x", 2.8)])
+def test_in_steps_rejects_bad_input(difference, step):
+    with pytest.raises(vernier.VernierError):
+        vernier.in_steps(difference, step)
+
+
+def test_reading_error_picks_the_worst_case_in_both_orders():
+    # reading +10 against 9.75 steps, and reading -8 against -9.75 steps
+    plus = [0] * 3 + [1] * 13
+    minus = [0] * 12 + [1] * 4
+    cases = [(plus, 27.3), (minus, -27.3)]
+    for order in (cases, cases[::-1]):
+        bit_sets, differences = zip(*order)
+        assert vernier.reading_error(bit_sets, differences, 2.8) == pytest.approx(1.75)
+
+
+def test_reading_error_catches_a_swapped_sign():
+    plus = [0] * 3 + [1] * 13
+    assert vernier.reading_error([plus], [28.0], 2.8) == pytest.approx(0.0)
+    assert vernier.reading_error([plus], [-28.0], 2.8) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("bit_sets, differences", [([[0] * 16], [1.0, 2.0]), ([], []), ([[0] * 15], [1.0]),
+                                                   ([[0] * 16], [np.nan])])
+def test_reading_error_rejects_garbled_cases(bit_sets, differences):
+    with pytest.raises(vernier.VernierError):
+        vernier.reading_error(bit_sets, differences, 2.8)

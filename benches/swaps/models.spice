@@ -16,6 +16,7 @@ cout out vss 3f
 cref ref vss 9f
 cfb fb vss 9f
 ain [ref fb rst] [refd fbd rstd] pfd_in
+* logic levels for 1.2 V
 .model pfd_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 ahigh high pfd_high
 .model pfd_high d_pullup
@@ -78,7 +79,7 @@ bpre vctrl vpre i = v(vctrl,vpre)/2k*0.5*(1 + tanh(10*v(pre_en,pre_enb)))
 * band 12: 3.1991 GHz at 0.504 V and 89.5 MHz/V, pll.kvco_measured at +-50 mV,
 * with the divider and output buffer on the tank; 20 MHz per code from the vco bench
 .param f0 = 3.1991e9 v0 = 0.504 kvco = 89.5e6 fstep = 20e6
-* the bank's varactor gates, the rest of the 0.551 pF on vctrl
+* varactor gates: 0.551 pF on vctrl in the kvco deck less the pump's 220 fF and the window's 11 fF
 cvar vctrl vss 320f
 * about one vgs at 100 uA, as the tail's diode
 rtail itail vss 5k
@@ -97,6 +98,7 @@ bn outn vss v = v(vdd,vss) - (sine > 0.5 ? 0.274*sin(2*pi*(fnom*time + v(phase,v
 * divide by 32 straight from osc_beh's phase (sine=0)
 .subckt divider_beh inp inn vcm fb ibias_div ibias_c2c vdd vss
 + params: fnom=3.2e9
+* about 40 ps edges behind the last tspc stage's drive
 bdrive drive vss v = 0.5*v(vdd,vss)*(1 + tanh(50*sin(2*pi*(fnom*time + v(inp,inn))/32)))
 rout drive fb 300
 cout fb vss 5f

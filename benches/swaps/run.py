@@ -73,7 +73,7 @@ def transistor_groups(step):
         groups.update(added)
         if name == step:
             return groups
-    raise ValueError(f"unknown step {step}")
+    raise KeyError(step)
 
 
 def pll_level(groups):
@@ -204,8 +204,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args()
     steps = args.steps.split(",")
-    for step in steps:
-        transistor_groups(step)
+    known = [name for name, _, _ in STEPS]
+    if any(step not in known for step in steps):
+        parser.error(f"steps are {', '.join(known)}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {step: pool.submit(run_step, step, Path(args.dir) / step, args.stop) for step in steps}
         results = {step: future.result() for step, future in futures.items()}

@@ -50,7 +50,7 @@ class Context:
             self.vdd = float(values["vdd"])
             self.temp = float(values["temp"])
             self.seed = ""
-            self.folder = Path(folder or ROOT / "build" / "dev" / corner)
+            self.folder = Path(folder or ROOT / "build" / "dev" / corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(dev_header(values))
