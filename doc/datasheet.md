@@ -25,11 +25,11 @@ The monitor's select, trim and offset code inputs (the c, f, o and k groups of s
 
 ## Normal operation
 
-With bias_en high, the logic holds pfd_rst and pre_en high, so vctrl sits at vpre while the band is chosen. Releasing both together starts the loop from the preset with whatever phase error the reference and feedback then have. The loop settles in about 260 ns from a 200 ps reference lead at tt and ss and in about 70 ns at ff (loop bench development runs, schematic). doc/plots/lock.png shows vctrl and the phase error of the typical run. The band controller is to step the bank by one code whenever vctrl leaves the window, which the bank's step size allows at every corner and temperature end (band_landing).
+With bias_en high, the logic holds pfd_rst and pre_en high, so vctrl sits at vpre while the band is chosen. Releasing both together starts the loop from the preset with whatever phase error the reference and feedback then have. The loop settles in about 260 ns from a 200 ps reference lead at tt and ss and in about 70 ns at ff (loop bench in the sign-off run, schematic). doc/plots/lock.png shows vctrl and the phase error of the typical run. The band controller is to step the bank by one code whenever vctrl leaves the window, which the bank's step size allows at every corner and temperature end (band_landing).
 
 ## Loop parameters
 
-The filter was sized from figures measured on the transistor blocks at tt, not from the plan's assumed values, and the measured values moved it.
+The filter was sized from figures measured on the transistor blocks at tt, not from the plan's assumed values, and the measured values moved it. The measured column below is from the sign-off run named in the README, on the schematic netlists.
 
 | Quantity | Plan | Measured at tt | Source |
 |---|---|---|---|
@@ -41,12 +41,12 @@ The filter was sized from figures measured on the transistor blocks at tt, not f
 | C2 drawn | about 0.25 pF | none, the node's own 0.55 pF serves | |
 | Crossover | 4.0 MHz | 3.99 MHz | loop bench, from the measured parts |
 | Phase margin with the PFD's sampling lag | 54° | 54.2° | loop bench |
-| Oscillator tail current | about 4 mA | about 2.1 mA | vco bench, tank_current_ma |
-| PFD reset pulse | 150 to 250 ps | 299 ps at ss, 154 ps at ff | pump bench, pfd_reset_ps |
+| Oscillator tail current | about 4 mA | 2.04 to 2.07 mA (-40 and 125 °C) | vco bench, tank_current_ma |
+| PFD reset pulse | 150 to 250 ps | 216 ps (299 ps at ss, 154 ps at ff) | pump bench, pfd_reset_ps |
 
 The control node carries more capacitance than planned, mainly the input pairs of the pump's two op-amps besides the varactor gates, so no C2 is drawn (doc/notes/filter-control-node.md). The tail current was set by the 0.5 V limit on the tank's single-ended swing rather than by start-up (doc/notes/vco-swing-limit-sets-tail.md). The PFD's reset pulse at ss is longer than the planned window; it sets no row, and the static phase error at ss stays within its limit.
 
-The loop bench's development runs gave, on the schematic netlists:
+The loop bench gave, in the sign-off run named in the README (schematic netlists):
 
 | Corner | Kvco (MHz/V) | Icp (µA) | Node (fF) | fc (MHz) | Margin | Lock time | Power |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The pump steers its currents, and a replica branch with an op-amp sets UP equal 
 
 ## Monitor
 
-The monitor's input stage gates both paths off when idle, and in calibration drives both from the reference edge through a mux with a matched dummy. Its coarse cells add a 4-step delay difference and its fine lines a 1-step difference, and 16 self-precharged comparators read the result. The step is set by the fine cells' difference (monitor_step). The trims and comparator offset codes are set by the calibration sequencer, which is not built, so only the untrimmed INL and the spread of the thresholds are reported now. The reference and feedback edges of the typical transistor loop run are kept in tests/cases/loop_edges_tt.csv for the monitor's replay once it is calibrated.
+The monitor's input stage gates both paths off when idle, and in calibration drives both from the reference edge through a mux with a matched dummy. Its coarse cells add a 4-step delay difference and its fine lines a 1-step difference, and 16 self-precharged comparators read the result. The step is set by the fine cells' difference (monitor_step). The trims and comparator offset codes are set by the calibration sequencer, which is not built, so only the untrimmed INL and the thresholds are reported now. In the sign-off run the untrimmed INL was 0.058, 0.074 and 0.044 steps and the active power 1.05, 0.92 and 1.21 mW at tt, ss and ff (schematic, nominal devices). The reference and feedback edges of the typical transistor loop run are kept in tests/cases/loop_edges_tt.csv for the monitor's replay once it is calibrated.
 
 ## Plots
 
