@@ -82,6 +82,11 @@ def gain_levels(vdd):
     return points, end + 2 * RAMP_HOLD + RAMP_TIME
 
 
+def band_windows():
+    """Measurement windows of a band run: the low, middle and high control levels."""
+    return ((KICK_END, LOW_END), (LOW_END + SETTLE, MID_END), (MID_END + SETTLE, HIGH_END))
+
+
 def gain_windows():
     """Measurement windows of the gain run: eight level segments, then the two ramp holds."""
     windows = [(KICK_END, LOW_END)]
@@ -268,7 +273,7 @@ def measure(ctx, codes, log, div_devices):
     for i, code in enumerate(codes):
         data = sim.read_wrdata(folder / f"code_{code:02d}.txt", [f"v({n})" for n in SAVED])
         t, p, n = data["time"], data["v(outp)"], data["v(outn)"]
-        windows = ((KICK_END, LOW_END), (LOW_END + SETTLE, MID_END), (MID_END + SETTLE, HIGH_END))
+        windows = band_windows()
         for j, (start, stop) in enumerate(windows):
             table[i, j] = tuning.frequency(t, p, n, start, stop)
             swing = max(swing, tuning.peak_swing(t, p, start, stop), tuning.peak_swing(t, n, start, stop))

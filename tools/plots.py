@@ -27,12 +27,10 @@ def tuning_curves(folders, labels, output, run):
         log = (Path(folder) / "vco.log").read_text()
         low, high = (float(value) for value in re.search(r"^window (\S+) (\S+)", log, re.M).groups())
         volts = np.array([low, (low + high) / 2, high])
-        windows = ((vco.KICK_END, vco.LOW_END), (vco.LOW_END + vco.SETTLE, vco.MID_END),
-                   (vco.MID_END + vco.SETTLE, vco.HIGH_END))
         for code in range(vco.CODES):
             data = sim.read_wrdata(Path(folder) / f"code_{code:02d}.txt", ["v(outp)", "v(outn)"])
             freqs = [tuning.frequency(data["time"], data["v(outp)"], data["v(outn)"], *window) / 1e9
-                     for window in windows]
+                     for window in vco.band_windows()]
             axes.plot(volts, freqs, color=colour, linewidth=0.8, label=label if code == 0 else None)
     axes.axhspan(3.12, 3.28, color="0.85", zorder=0, label="3.12 to 3.28 GHz")
     axes.set_xlabel("vctrl across the control window (V)")
