@@ -5,10 +5,10 @@ PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CELLS := $(basename $(notdir $(wildcard cells/src/*.cell)))
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv schematics netlists levels test signoff loop-edges clean
+.PHONY: all venv netlists levels test signoff loop-edges clean
 
 all: netlists
 
@@ -19,12 +19,6 @@ $(VENV)/.installed: requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
-
-schematics: $(CELLS:%=cells/%.sch)
-
-# the schematics are written from their descriptions, and committed
-cells/%.sch: cells/src/%.cell tools/schematic.py | venv
-	$(PYTHON) tools/schematic.py $< $@
 
 netlists: $(NETLISTS)
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,38 +7,39 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-import schematic  # noqa: E402
-
-CELLS = sorted((ROOT / "cells" / "src").glob("*.cell"))
-
-
-@pytest.mark.parametrize("source", CELLS, ids=[path.stem for path in CELLS])
-def test_committed_schematic_is_the_generated_one(source):
-    committed = ROOT / "cells" / f"{source.stem}.sch"
-    assert committed.read_text() == schematic.schematic(source.read_text(), source.stem)
+SHEETS = sorted((ROOT / "cells").glob("*.sch"))
+DEVICE = re.compile(r"C \{sg13g2_pr/(\S+)\.sym\} (-?\d+) (-?\d+) \S+ \S+ \{name=(\w+)")
+TEXT = re.compile(r"T \{(.+?)\} (-?\d+) (-?\d+) ")
 
 
-def test_pins_land_on_labels_in_port_order():
-    text = "port a in\nport y out\nport vdd inout\nport vss inout\nM1 pmos y a vdd vdd w=1u\nM2 nmos y a vss vss w=0.5u ; half\n"
-    sheet = schematic.schematic(text, "inv")
-    assert sheet.index("lab=a}") < sheet.index("lab=y}") < sheet.index("lab=vdd}")
-    assert "C {lab_pin.sym} 20 -170 0 0 {name=l1 lab=y}" in sheet
-    assert "C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=vdd}" in sheet
-    assert "T {half}" in sheet
+def devices_without_reason(text):
+    """Kit devices with no text within 120 units above them."""
+    texts = [(int(x), int(y)) for _, x, y in TEXT.findall(text)]
+    missing = []
+    for symbol, x, y, name in DEVICE.findall(text):
+        x, y = int(x), int(y)
+        if not any(0 <= tx - x <= 80 and 0 < y - ty <= 120 for tx, ty in texts):
+            missing.append(name)
+    return missing
 
 
-@pytest.mark.parametrize("text", [
-    "M1 nmos a b c d w=1u\n",
-    "port a in\nM1 nmos a b c w=1u\n",
-    "port a sideways\n",
-    "port a in\nM1 bjt a b c d\n",
-    "port a in\nCw1 wire a\n",
-    "port a in\nM1 nmos a b c d w 1u\n",
-    "port a in\nR1 rppd a b l=2u\n",
-])
-def test_garbled_descriptions_fail(text):
-    with pytest.raises(schematic.CellError):
-        schematic.schematic(text, "bad")
+@pytest.mark.parametrize("sheet", SHEETS, ids=[path.stem for path in SHEETS])
+def test_every_device_has_its_reason_beside_it(sheet):
+    assert devices_without_reason(sheet.read_text()) == []
+
+
+@pytest.mark.parametrize("sheet", SHEETS, ids=[path.stem for path in SHEETS])
+def test_sheet_is_a_source(sheet):
+    text = sheet.read_text()
+    assert text.startswith("v {xschem version=")
+    assert "generated" not in text.lower()
+
+
+def test_reason_check_sees_a_bare_device():
+    sheet = ("C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 w=1u l=0.13u}\n"
+             "T {takes ibias} 40 540 0 0 0.2 0.2 {}\n"
+             "C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M2 w=6u l=0.13u}\n")
+    assert devices_without_reason(sheet) == ["M2"]
 
 
 def test_committed_levels_are_the_generated_ones():

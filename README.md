@@ -92,8 +92,7 @@ On a machine with ngspice, xschem, the IHP SG13G2 PDK under $PDK_ROOT and `signo
 
 | Folder | Contents |
 |---|---|
-| cells/src | one description a leaf cell, with the reason for each size beside the device |
-| cells | xschem schematics written from them by tools/schematic.py |
+| cells | xschem schematics of the leaf cells, the sources, with the reason for each size beside its device |
 | spice | the coil and the SPICE levels above the leaves (divider, monitor, pll, diavern) |
 | benches | vco, pump, monitor, divider and loop benches, each printing `name = value` |
 | python/diavern | measurement code used by the benches |
