@@ -159,28 +159,28 @@ C {lab_pin.sym} 1260 400 0 0 {name=l84 lab=vrp}
 C {lab_pin.sym} 1300 370 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1300 400 0 0 {name=l86 lab=vdd}
 T {100 uA, the beta spread moved the outbuf duty} 1320 340 0 0 0.2 0.2 {}
-T {beta outputs} 1580 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M20 w=10u l=1u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {converter, window and amplifier currents} 1580 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M20 w=16u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 0 {name=l87 lab=ibias_c2c}
-C {lab_pin.sym} 1580 -200 0 0 {name=l88 lab=vp}
+C {lab_pin.sym} 1580 -200 0 0 {name=l88 lab=vrp}
 C {lab_pin.sym} 1620 -230 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1620 -200 0 0 {name=l90 lab=vdd}
-T {20 uA} 1640 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M22 w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA, 0.8 of the v/r unit} 1640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M22 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l91 lab=ibias_win}
-C {lab_pin.sym} 1580 0 0 0 {name=l92 lab=vp}
+C {lab_pin.sym} 1580 0 0 0 {name=l92 lab=vrp}
 C {lab_pin.sym} 1620 -30 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l94 lab=vdd}
-T {10 uA} 1640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M23 w=2.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA, 0.4 of the v/r unit} 1640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M23 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l95 lab=ibias_rep}
-C {lab_pin.sym} 1580 200 0 0 {name=l96 lab=vp}
+C {lab_pin.sym} 1580 200 0 0 {name=l96 lab=vrp}
 C {lab_pin.sym} 1620 170 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1620 200 0 0 {name=l98 lab=vdd}
 T {2.5 uA, slow replica loop} 1640 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M24 w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M24 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 430 0 0 {name=l99 lab=ibias_dump}
-C {lab_pin.sym} 1580 400 0 0 {name=l100 lab=vp}
+C {lab_pin.sym} 1580 400 0 0 {name=l100 lab=vrp}
 C {lab_pin.sym} 1620 370 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1620 400 0 0 {name=l102 lab=vdd}
 T {5 uA, dump amp} 1640 340 0 0 0.2 0.2 {}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1620 630 0 0 {name=l103 lab=ibias_vr}
 C {lab_pin.sym} 1580 600 0 0 {name=l104 lab=vp}
 C {lab_pin.sym} 1620 570 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1620 600 0 0 {name=l106 lab=vdd}
-T {10 uA, v/r amp} 1640 540 0 0 0.2 0.2 {}
+T {10 uA, v/r amp, from the beta core that starts the branch} 1640 540 0 0 0.2 0.2 {}
 T {reference string} 1900 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1920 -200 0 0 {name=R3 w=1e-6 l=57.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -230 0 0 {name=l107 lab=vdd}
