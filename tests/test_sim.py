@@ -53,3 +53,25 @@ def test_context_in_a_relative_folder_includes_absolute_paths(tmp_path, monkeypa
     for line in ctx.preamble().splitlines():
         assert Path(line.split()[1]).is_absolute()
         assert Path(line.split()[1]).is_file()
+
+
+def test_crossing_overrides_reach_the_header(tmp_path, monkeypatch):
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    import argparse
+
+    parser = sim.corner_arguments(argparse.ArgumentParser())
+    args = parser.parse_args(["--corner", "ss", "--temp", "-40", "--res", "bcs", "--cap", "bcs",
+                              "--dir", str(tmp_path)])
+    ctx = sim.context_from(args)
+    header = ctx.header.read_text()
+    assert ctx.temp == -40 and ctx.vdd == 1.14
+    assert "mos_ss" in header and "res_bcs" in header and "cap_bcs" in header
+    assert ".temp -40" in header
+
+
+def test_unknown_passive_corner_fails(tmp_path, monkeypatch):
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    with pytest.raises(sim.SimError):
+        sim.Context("tt", folder=tmp_path, res="nokit")

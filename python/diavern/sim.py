@@ -21,14 +21,32 @@ CORNERS = {
 }
 
 
+PASSIVES = ("typ", "bcs", "wcs")
+
+
 class SimError(RuntimeError):
     pass
+
+
+def corner_arguments(parser):
+    """The options that place a bench run outside signoff: corner, crossing and folder."""
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--temp", type=float, help="die temperature in C, default the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V, default the corner's")
+    parser.add_argument("--res", choices=PASSIVES, help="resistor corner, default the corner's")
+    parser.add_argument("--cap", choices=PASSIVES, help="capacitor corner, default the corner's")
+    parser.add_argument("--dir", help="run folder, default build/dev/CORNER")
+    return parser
+
+
+def context_from(args):
+    return Context(args.corner, folder=args.dir, temp=args.temp, vdd=args.vdd, res=args.res, cap=args.cap)
 
 
 class Context:
     """Where a bench runs: header, cell netlist, folder and corner values."""
 
-    def __init__(self, corner="tt", folder=None, temp=None, vdd=None):
+    def __init__(self, corner="tt", folder=None, temp=None, vdd=None, res=None, cap=None):
         env = os.environ
         if env.get("SIGNOFF_HEADER"):
             self.header = Path(env["SIGNOFF_HEADER"])
@@ -40,11 +58,13 @@ class Context:
             self.temp = float(env["SIGNOFF_TEMP"])
             self.seed = env.get("SIGNOFF_SEED", "")
         else:
+            if corner not in CORNERS:
+                raise SimError(f"unknown corner {corner}")
             values = dict(CORNERS[corner])
-            if temp is not None:
-                values["temp"] = temp
-            if vdd is not None:
-                values["vdd"] = vdd
+            overrides = dict(temp=temp, vdd=vdd, res=res, cap=cap)
+            values.update({key: value for key, value in overrides.items() if value is not None})
+            if values["res"] not in PASSIVES or values["cap"] not in PASSIVES:
+                raise SimError(f"passive corners must be one of {', '.join(PASSIVES)}")
             self.corner = corner
             self.process = values["process"]
             self.vdd = float(values["vdd"])

@@ -1,6 +1,6 @@
 # Logic
 
-The logic is not built yet. This page describes it as it will be built, so that the blocks around it are designed against one description. It is SystemVerilog, clocked by the 100 MHz reference after its edge buffer, and synthesised with sg13g2_stdcell.
+The logic is SystemVerilog in rtl/, clocked by the 100 MHz reference after its edge buffer (ref_pfd), and synthesised with sg13g2_stdcell. Its top, diavern_logic, connects to the analog ports of spice/diavern.spice.
 
 | Module | Function |
 |---|---|
@@ -9,6 +9,31 @@ The logic is not built yet. This page describes it as it will be built, so that 
 | lockdet | running difference of reference and feedback counts since release |
 | regs | register block on a simple synchronous bus: band, overrides, status and flags, monitor readings, calibration codes |
 | moncal | the monitor's feedforward calibration, with a failure flag and the failing element |
+
+## Ports of diavern_logic
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | reference after its edge buffer (ref_pfd) |
+| clk_fb | in | 1 | feedback after its edge buffer (fb_pfd), counted in its own domain |
+| rst_n | in | 1 | asynchronous reset, released synchronously |
+| above, below | in | 1 each | window comparators, asynchronous |
+| mon_q | in | 16 | monitor comparator outputs q1 (bit 0) to q16 (bit 15) |
+| bus_sel, bus_write | in | 1 each | register bus strobe and direction |
+| bus_addr | in | 8 | register address |
+| bus_wdata | in | 16 | write data |
+| bus_rdata | out | 16 | read data, one cycle after the strobe |
+| bias_en | out | 1 | bias enable |
+| pfd_rst | out | 1 | PFD held in reset while high |
+| pre_en, pre_enb | out | 1 each | vctrl preset to vpre while pre_en is high |
+| band | out | 5 | bank code, band[4] to band4 |
+| mon_en, mon_cal | out | 1 each | monitor enable, and calibration (both paths from the reference edge) |
+| mon_sel | out | 90 | select of cell i at [2i+1:2i]: 00 difference off, 01 on the signal path (+d), 10 on the reference path (-d) |
+| mon_trim | out | 180 | 4-bit trim of cell i at [4i+3:4i], 8 at mid-scale |
+| mon_off | out | 48 | 3-bit offset code of comparator k at [3k+2:3k], 4 at mid-scale |
+| locked, lol | out | 1 each | lock, and the sticky loss-of-lock flag |
+
+Cell i counts o1 to o5 (0 to 4), c1 to c8 (5 to 12), then f1_1, f1_2, f1_3, f1_4, f2_1 and on to f8_4 (13 to 44), the order of spice/monitor.spice. Comparator k counts k1 to k16 (0 to 15).
 
 ## Clock crossings
 
