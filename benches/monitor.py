@@ -12,14 +12,11 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from diavern import measure, sim, vernier  # noqa: E402
+from diavern import measure, montables, sim, vernier  # noqa: E402
+from diavern.montables import (FB_EDGE, FINE, Q_LOAD, REF_EDGE, SOURCE_OHMS, cell_codes,  # noqa: E402
+                               dummy_inputs, monitor_ports, normal_codes)
 
 PERIOD = 10e-9
-REF_EDGE = 150e-12
-FB_EDGE = 40e-12
-SOURCE_OHMS = 50
-BRANCH_LOAD = "10f"
-Q_LOAD = "5f"
 DECISION_MARGIN = 0.25
 RISE = 0.3e-9
 
@@ -57,45 +54,9 @@ EVALUATION = 3e-9
 # thresholds only beyond four sigma of that.
 MISMATCH_MARGIN = 2.0
 
-OFFSET = ["o1", "o2", "o3", "o4", "o5"]
-COARSE = [f"c{j}" for j in range(1, 9)]
-FINE = [[f"f{j}_{k}" for k in range(1, 5)] for j in range(1, 9)]
-CMPS = [f"k{i}" for i in range(1, 17)]
-
-
-# Mismatch is drawn device by device in netlist order, so every deck that holds the monitor
-# places the same cells ahead of it: both edge buffers, then a divider stage, idle where
-# fb comes from a source. Each deck then sees the same monitor in one mismatch sample.
-IDLE_DIVIDER = "xdiv lo div div_b vdrv 0 tspc2\n"
-
 
 class BenchError(RuntimeError):
     pass
-
-
-def cell_codes(name, sel, trim=8):
-    bits = {f"{name}_sel1": sel >> 1 & 1, f"{name}_sel0": sel & 1}
-    bits.update({f"{name}_trim{k}": trim >> k & 1 for k in range(4)})
-    return bits
-
-
-def normal_codes():
-    """Codes of the measuring monitor: the offset cells reversed, every other cell with its
-    difference on, every trim and offset at mid-scale."""
-    codes = {}
-    for name in OFFSET + COARSE + [cell for line in FINE for cell in line]:
-        codes.update(cell_codes(name, 0b10 if name in OFFSET else 0b01))
-    for name in CMPS:
-        codes.update({f"{name}_off{k}": 4 >> k & 1 for k in range(3)})
-    return codes
-
-
-def monitor_ports():
-    text = (ROOT / "spice" / "monitor.spice").read_text()
-    match = re.search(r"^\.subckt monitor((?:.*\n\+)*.*)$", text, re.M)
-    if not match:
-        raise BenchError("spice/monitor.spice has no .subckt monitor")
-    return match.group(1).replace("\n+", " ").split()
 
 
 def mosfet_count(netlist):
@@ -175,47 +136,20 @@ class Bench:
         return f"* {title}\n{self.ctx.preamble()}.include {self.monitor}\n.options method=trap\n"
 
     def supplies(self):
-        return f"vdrv vdrv 0 {self.vdd}\nvmon vmon 0 {self.vdd}\nvhi hi 0 {self.vdd}\nvlo lo 0 0\n"
+        return montables.supplies(self.vdd)
 
     def pulse(self, element, node, rises, skew, edge, high=None):
         """PWL source of rising edges at rises + skew, each falling high seconds later."""
-        points = [(0.0, 0.0)]
-        for rise in rises:
-            points += [(rise + skew, 0.0), (rise + skew + edge, self.vdd)]
-            if high is not None:
-                points += [(rise + skew + high, self.vdd), (rise + skew + high + edge, 0.0)]
-        return f"{element} {node} 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+        return montables.pwl(element, node, [rise + skew for rise in rises], edge, self.vdd, high)
 
     def inputs(self, rises, skew, high=None):
-        """ref from a 50 ohm source with a slow edge, fb with a CMOS edge, both regenerated
-        by edge buffers whose other branches are an equal capacitance."""
-        return (self.pulse("vref", "ref_s", rises, 0.0, REF_EDGE, high) + f"\nrref ref_s ref_a {SOURCE_OHMS}\n"
-                + self.pulse("vfb", "fb_s", rises, skew, FB_EDGE, high) + f"\nrfb fb_s fb_a {SOURCE_OHMS}\n"
-                "xebr ref_a ref_m vdrv 0 edgebuf\nxebf fb_a fb_m vdrv 0 edgebuf\n" + IDLE_DIVIDER
-                + f"cbr ref_m 0 {BRANCH_LOAD}\ncbf fb_m 0 {BRANCH_LOAD}\n")
+        return montables.input_stage(rises, skew, self.vdd, high)
 
     def monitor_line(self, codes):
-        nets = []
-        for port in self.ports:
-            if port in ("ref", "fb"):
-                nets.append(f"{port}_m")
-            elif port == "cal":
-                nets.append("lo")
-            elif port == "en":
-                nets.append("en")
-            elif port in codes:
-                nets.append("hi" if codes[port] else "lo")
-            elif re.fullmatch(r"q\d+", port):
-                nets.append(port)
-            elif port == "vdd":
-                nets.append("vmon")
-            elif port == "vss":
-                nets.append("0")
-            else:
-                raise BenchError(f"monitor port {port} has no connection in the bench")
-        lines = ["xmon " + " ".join(nets) + " monitor"]
-        lines += [f"cq{i} q{i} 0 {Q_LOAD}" for i in range(1, 17)]
-        return "\n".join(lines) + "\n"
+        try:
+            return montables.monitor_instance(self.ports, codes)
+        except montables.TableError as error:
+            raise BenchError(str(error)) from None
 
     def crossing(self, data, net, count=1):
         times = measure.crossings(data["time"], data[f"v({net})"], self.vdd / 2, "rise")
@@ -228,8 +162,7 @@ class Bench:
         return sim.read_wrdata(self.ctx.folder / f"{name}.dat", [f"v({net})" for net in nets])
 
     def wrdata(self, name, nets):
-        vectors = " ".join(f"v({net})" for net in nets)
-        return f"set wr_singlescale\nset wr_vecnames\nwrdata {self.ctx.folder}/{name}.dat {vectors}\n"
+        return montables.wrdata(self.ctx.folder, name, nets)
 
     # cell differences and trim range, and the skew that the two input edges add
     def cells(self):
@@ -504,15 +437,6 @@ class Bench:
             raise BenchError(f"bits {sampled} at the falling edge became {held} before the next edge")
         self.log.write(f"power run: bits {sampled} at the falling edge, held to the next edge\n")
         return result + [max(reset)]
-
-
-def dummy_inputs(nets, supply):
-    """The input of one cell on each net, as the line's dummies."""
-    lines = []
-    for net in nets:
-        lines += [f"xdp_{net} dd_{net} {net} {supply} {supply} sg13_lv_pmos w=3u l=0.13u ng=1 m=1",
-                  f"xdn_{net} dd_{net} {net} 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=1"]
-    return lines
 
 
 def main():
