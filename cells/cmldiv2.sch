@@ -30,24 +30,24 @@ C {lab_pin.sym} 0 370 0 0 {name=l7 lab=vcm}
 C {lab_pin.sym} 0 430 0 0 {name=l8 lab=ckn}
 T {15k gate bias} 40 340 0 0 0.2 0.2 {}
 T {tail mirror} 300 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=M1 w=15u l=0.3u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=M1 w=25u l=0.5u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -230 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} 300 -200 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 340 -170 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 340 -200 0 0 {name=l12 lab=vss}
-T {two units take the 100 uA in} 360 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 w=15u l=0.3u ng=4 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {two units take the 100 uA in, long against the tail's low vds} 360 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 w=25u l=0.5u ng=4 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l13 lab=tm}
 C {lab_pin.sym} 300 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 340 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 340 0 0 0 {name=l16 lab=vss}
-T {3 units, 150 uA per latch} 360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=M3 w=15u l=0.3u ng=4 m=3 model=sg13_lv_nmos spiceprefix=X}
+T {5 units, 250 uA per latch} 360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=M3 w=25u l=0.5u ng=4 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 170 0 0 {name=l17 lab=ts}
 C {lab_pin.sym} 300 200 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 340 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 340 200 0 0 {name=l20 lab=vss}
-T {3 units, 150 uA per latch} 360 140 0 0 0.2 0.2 {}
+T {5 units, 250 uA per latch} 360 140 0 0 0.2 0.2 {}
 T {master latch} 620 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -200 0 0 {name=MM1 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -230 0 0 {name=l21 lab=mt}
@@ -85,14 +85,14 @@ C {lab_pin.sym} 620 800 0 0 {name=l42 lab=mn}
 C {lab_pin.sym} 660 830 0 0 {name=l43 lab=mh}
 C {lab_pin.sym} 660 800 0 0 {name=l44 lab=vss}
 T {regenerates at 125 c} 680 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1000 0 0 {name=RM1 w=1e-6 l=10.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1000 0 0 {name=RM1 w=1e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 970 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 640 1030 0 0 {name=l46 lab=mp}
-T {2700 ohm, 0.4 V at 150 uA, self-oscillation 1.5 GHz} 680 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1200 0 0 {name=RM2 w=1e-6 l=10.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1600 ohm, 0.4 V at 250 uA; 2.7k lost the swing at 1.6 GHz} 680 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1200 0 0 {name=RM2 w=1e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1170 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 640 1230 0 0 {name=l48 lab=mn}
-T {2700 ohm, 0.4 V at 150 uA, self-oscillation 1.5 GHz} 680 1140 0 0 0.2 0.2 {}
+T {1600 ohm, 0.4 V at 250 uA; 2.7k lost the swing at 1.6 GHz} 680 1140 0 0 0.2 0.2 {}
 T {slave latch} 940 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -200 0 0 {name=MS1 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -230 0 0 {name=l49 lab=st}
@@ -130,14 +130,14 @@ C {lab_pin.sym} 940 800 0 0 {name=l70 lab=outn}
 C {lab_pin.sym} 980 830 0 0 {name=l71 lab=sh}
 C {lab_pin.sym} 980 800 0 0 {name=l72 lab=vss}
 T {regenerates at 125 c} 1000 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 1000 0 0 {name=RS1 w=1e-6 l=10.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 1000 0 0 {name=RS1 w=1e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 970 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 960 1030 0 0 {name=l74 lab=outp}
-T {2700 ohm, 0.4 V at 150 uA, self-oscillation 1.5 GHz} 1000 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 1200 0 0 {name=RS2 w=1e-6 l=10.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1600 ohm, 0.4 V at 250 uA; 2.7k lost the swing at 1.6 GHz} 1000 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 1200 0 0 {name=RS2 w=1e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1170 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 960 1230 0 0 {name=l76 lab=outn}
-T {2700 ohm, 0.4 V at 150 uA, self-oscillation 1.5 GHz} 1000 1140 0 0 0.2 0.2 {}
+T {1600 ohm, 0.4 V at 250 uA; 2.7k lost the swing at 1.6 GHz} 1000 1140 0 0 0.2 0.2 {}
 T {wire loads} 1260 -340 0 0 0.3 0.3 {}
 C {devices/parax_cap.sym} 1280 -200 0 0 {name=Cw1 gnd=vss value=4f m=1}
 C {lab_pin.sym} 1280 -210 0 0 {name=l77 lab=ckp}

@@ -125,3 +125,77 @@ def test_worst_keeps_the_sign_in_either_order():
         divide.worst([])
     with pytest.raises(MeasureError):
         divide.worst([1.0, float("nan")])
+
+
+def test_window_counts_see_only_their_window():
+    clock = np.concatenate([edges(3.2e9, 64), edges(2.8e9, 64, 64 / 3.2e9)])
+    fast = edges(1.6e9, 32, 5e-12)
+    slow = edges(1.4e9, 32, 64 / 3.2e9 + 5e-12)
+    divided = np.concatenate([fast, slow])
+    assert list(divide.window_counts(clock, divided, 0, 19e-9)) == [2] * 30
+    # a divide-by-3 in the second window shows there and only there
+    wrong = edges(2.8e9 / 3, 20, 64 / 3.2e9 + 5e-12)
+    mixed = np.concatenate([fast, wrong])
+    assert np.all(divide.window_counts(clock, mixed, 0, 19e-9) == 2)
+    assert np.all(divide.window_counts(clock, mixed, 21e-9, 40e-9) == 3)
+    with pytest.raises(MeasureError):
+        divide.window_counts(clock, divided, 5e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        divide.window_counts(clock, divided, 50e-9, 60e-9)
+
+
+def test_both_edges_must_alternate():
+    rises = edges(100e6, 5)
+    falls = rises + 5e-9
+    merged = divide.both_edges(rises, falls)
+    assert list(merged) == sorted(list(rises) + list(falls))
+    assert list(divide.both_edges(falls[:-1], rises[1:])) == list(merged[1:-1])
+    with pytest.raises(MeasureError):
+        divide.both_edges(rises, np.delete(falls, 2))
+    with pytest.raises(MeasureError):
+        divide.both_edges(rises, rises)
+    with pytest.raises(MeasureError):
+        divide.both_edges(rises, [float("nan")])
+
+
+def test_half_periods_of_a_divide_by_sixteen():
+    clock = edges(1.6e9, 80, 0.1e-9)
+    rises = edges(0.1e9, 4, 0.2e-9 + 20e-12)
+    merged = divide.both_edges(rises, rises + 5e-9 + 7e-12)
+    counts = divide.window_counts(clock, merged, 0, 40e-9)
+    assert 2 * divide.cascade_ratio(counts)[0] == pytest.approx(16)
+    assert list(counts) == [8] * counts.size
+
+
+def test_cascade_ratio_multiplies_the_stages():
+    assert divide.cascade_ratio([4, 4, 4], [8, 8]) == (32.0, True)
+    assert divide.cascade_ratio([8, 8], [4, 4, 4]) == (32.0, True)
+    assert divide.cascade_ratio([4, 6, 4], [8, 8]) == (48.0, False)
+    assert divide.cascade_ratio([8, 8], [4, 6, 4]) == (48.0, False)
+    assert divide.cascade_ratio([4, 4, 2], [8, 8]) == (16.0, False)
+    # an uneven pair must not average back to the right ratio
+    assert divide.cascade_ratio([3, 5], [8, 8]) == (24.0, False)
+    assert divide.cascade_ratio([5, 3], [8, 8]) == (40.0, False)
+    assert divide.cascade_ratio([2, 2]) == (2.0, True)
+    with pytest.raises(MeasureError):
+        divide.cascade_ratio()
+    with pytest.raises(MeasureError):
+        divide.cascade_ratio([4, 4], [])
+    with pytest.raises(MeasureError):
+        divide.cascade_ratio([4, float("nan")])
+
+
+def test_levels_of_a_known_sine():
+    time = np.linspace(0, 10e-9, 2001)
+    values = 0.9 + 0.3 * np.sin(2 * np.pi * 1e9 * time)
+    low, high = divide.levels(time, values, 2e-9, 8e-9)
+    assert low == pytest.approx(0.6, abs=1e-4)
+    assert high == pytest.approx(1.2, abs=1e-4)
+    with pytest.raises(MeasureError):
+        divide.levels(time, values, 20e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        divide.levels(time, values[:-1], 2e-9, 8e-9)
+    broken = values.copy()
+    broken[1000] = float("nan")
+    with pytest.raises(MeasureError):
+        divide.levels(time, broken, 2e-9, 8e-9)

@@ -52,6 +52,63 @@ def divides_exactly(clock, divided, ratio, periods):
     return counts.size >= periods and bool(np.all(counts == ratio))
 
 
+def window_counts(clock, divided, start, stop):
+    """Clock edges in each whole divided period that starts and ends inside [start, stop].
+
+    Only the divided edges are cut to the window, so the clock may carry other rates outside it."""
+    clock = _edges(clock, "clock")
+    divided = _edges(divided, "divided")
+    if not stop > start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    return clock_counts(clock, divided[(divided >= start) & (divided <= stop)])
+
+
+def both_edges(rises, falls):
+    """Rising and falling edges of one signal merged in time order; they must alternate."""
+    rises = _edges(rises, "rises")
+    falls = _edges(falls, "falls")
+    merged = np.concatenate([rises, falls])
+    kinds = np.concatenate([np.ones(rises.size, dtype=int), np.zeros(falls.size, dtype=int)])
+    order = np.argsort(merged, kind="stable")
+    merged, kinds = merged[order], kinds[order]
+    if np.any(np.diff(merged) <= 0) or np.any(kinds[1:] == kinds[:-1]):
+        raise MeasureError("rising and falling edges do not alternate")
+    return merged
+
+
+def cascade_ratio(*stages):
+    """Overall ratio of dividers in series from the clock counts of each stage.
+
+    Each stage contributes the count farthest from its own mean (the first of a tie), so that an
+    uneven period shows in the ratio instead of averaging away. Returns the ratio and whether
+    every period of every stage held one and the same count."""
+    if not stages:
+        raise MeasureError("no stages")
+    ratio, exact = 1.0, True
+    for counts in stages:
+        counts = np.asarray(counts, dtype=float)
+        if counts.ndim != 1 or counts.size == 0 or not np.all(np.isfinite(counts)):
+            raise MeasureError("every stage needs at least one whole period of counts")
+        ratio *= counts[np.argmax(np.abs(counts - counts.mean()))]
+        exact = exact and bool(np.all(counts == counts[0]))
+    return float(ratio), exact
+
+
+def levels(time, values, start, stop):
+    """Lowest and highest sample of values in [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError("time and values differ in shape")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"fewer than 4 samples between {start:.4g} and {stop:.4g} s")
+    window = values[inside]
+    if not np.all(np.isfinite(window)):
+        raise MeasureError("non-finite sample in the window")
+    return float(window.min()), float(window.max())
+
+
 def highest_passing(frequencies, passed):
     """Highest frequency of an ascending list below its first failure; 0 when the first fails."""
     frequencies = np.asarray(frequencies, dtype=float)
