@@ -39,9 +39,98 @@ Cell i counts o1 to o5 (0 to 4), c1 to c8 (5 to 12), then f1_1, f1_2, f1_3, f1_4
 
 The feedback count crosses by a Gray code captured on the falling reference edge. The window comparator outputs enter through two-flop synchronisers. The monitor's 16 bits are captured on the falling reference edge, 5 ns after the rising edge that the comparators evaluate on.
 
+The feedback counter (fbcount) is a 12-bit binary counter in the clk_fb domain with a registered Gray copy, and its reset is released by two flip-flops on clk_fb. In lock the feedback edges sit on the rising reference edges, so the falling-edge capture is half a period from any count change. Out of lock a capture that does land on a count change is still within one count, because only one Gray bit is changing. The captured code is decoded and registered on the next rising edge. Every other register of the logic is on the rising edge of clk_ref, with rst_n asserted asynchronously and released through two flip-flops.
+
+## Start-up
+
+startup steps through the states below. Its outputs are registered, and pfd_rst and pre_en are one register each, set and cleared in the same cycle, so the PFD and the vctrl preset are released together. pre_enb is the complement of pre_en.
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| bias | 0 | bias_en set on the first cycle, pfd_rst and pre_en high | 1024 cycles have passed |
+| preset | 1 | bias_en, pfd_rst and pre_en high | 512 cycles have passed, with a search request to bandctl |
+| search | 2 | as preset | bandctl reports the search done, then pfd_rst and pre_en fall and lockdet starts |
+| lock wait | 3 | PFD and pump running | lockdet declares lock (to calibrate, with tracking and mon_en on), or 16384 cycles pass without lock (back to preset, with the lock time-out flag set) |
+| calibrate | 4 | mon_en high, a start request to moncal on entry | moncal has ended with done or fail |
+| run | 5 | mon_en high, tracking on | 65536 cycles have passed (to calibrate, unless periodic calibration is off), or a calibrate command |
+
+A restart command takes every state but bias back to preset, with the PFD in reset, the preset on, tracking and mon_en off, and lockdet stopped. Tracking starts at the first lock and stays on through calibrate and run, also after a loss of lock, because the window comparators show whether the band is right whatever the lock detector says.
+
+| Step | Reference cycles | Time at 100 MHz |
+|---|---|---|
+| reset release | 2 | 20 ns |
+| bias settling | 1024 | 10.24 µs |
+| vctrl preset after the bias | 512 | 5.12 µs |
+| band search, seven trials of 64 + 1024 | 7616 | 76.16 µs |
+| lock, at least 64 windows of 32 | 2048 | 20.48 µs |
+| lock time-out | 16384 | 163.84 µs |
+| calibration | moncal's own, about 500 on the typical model | 5 µs |
+| calibration interval in run | 65536 | 655.36 µs |
+| tracking hold-off | 300 | 3 µs |
+
+## Band control
+
+The search starts at code 16 and tries one bit a trial from bit 4 down. Each trial settles for 64 cycles at its code and then counts feedback cycles over exactly 1024 reference cycles, with vctrl held at vpre and the PFD in reset. A higher code is more capacitance and so a lower frequency. A trial count below 1024 clears the bit being tried, and a count of 1024 or more keeps it. The binary search therefore ends on the highest code that counts at least 1024, or code 0 when none does. The rounding trial then counts that code and the next one, and keeps whichever count is nearer 1024, the lower code on a tie. At code 31 only the code itself is counted. The chosen code and its count are readable.
+
+| State | Action | Next |
+|---|---|---|
+| idle | code held | settle on a search request, tracking once a search is done and tracking is on |
+| settle | 64 cycles at the trial code, then the feedback count is noted | count |
+| count | 1024 reference cycles | decide |
+| decide | binary trials clear the bit below 1024 counts and set the next bit; the rounding trial counts code, then code + 1, and keeps the nearer | settle, or idle with the result |
+| tracking | samples the synchronised comparators at the end of every 300-cycle hold-off | idle when tracking stops |
+
+In tracking, a hold-off of 300 cycles starts at enable and again after every sample, so a comparator that is already asserted at enable is acted on at the first sample. above alone steps to the next lower code, because vctrl past the top of the window means the oscillator needs more frequency. below alone steps to the next higher code. Both or neither do nothing, and the code never goes below 0 or above 31. A step opposite to the last one is refused at the first four samples after that step, which raises the reversal flag, and is taken at the fifth if the comparator is still asserted. The band hold bit puts the band setting register on the band outputs and stops tracking, and when it is cleared the band returns to the controller's own code. The tracking-off bit stops tracking alone.
+
 ## Lock detection
 
 Lock is declared when the difference of the reference and feedback counts stays within one count of its value for 64 windows of 32 reference cycles. Loss of lock is flagged when the difference moves by one count from its value at lock, which is one cycle slip. The falling-edge capture makes a one-count move unambiguous in lock. After each loss the difference restarts from zero, so that lock can be declared again once the loop has settled.
+
+The difference is taken from release, when lockdet is enabled. Its value at the start of a qualification is kept, and at the end of every window the present difference is compared with it. A window within one count adds to the count of good windows, and any other window restarts the qualification from the present value. The 64th good window declares lock and keeps the difference of that moment. In lock the difference is compared on every cycle, and any change clears locked and sets lol. lol stays set until it is cleared through the status register, even when lock is declared again.
+
+## Monitor readings
+
+The reading is 2 x ones - 16 of the 16 captured bits, so bubbles count as their number of ones. It lies between -16 and +16 in steps of 2. A reading is valid while mon_en is high, moncal has a good calibration (done) and is not busy, and mon_cal is low, and only from the third cycle after these conditions last changed, so that the first evaluation with the run codes has been captured. Valid readings update the last reading, the minimum, the maximum, and the count of readings at -16 or +16 (saturating at 65535). After reset or a clear command the minimum reads +16 and the maximum -16 until a valid reading arrives. Readings are not valid after a failed calibration.
+
+## Registers
+
+The bus is synchronous to clk_ref. A write takes effect on the rising edge where bus_sel and bus_write are high. A read returns its data on bus_rdata one cycle after the strobe, and bus_rdata is zero in every other cycle. Unused addresses read zero and ignore writes.
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x00 | control | 0 | band hold: band outputs from the band setting, tracking stopped | 0 | read and write |
+| | | 1 | tracking off | 0 | read and write |
+| | | 2 | periodic calibration off | 0 | read and write |
+| 0x01 | band setting | 4:0 | band applied by the band hold | 16 | read and write |
+| 0x02 | command | 0 | restart from preset | | write 1 |
+| | | 1 | calibrate now, from run | | write 1 |
+| | | 2 | clear the minimum, maximum and saturation count | | write 1 |
+| | | 3 | clear the step count | | write 1 |
+| 0x03 | status | 0 | locked | 0 | read |
+| | | 1 | loss of lock | 0 | read, write 1 to clear |
+| | | 2 | search done | 0 | read |
+| | | 3 | reversal refused | 0 | read, write 1 to clear |
+| | | 4 | calibration busy | 0 | read |
+| | | 5 | calibration done | 0 | read |
+| | | 6 | calibration failed | 0 | read |
+| | | 7 | reading valid | 0 | read |
+| | | 8 | lock time-out | 0 | read, write 1 to clear |
+| | | 15:10 | failing element (cell i as i, comparator k as 45 + k) | 0 | read |
+| 0x04 | band | 4:0 | band on the outputs | 16 | read |
+| | | 12:8 | search result | 16 | read |
+| 0x05 | state | 2:0 | start-up state, by the codes above | 0 | read |
+| 0x06 | search count | 11:0 | feedback count of the chosen code | 0 | read |
+| 0x07 | steps | 15:0 | band steps taken in tracking, saturating | 0 | read |
+| 0x08 | last reading | 5:0 | last valid reading, two's complement, sign-extended to bit 14 | 0 | read |
+| | | 15 | reading valid | 0 | read |
+| 0x09 | minimum | 15:0 | lowest valid reading, sign-extended | +16 | read |
+| 0x0a | maximum | 15:0 | highest valid reading, sign-extended | -16 | read |
+| 0x0b | saturations | 15:0 | valid readings at -16 or +16, saturating | 0 | read |
+| 0x40 + i | cell i code | 3:0 | trim of cell i (0 to 44) | 8 | read |
+| | | 5:4 | select of cell i | 10 for o1 to o5, 01 otherwise | read |
+| 0x70 + k | comparator k code | 2:0 | offset code of comparator k (0 to 15) | 4 | read |
+
+The cell and comparator codes are those that moncal applies at the moment of the read.
 
 ## Monitor calibration
 
@@ -53,3 +142,20 @@ Calibration drives both monitor paths with the reference edge (cal high in monin
 4. With every difference on, the fixed offset's trim centres the zero reading between the -1 and +1 thresholds.
 
 A code at either end of its range without a flip is a calibration failure, reported by element. In run, startup repeats the calibration at a fixed interval, with the readings marked invalid while it runs, so that comparator offsets and trims that drift as the die warms are followed.
+
+## Verification
+
+The logic bench (benches/logic.py, `make logic`) compiles every case file benches/logic/case_*.sv with rtl/ and the models of model/ in Icarus, and runs it with the typical parameters model/params_tt.txt and model/monitor_params_tt.txt. benches/logic/harness.sv holds the logic and the model of the analog IP with a 100 MHz reference source, a register bus, an ideal count of both clocks taken on the falling reference edge to judge the logic's own, and the stimuli: reference jitter and dropped pulses, the die temperature, and a pull of the oscillator's frequency. Cases about the loop alone keep the monitor's model idle, because it costs as much time as the loop's. Each case prints one line with its failed checks. The bench prints the sum as failures, and the reset test's count as reset_unknown_outputs.
+
+| Case | What must hold |
+|---|---|
+| cold_start_low, cold_start_high | the model's loop first runs on code 0 (31) until vctrl reaches a rail; then the start-up durations, vctrl within 5 mV of its start through the first trial, the search ending on the code whose count lies nearest 1024 on the model (to within one count), its count register, and lock inside the window |
+| lock | lock after 64 windows, inside the window; calibration, run and a repeated calibration at the interval (shortened to 1500 cycles), with readings never valid during calibration; readings of forced bit patterns, minimum, maximum and saturation count; lock held with no slip, no step and no loss |
+| lock_dither | ±30 ps of reference jitter from the start, so that a rising-edge count would dither by one; lock declared and held with no loss |
+| single_slip | one reference pulse left out: loss flagged within 1 µs, lock declared again, the flag held until cleared through the status register |
+| frozen_band | band frozen at -40 °C: the loop pinned at the top of its range 16 MHz and 30 MHz short, each flagged within 100 µs and checked to be short by that much within 10%; then the temperature ramp with the oscillator pulled past the range, flagged within 100 µs of the first slip |
+| tracking | a comparator asserted at enable stepped at the first sample; a trip at each threshold giving exactly one step, of the sign that brings vctrl back, in ten hold-offs; a reversal refused for four samples, flagged, and taken at the fifth |
+| bandctl | bandctl alone with a counted feedback: searches with the target beyond code 0, beyond code 31 and between two codes, the limits at 0 and 31 in tracking, and the reversal rule |
+| registers | reset values, read and write, the band hold, read-only fields and the cell and comparator codes before calibration |
+
+The bench also runs the monitor's calibration cases (case_cal_*.sv). In the reset test (benches/logic/reset_test.sv) every input of diavern_logic is unknown until reset, and clk_fb, above, below and mon_q stay unknown through reset and 20 cycles after it, as they are before the bias is up. Every output bit must be known at the end of reset and 20 cycles after its release. `make rtl-check` synthesises rtl/ with Yosys onto sg13g2_stdcell and fails on any latch.
