@@ -17,12 +17,34 @@ PERIOD = 1 / FREF
 FIRST_REF = 7e-9
 RELEASE = 4.5e-9
 MAX_STEP = 20e-12
-SPE_STOP = FIRST_REF + 2.8 * PERIOD
+EDGE = 100e-12
+ALIGN_STOP = FIRST_REF + 0.25 * PERIOD
 SPUR_STOP = FIRST_REF + 5.5 * PERIOD
 SPUR_PERIODS = 3
-STEP_PS = 15.0
+SPE_SPREADS = (5e-12, 2e-12, 2e-12)
+SPE_MARGIN = 0.3e-9
+SPE_TOLERANCE = 3e-12
 START_LAG = 1e-9
 LEVELS = (("low", 0.25), ("mid", 0.5), ("high", 0.75))
+
+# single wide pulses: the reference edge 4 ns ahead of the feedback edge in the second cycle
+# and 4 ns behind it in the third
+PULSE = 4e-9
+PULSE_OFFSETS = (0.0, PULSE, -PULSE)
+PULSE_HIGH = 0.5 * PERIOD - 150e-12
+CHARGE_BEFORE = 1e-9
+CHARGE_AFTER = 4e-9
+
+# band choice with vctrl at 0.5 vdd, where vpre presets it: two codes for an estimate, then the
+# two codes about it, which also give the gain
+TARGET = pll.FREF * pll.RATIO
+FIRST_CODES = (8, 24)
+BAND_TRIES = 3
+GAIN_STEP = 0.05
+TANK_START = 6e-9
+TANK_SEGMENT = 2.5e-9
+TANK_SETTLE = 0.7e-9
+TANK_RAMP = 0.2e-9
 
 OUTPUTS = ["ibias_div", "ibias_c2c", "ibias_out", "ibias_win", "ibias_rep", "ibias_dump", "ibias_vr",
            "icp", "itail"]
@@ -137,28 +159,41 @@ wrdata {ctx.folder}/{name}.dat loop_re loop_im
 """
 
 
-def tran_deck(ctx, name, level, shift, mode, stop):
+def reference_pulses(vdd, offsets, skew):
+    """PWL of a reference edge for each feedback edge, offsets[k] ahead of it (fb minus ref)."""
+    points = ["0 0"]
+    for k, offset in enumerate(offsets):
+        rise = FIRST_REF + k * PERIOD + skew - offset
+        points.append(f"{rise:.6g} 0 {rise + 150e-12:.6g} {vdd} {rise + PULSE_HIGH:.6g} {vdd} "
+                      f"{rise + PULSE_HIGH + 150e-12:.6g} 0")
+    return f"pwl({' '.join(points)})"
+
+
+def tran_deck(ctx, name, level, shift, mode, stop, reference=None):
     """One transient from the released PFD reset and vctrl preset.
 
     mode 'hold' holds vctrl at level with a source and records its current; 'filter'
-    leaves vctrl on the loop filter, preset to level until the release."""
+    leaves vctrl on the loop filter, preset to level until the release. reference replaces
+    the 100 MHz reference with another waveform."""
     vdd = ctx.vdd
-    edge = 100e-12
     hold = f"vhold vctrl 0 {level}\n" if mode == "hold" else ""
     probe = "i(vhold)" if mode == "hold" else "v(vctrl)"
     clock_delay = FIRST_REF - 0.5 * PERIOD + shift
+    if reference is None:
+        reference = f"pulse(0 {vdd} {FIRST_REF} 150p 150p {0.5 * PERIOD - 150e-12} {PERIOD})"
     return f"""* {name}
 {ctx.preamble()}
-.options method=trap
+* the default trtol left the net charge of a locked cycle 1.5 fC (3 ps of offset) off
+.options method=trap trtol=1
 {circuit(ctx)}{hold}vvpre vpre_s 0 {level}
 rvpre vpre_s vpre_in 10k
-vpre_en pre_en_s 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + edge} 0)
+vpre_en pre_en_s 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + EDGE} 0)
 rpre_en pre_en_s pre_en 1k
-vpre_enb pre_enb_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + edge} {vdd})
+vpre_enb pre_enb_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + EDGE} {vdd})
 rpre_enb pre_enb_s pre_enb 1k
-vrst rst_s 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + edge} 0)
+vrst rst_s 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + EDGE} 0)
 rrst rst_s rst 1k
-vref ref_s 0 pulse(0 {vdd} {FIRST_REF} 150p 150p {0.5 * PERIOD - 150e-12} {PERIOD})
+vref ref_s 0 {reference}
 rref ref_s ref_in 50
 vclk clk_s 0 pulse(0 {vdd} {clock_delay} 40p 40p {0.25 * PERIOD - 40e-12} {0.5 * PERIOD})
 rclk clk_s clk 100
@@ -166,10 +201,107 @@ rclk clk_s clk 100
 set wr_singlescale
 set wr_vecnames
 tran 2p {stop} 0 {MAX_STEP}
-wrdata {ctx.folder}/{name}.dat v(ref) v(fb) v(up) v(dn) {probe} i(vdd_pump) i(vdd_pfd) i(vdd_bias) {' '.join(f'i(vs_{n})' for n in OUTPUTS)}
+wrdata {ctx.folder}/{name}.dat v(ref) v(fb) v(up) v(dn) v(dump) {probe} i(vdd_pump) i(vdd_pfd) i(vdd_bias) {' '.join(f'i(vs_{n})' for n in OUTPUTS)}
 .endc
 .end
 """
+
+
+def tank_deck(ctx, name, codes, levels):
+    """The pll with the PFD in reset and vctrl forced through 10 ohm, one kicked start for each
+    code, holding vctrl at each of levels for TANK_SEGMENT in turn.
+
+    Every code gets its own run, reset first, because the bank's switched nodes settle for
+    tens of nanoseconds when a code changes within a run."""
+    vdd = ctx.vdd
+    windows = tank_windows(levels)
+    points = []
+    for k, (level, (begin, end)) in enumerate(zip(levels, windows)):
+        start = begin - TANK_SETTLE + (TANK_RAMP if k else 0)
+        points.append(f"{start:.6g} {level:.6g} {end:.6g} {level:.6g}")
+    stop = windows[-1][1]
+    runs = []
+    for k, code in enumerate(codes):
+        bits = "\n".join(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0:.6g}" for bit in range(5))
+        runs.append(f"""reset
+{bits}
+tran {pll.STEP:.6g} {stop:.6g} 0 {pll.STEP:.6g}
+wrdata {ctx.folder}/{name}_{k}.txt v(xpll.outp) v(xpll.outn)
+destroy all""")
+    runs = "\n".join(runs)
+    return f"""* tank at forced control levels, codes {' '.join(map(str, codes))}
+{ctx.preamble()}{pll.levels(ROOT)}
+vvdd vdd 0 {vdd:.6g}
+vvss vss 0 0
+{pll.band_sources(vdd, codes[0])}
+vref ref_in 0 0
+vrst pfd_rst 0 {vdd:.6g}
+vpen pre_en 0 0
+vpenb pre_enb 0 {vdd:.6g}
+ren bias_en vdd 1k
+vforce force 0 pwl({' '.join(points)})
+rforce force vctrl 10
+{pll.INSTANCE}
+{pll.LOADS}
+{pll.kick(vdd)}
+.options method=trap
+.save v(xpll.outp) v(xpll.outn)
+.control
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+.end
+"""
+
+
+def tank_windows(levels):
+    """Measurement window of each level: the first after the start-up, each later one after a ramp."""
+    first = TANK_START - TANK_SEGMENT
+    return [(first + k * TANK_SEGMENT + TANK_SETTLE, first + (k + 1) * TANK_SEGMENT) for k in range(len(levels))]
+
+
+def tank_frequencies(ctx, name, codes, levels):
+    """Tank frequency for each code (rows) at each level (columns)."""
+    sim.run(tank_deck(ctx, name, codes, levels), ctx.folder, name)
+    rows = []
+    for k in range(len(codes)):
+        wave = sim.read_wrdata(ctx.folder / f"{name}_{k}.txt", ["v(xpll.outp)", "v(xpll.outn)"])
+        edges = measure.differential(wave["time"], wave["v(xpll.outp)"], wave["v(xpll.outn)"], "rise")
+        rows.append(spur.window_frequencies(edges, tank_windows(levels)))
+    return np.array(rows)
+
+
+def choose_band(ctx, log):
+    """The code whose frequency at 0.5 vdd lies nearest 3.2 GHz, as the band controller's search
+    ends, and the oscillator gain there.
+
+    Two codes give an estimate, then the two codes about it run at 0.5 vdd less and plus the
+    gain step twice over, and move until they bracket the target."""
+    centre = 0.5 * ctx.vdd
+    codes = list(FIRST_CODES)
+    frequencies = tank_frequencies(ctx, "band_0", codes, [centre])[:, 0]
+    estimate = spur.band_estimate(codes, frequencies, TARGET)
+    log.write(f"band: {codes} at {np.round(frequencies / 1e6, 1)} MHz, estimate {estimate:.2f}\n")
+    low = int(np.clip(np.floor(estimate), 0, 30))
+    levels = [centre - GAIN_STEP, centre + GAIN_STEP] * 2
+    for index in range(BAND_TRIES):
+        codes = [low, low + 1]
+        rows = tank_frequencies(ctx, f"band_{index + 1}", codes, levels)
+        frequencies = rows.mean(axis=1)
+        gains = np.array([spur.alternating_gain(row, GAIN_STEP) for row in rows])
+        log.write(f"band: {codes} at {np.round(frequencies / 1e6, 1)} MHz, gain {np.round(gains / 1e6, 1)} MHz/V\n")
+        if frequencies.min() <= TARGET <= frequencies.max():
+            band = spur.nearest_code(codes, frequencies, TARGET)
+            gain = float(gains[codes.index(band)])
+            if not gain > 0:
+                raise BenchError(f"oscillator gain {gain / 1e6:.3g} MHz/V at code {band} is not positive")
+            return band, gain
+        following = int(np.clip(low + (1 if frequencies.min() > TARGET else -1), 0, 30))
+        if following == low:
+            break
+        low = following
+    raise BenchError(f"codes {low} and {low + 1} do not bracket {TARGET / 1e9:.3g} GHz at 0.5 vdd")
 
 
 class Bench:
@@ -179,79 +311,108 @@ class Bench:
         self.parity = 0.0
         self.skew = 0.0
 
-    def run_tran(self, name, level, shift, mode, stop):
-        deck = tran_deck(self.ctx, name, level, shift + self.parity, mode, stop)
+    def run_tran(self, name, level, shift, mode, stop, reference=None):
+        deck = tran_deck(self.ctx, name, level, shift + self.parity, mode, stop, reference)
         sim.run(deck, self.ctx.folder, name)
         probe = "i(vhold)" if mode == "hold" else "v(vctrl)"
-        names = ["v(ref)", "v(fb)", "v(up)", "v(dn)", probe, "i(vdd_pump)", "i(vdd_pfd)", "i(vdd_bias)"]
+        names = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(dump)", probe, "i(vdd_pump)", "i(vdd_pfd)", "i(vdd_bias)"]
         names += [f"i(vs_{n})" for n in OUTPUTS]
         return sim.read_wrdata(self.ctx.folder / f"{name}.dat", names)
 
-    def edges(self, data):
+    def rising(self, data, node, after):
+        edges = measure.crossings(data["time"], data[f"v({node})"], 0.5 * self.ctx.vdd, "rise")
+        return edges[edges > after]
+
+    def edges(self, data, after=RELEASE + PERIOD):
         """Reference edges after the release and the offset of the feedback edge to each."""
-        half = 0.5 * self.ctx.vdd
-        ref = measure.crossings(data["time"], data["v(ref)"], half, "rise")
-        fb = measure.crossings(data["time"], data["v(fb)"], half, "rise")
-        ref = ref[ref > RELEASE + PERIOD]
-        if ref.size < 1 or fb.size < 2:
+        ref = self.rising(data, "ref", after)
+        fb = self.rising(data, "fb", RELEASE)
+        if ref.size < 1 or fb.size < 1:
             raise BenchError("too few reference or feedback edges")
         _, offset = measure.pair_edges(ref, fb, 0.5 * PERIOD)
         if offset.size != ref.size:
             raise BenchError("a reference edge has no feedback edge within half a period")
         return ref, offset
 
-    def offset_and_charge(self, data):
-        """Edge offset and net pump charge of the last two whole reference cycles."""
-        ref, offset = self.edges(data)
-        whole = ref + 0.75 * PERIOD <= data["time"][-1]
-        ref, offset = ref[whole][-2:], offset[whole][-2:]
-        if ref.size < 2:
-            raise BenchError("fewer than two whole reference cycles")
-        charges = [spur.net_charge(data["time"], data["i(vhold)"], t - 0.25 * PERIOD, t + 0.75 * PERIOD)
-                   for t in ref]
-        return float(np.mean(offset)), float(np.mean(charges))
+    def cycle_points(self, data):
+        """Edge offset and net pump charge of each cycle after the first, the charge taken over
+        the reference period about its feedback edge."""
+        ref, offset = self.edges(data, after=RELEASE)
+        points = []
+        for edge, lag in zip(ref[1:], offset[1:]):
+            fb = edge + lag
+            if fb + 0.75 * PERIOD <= data["time"][-1]:
+                charge = spur.net_charge(data["time"], data["i(vhold)"], fb - 0.25 * PERIOD, fb + 0.75 * PERIOD)
+                points.append((float(lag), charge))
+        return points
 
     def align(self, level):
-        """First run of the search, which also finds the divider's phase."""
-        data = self.run_tran("spe_mid_0", level, 0.0, "hold", SPE_STOP)
-        half = 0.5 * self.ctx.vdd
-        ref = measure.crossings(data["time"], data["v(ref)"], half, "rise")
-        fb = measure.crossings(data["time"], data["v(fb)"], half, "rise")
-        ref = ref[ref > RELEASE]
+        """Offset of the feedback edge at no shift, from the first cycle after the release, and
+        the divider's phase. phase_error refines the offset on later cycles."""
+        data = self.run_tran("align", level, 0.0, "hold", ALIGN_STOP)
+        ref = self.rising(data, "ref", RELEASE)
+        fb = self.rising(data, "fb", 0.0)
         if ref.size == 0 or fb.size == 0:
             raise BenchError("no reference or feedback edge after the release")
         lag = fb[min(np.searchsorted(fb, ref[0] - 0.5 * PERIOD), fb.size - 1)] - ref[0]
         if abs(lag) > 0.25 * PERIOD:
             # the divider left its operating point in the other phase
             self.parity = 0.5 * PERIOD
-            data = self.run_tran("spe_mid_0", level, 0.0, "hold", SPE_STOP)
-        offset, charge = self.offset_and_charge(data)
-        self.skew = offset
-        return offset, charge
+            data = self.run_tran("align", level, 0.0, "hold", ALIGN_STOP)
+            ref = self.rising(data, "ref", RELEASE)
+            fb = self.rising(data, "fb", 0.0)
+        _, offset = measure.pair_edges(ref[:1], fb, 0.25 * PERIOD)
+        if offset.size != 1:
+            raise BenchError("the divider's first feedback edge is not near the reference edge")
+        self.skew = float(offset[0])
 
-    def phase_error(self, key, level, guess, first=None):
-        """Zero of net charge against edge offset, from two runs on either side of a guess.
+    def phase_error(self, key, level, start):
+        """Offset of zero net charge at one level.
 
-        An earlier run is added only when it lies close enough to be on the same line."""
-        points = [first] if first is not None and abs(first[0] - guess) < 2.5 * STEP_PS * 1e-12 else []
-        for index, target in enumerate((guess - STEP_PS * 1e-12, guess + STEP_PS * 1e-12)):
-            data = self.run_tran(f"spe_{key}_{index + 1}", level, target - self.skew, "hold", SPE_STOP)
-            points.append(self.offset_and_charge(data))
-        offsets, charges = np.array(points).T
-        zero, slope = spur.zero_crossing(offsets, charges)
-        if not offsets.min() <= zero <= offsets.max():
-            # one more run at the estimate, then the nearest point on each side of zero charge
-            data = self.run_tran(f"spe_{key}_3", level, zero - self.skew, "hold", SPE_STOP)
-            points.append(self.offset_and_charge(data))
-            points.sort(key=lambda point: abs(point[0] - zero))
-            below = [point for point in points if point[1] < 0]
-            above = [point for point in points if point[1] >= 0]
-            pair = [below[0], above[0]] if below and above else points[:2]
-            offsets, charges = np.array(pair).T
-            zero, slope = spur.zero_crossing(offsets, charges)
-        self.log.write(f"{key}: offsets {np.round(offsets * 1e12, 2)} ps, charges {np.round(charges * 1e15, 2)} fC, "
-                       f"zero {zero * 1e12:.2f} ps, slope {slope * 1e6:.1f} uA\n")
-        return zero
+        Each run holds a settling cycle at centre and then one cycle on either side of it, and
+        the line through those two gives the zero. The run is repeated about that zero, closer
+        in, until the zero lies within reach of the two points."""
+        centre = start
+        for index, spread in enumerate(SPE_SPREADS):
+            offsets = (centre, centre - spread, centre + spread)
+            reference = reference_pulses(self.ctx.vdd, offsets, self.skew)
+            stop = FIRST_REF + (len(offsets) - 0.25) * PERIOD + self.skew + SPE_MARGIN
+            data = self.run_tran(f"spe_{key}_{index + 1}", level, 0.0, "hold", stop, reference)
+            points = self.cycle_points(data)
+            if len(points) != len(offsets) - 1:
+                raise BenchError(f"{key}: {len(points)} whole cycles after the first, {len(offsets) - 1} expected")
+            lags, charges = np.array(points).T
+            zero, slope = spur.zero_crossing(lags, charges)
+            self.log.write(f"{key}: offsets {np.round(lags * 1e12, 2)} ps, charges {np.round(charges * 1e15, 2)} fC, "
+                           f"zero {zero * 1e12:.2f} ps, slope {slope * 1e6:.1f} uA\n")
+
+            # the divider's first edge can come late under mismatch, so the skew that align
+            # took from it is corrected by what the later cycles show
+            self.skew += float(np.mean(lags - np.array(offsets[1:])))
+            if lags.min() - SPE_TOLERANCE <= zero <= lags.max() + SPE_TOLERANCE:
+                return zero
+            centre = zero
+        raise BenchError(f"{key}: no zero of net charge within {SPE_TOLERANCE * 1e12:g} ps of the runs")
+
+    def pulse_charges(self, key, level):
+        """Charge into vctrl of a 4 ns UP pulse and of a 4 ns DN pulse, and the largest distance
+        of dump from vctrl while they run."""
+        reference = reference_pulses(self.ctx.vdd, PULSE_OFFSETS, self.skew)
+        stop = FIRST_REF + (len(PULSE_OFFSETS) - 1) * PERIOD + self.skew + PULSE + CHARGE_AFTER + 0.5e-9
+        data = self.run_tran(f"charge_{key}", level, 0.0, "hold", stop, reference)
+        ref, offset = self.edges(data, after=RELEASE)
+        if ref.size != len(PULSE_OFFSETS) or np.any(np.abs(offset - PULSE_OFFSETS) > 0.1 * PULSE):
+            raise BenchError(f"pulse run at {key}: edge offsets {np.round(offset * 1e9, 3)} ns")
+        charges = []
+        excursion = 0.0
+        for edge, width in zip(ref[1:], offset[1:]):
+            first, last = min(edge, edge + width) - CHARGE_BEFORE, max(edge, edge + width) + CHARGE_AFTER
+            charges.append(spur.net_charge(data["time"], data["i(vhold)"], first, last))
+            inside = (data["time"] >= first) & (data["time"] <= last)
+            excursion = max(excursion, float(np.max(np.abs(data["v(dump)"][inside] - level))))
+        self.log.write(f"charge {key}: up {charges[0] * 1e15:.1f} fC, dn {charges[1] * 1e15:.1f} fC, "
+                       f"dump within {excursion * 1e3:.0f} mV\n")
+        return charges, excursion
 
     def reset_width(self, data):
         """Width of the dn pulses, which at lock is the PFD's reset delay."""
@@ -300,7 +461,7 @@ def power_figures(ctx, data):
     bias delivers is taken off its own figure."""
     time = data["time"]
     window = time > time[-1] - 2 * PERIOD
-    mean = {key: float(np.mean(data[key][window])) for key in data if key.startswith("i(")}
+    mean = {key: measure.average_power(time[window], data[key][window], 1.0) for key in data if key.startswith("i(")}
     delivered = sum(mean[f"i(vs_{n})"] for n in OUTPUTS)
     fed = sum(mean[f"i(vs_{n})"] for n in PUMP_FED)
     vdd = ctx.vdd
@@ -311,76 +472,91 @@ def power_figures(ctx, data):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", default=None)
-    parser.add_argument("--temp", type=float, default=None)
-    parser.add_argument("--vdd", type=float, default=None)
+    parser = sim.corner_arguments(argparse.ArgumentParser())
     parser.add_argument("--include", default=None, help="extra netlist, such as a stand-in for a missing leaf")
     parser.add_argument("--kvco-mhz-per-v", type=float, default=None,
-                        help="oscillator gain for a development run; by default it is measured on the pll")
+                        help="oscillator gain for a development run; by default the band is chosen and its gain measured")
     args = parser.parse_args()
 
-    ctx = sim.Context(args.corner, folder=args.dir, temp=args.temp, vdd=args.vdd)
+    ctx = sim.context_from(args)
     if args.include:
         extra = Path(args.include).resolve()
         base = ctx.preamble
         ctx.preamble = lambda: base() + f".include {extra}\n"
     vdd = ctx.vdd
+    sample = bool(ctx.seed)
     figures = {}
-    if args.kvco_mhz_per_v is None:
-        kvco, _ = pll.kvco_measured(ctx, ROOT, pll.band_for(ctx.corner), 0.5 * vdd)
-    else:
-        kvco = args.kvco_mhz_per_v * 1e6
-
-    # pump currents
-    icp_up, icp_dn, mismatch = dc_figures(ctx)
-    figures["icp_up_ua"] = icp_up * 1e6
-    figures["icp_dn_ua"] = icp_dn * 1e6
-    figures["updn_mismatch_pct"] = mismatch
-    for loop, margin in margin_figures(ctx).items():
-        figures[f"{loop}_margin_deg"] = margin
 
     with open(ctx.folder / "pump_bench.txt", "w") as log:
         bench = Bench(ctx, log)
 
         # static phase error at the window ends and centre
-        first = bench.align(0.5 * vdd)
-        guess = first[0] - first[1] / (0.5 * (icp_up + icp_dn))
-        zeros = {"mid": bench.phase_error("mid", 0.5 * vdd, guess, first)}
+        bench.align(0.5 * vdd)
+        zeros = {"mid": bench.phase_error("mid", 0.5 * vdd, 0.0)}
         for key, share in LEVELS:
             if key != "mid":
                 zeros[key] = bench.phase_error(key, share * vdd, zeros["mid"])
         figures["static_phase_error_ps"] = spur.worst([zeros[key] * 1e12 for key, _ in LEVELS])
 
-        # ripple of the locked loop on the filter
-        spurs = []
-        for key, share in LEVELS:
-            data = bench.run_tran(f"spur_{key}", share * vdd, zeros[key] - bench.skew, "filter", SPUR_STOP)
-            amplitude = spur.fundamental_amplitude(data["time"], data["v(vctrl)"], FREF, SPUR_PERIODS)
-            spurs.append(spur.spur_dbc(kvco, amplitude, FREF))
-            log.write(f"spur {key}: ripple {amplitude * 1e3:.3f} mV, {spurs[-1]:.1f} dBc\n")
-            if key == "mid":
-                figures["pfd_reset_ps"] = bench.reset_width(data) * 1e12
-                figures["pump_power_mw"], figures["bias_power_mw"], figures["pfd_power_mw"] = \
-                    power_figures(ctx, data)
-        figures["ref_spur_dbc"] = max(spurs)
-        figures["kvco_mhz_per_v"] = kvco / 1e6
-
-        # start-up from vctrl at ground with the reference leading
-        data = bench.run_tran("startup_held", 0.0, START_LAG - bench.skew, "hold", FIRST_REF + 1.5 * PERIOD)
-        ref, _ = bench.edges(data)
-        plateau = (data["time"] > ref[-1] + 0.3e-9) & (data["time"] < ref[-1] + 0.9e-9)
-        figures["startup_up_ua"] = float(np.mean(data["i(vhold)"][plateau])) * 1e6
-        figures["startup_up_pct"] = figures["startup_up_ua"] / figures["icp_dn_ua"] * 100
-        data = bench.run_tran("startup_filter", 0.0, START_LAG - bench.skew, "filter", FIRST_REF + 3.5 * PERIOD)
-        last = data["time"] > data["time"][-1] - PERIOD
-        figures["startup_vctrl_mv"] = float(np.mean(data["v(vctrl)"][last])) * 1e3
+        # a mismatch sample is judged on the static phase error alone
+        if not sample:
+            figures.update(corner_figures(ctx, bench, log, zeros, args.kvco_mhz_per_v))
 
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.4g}")
+
+
+def corner_figures(ctx, bench, log, zeros, kvco_mhz_per_v):
+    vdd = ctx.vdd
+    icp_up, icp_dn, mismatch = dc_figures(ctx)
+    figures = {"icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6, "updn_mismatch_pct": mismatch}
+    for loop, margin in margin_figures(ctx).items():
+        figures[f"{loop}_margin_deg"] = margin
+
+    # charge of wide pulses, as in acquisition
+    up, down, excursions = [], [], []
+    for key, share in LEVELS:
+        charges, excursion = bench.pulse_charges(key, share * vdd)
+        up.append(charges[0])
+        down.append(charges[1])
+        excursions.append(excursion)
+    figures["charge_up_fc"] = float(np.mean(up)) * 1e15
+    figures["charge_dn_fc"] = float(-np.mean(down)) * 1e15
+    figures["charge_mismatch_pct"] = spur.charge_mismatch(up, down)
+    figures["dump_excursion_mv"] = max(excursions) * 1e3
+
+    # oscillator gain on the band the search would choose
+    if kvco_mhz_per_v is None:
+        band, kvco = choose_band(ctx, log)
+        figures["band_code"] = band
+    else:
+        kvco = kvco_mhz_per_v * 1e6
+    figures["kvco_mhz_per_v"] = kvco / 1e6
+
+    # ripple of the locked loop on the filter
+    spurs = []
+    for key, share in LEVELS:
+        data = bench.run_tran(f"spur_{key}", share * vdd, zeros[key] - bench.skew, "filter", SPUR_STOP)
+        amplitude = spur.fundamental_amplitude(data["time"], data["v(vctrl)"], FREF, SPUR_PERIODS)
+        spurs.append(spur.spur_dbc(kvco, amplitude, FREF))
+        log.write(f"spur {key}: ripple {amplitude * 1e3:.3f} mV, {spurs[-1]:.1f} dBc\n")
+        if key == "mid":
+            figures["pfd_reset_ps"] = bench.reset_width(data) * 1e12
+            figures["pump_power_mw"], figures["bias_power_mw"], figures["pfd_power_mw"] = power_figures(ctx, data)
+    figures["ref_spur_dbc"] = max(spurs)
+
+    # start-up from vctrl at ground with the reference leading
+    data = bench.run_tran("startup_held", 0.0, START_LAG - bench.skew, "hold", FIRST_REF + 1.5 * PERIOD)
+    ref, _ = bench.edges(data)
+    plateau = (data["time"] > ref[-1] + 0.3e-9) & (data["time"] < ref[-1] + 0.9e-9)
+    figures["startup_up_ua"] = float(np.mean(data["i(vhold)"][plateau])) * 1e6
+    figures["startup_up_pct"] = figures["startup_up_ua"] / figures["icp_dn_ua"] * 100
+    data = bench.run_tran("startup_filter", 0.0, START_LAG - bench.skew, "filter", FIRST_REF + 3.5 * PERIOD)
+    last = data["time"] > data["time"][-1] - PERIOD
+    figures["startup_vctrl_mv"] = float(np.mean(data["v(vctrl)"][last])) * 1e3
+    return figures
 
 
 if __name__ == "__main__":

@@ -111,18 +111,85 @@ C {lab_pin.sym} 980 30 0 0 {name=l59 lab=srn}
 C {lab_pin.sym} 980 0 0 0 {name=l60 lab=vss}
 T {replica of M12 at 0.4} 1000 -60 0 0 0.2 0.2 {}
 T {dump output stage} 1260 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=M16 w=10u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 0 {name=l61 lab=dump}
-C {lab_pin.sym} 1260 -200 0 0 {name=l62 lab=dgate}
-C {lab_pin.sym} 1300 -170 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1300 -200 0 0 {name=l64 lab=vss}
-T {sinks the up and dn difference} 1320 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M17 w=52u l=0.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 0 {name=l65 lab=dump}
-C {lab_pin.sym} 1260 0 0 0 {name=l66 lab=vbf}
-C {lab_pin.sym} 1300 -30 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 1300 0 0 0 {name=l68 lab=vdd}
-T {44 uA standing current} 1320 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=M16 w=128u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -230 0 0 {name=l201 lab=dump}
+C {lab_pin.sym} 1260 -200 0 0 {name=l202 lab=ngate}
+C {lab_pin.sym} 1300 -170 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 1300 -200 0 0 {name=l204 lab=vss}
+T {sinks all of up while dn runs, wide for gm at the idle current} 1320 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M17 w=256u l=0.13u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 30 0 0 {name=l205 lab=dump}
+C {lab_pin.sym} 1260 0 0 0 {name=l206 lab=pgate}
+C {lab_pin.sym} 1300 -30 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 1300 0 0 0 {name=l208 lab=vdd}
+T {sources all of dn while up runs, wide for gm at the idle current} 1320 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 200 0 0 {name=M18 w=60u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 230 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 1260 200 0 0 {name=l210 lab=dgate}
+C {lab_pin.sym} 1300 170 0 0 {name=l211 lab=pgate}
+C {lab_pin.sym} 1300 200 0 0 {name=l212 lab=pgate}
+T {level shift from dgate, wide and short so dgate stays off ground at ss cold} 1320 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 400 0 0 {name=M19 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 370 0 0 {name=l213 lab=pgate}
+C {lab_pin.sym} 1260 400 0 0 {name=l214 lab=nfloat}
+C {lab_pin.sym} 1300 430 0 0 {name=l215 lab=ngate}
+C {lab_pin.sym} 1300 400 0 0 {name=l216 lab=vss}
+T {floating pair} 1320 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=M20 w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 630 0 0 {name=l217 lab=ngate}
+C {lab_pin.sym} 1260 600 0 0 {name=l218 lab=pfloat}
+C {lab_pin.sym} 1300 570 0 0 {name=l219 lab=pgate}
+C {lab_pin.sym} 1300 600 0 0 {name=l220 lab=vdd}
+T {floating pair} 1320 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=M21 w=54u l=0.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 830 0 0 {name=l221 lab=pgate}
+C {lab_pin.sym} 1260 800 0 0 {name=l222 lab=vbf}
+C {lab_pin.sym} 1300 770 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 1300 800 0 0 {name=l224 lab=vdd}
+T {pair and follower current} 1320 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=M22 w=14.4u l=0.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 970 0 0 {name=l225 lab=ngate}
+C {lab_pin.sym} 1260 1000 0 0 {name=l226 lab=ibias}
+C {lab_pin.sym} 1300 1030 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 1300 1000 0 0 {name=l228 lab=vss}
+T {pair current} 1320 940 0 0 0.2 0.2 {}
+T {idle current references} 2240 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -200 0 0 {name=M23 w=18u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 -170 0 0 {name=l229 lab=nfloat}
+C {lab_pin.sym} 2240 -200 0 0 {name=l230 lab=vbf}
+C {lab_pin.sym} 2280 -230 0 0 {name=l231 lab=vdd}
+C {lab_pin.sym} 2280 -200 0 0 {name=l232 lab=vdd}
+T {nmos stack current} 2300 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 0 0 0 {name=M24 w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -30 0 0 {name=l233 lab=nfloat}
+C {lab_pin.sym} 2240 0 0 0 {name=l234 lab=nfloat}
+C {lab_pin.sym} 2280 30 0 0 {name=l235 lab=nstack}
+C {lab_pin.sym} 2280 0 0 0 {name=l236 lab=vss}
+T {twice M19, sets the idle with M25} 2300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 200 0 0 {name=M25 w=5.12u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 170 0 0 {name=l237 lab=nstack}
+C {lab_pin.sym} 2240 200 0 0 {name=l238 lab=nstack}
+C {lab_pin.sym} 2280 230 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 2280 200 0 0 {name=l240 lab=vss}
+T {M16 at 1/25, sets its idle current} 2300 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 400 0 0 {name=M26 w=10.24u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 430 0 0 {name=l241 lab=pstack}
+C {lab_pin.sym} 2240 400 0 0 {name=l242 lab=pstack}
+C {lab_pin.sym} 2280 370 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 2280 400 0 0 {name=l244 lab=vdd}
+T {M17 at 1/25, sets its idle current} 2300 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 600 0 0 {name=M27 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 630 0 0 {name=l245 lab=pfloat}
+C {lab_pin.sym} 2240 600 0 0 {name=l246 lab=pfloat}
+C {lab_pin.sym} 2280 570 0 0 {name=l247 lab=pstack}
+C {lab_pin.sym} 2280 600 0 0 {name=l248 lab=vdd}
+T {twice M20, sets the idle with M26} 2300 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 800 0 0 {name=M28 w=14.4u l=0.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 770 0 0 {name=l249 lab=pfloat}
+C {lab_pin.sym} 2240 800 0 0 {name=l250 lab=ibias}
+C {lab_pin.sym} 2280 830 0 0 {name=l251 lab=vss}
+C {lab_pin.sym} 2280 800 0 0 {name=l252 lab=vss}
+T {pmos stack current} 2300 740 0 0 0.2 0.2 {}
 T {compensation} 1580 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=C1 w=42u l=42u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 0 {name=l69 lab=vbp}
@@ -159,3 +226,15 @@ C {devices/parax_cap.sym} 1920 600 0 0 {name=Cw10 gnd=vss value=5f m=1}
 C {lab_pin.sym} 1920 590 0 0 {name=l84 lab=ibias}
 C {devices/parax_cap.sym} 1920 800 0 0 {name=Cw11 gnd=vss value=2f m=1}
 C {lab_pin.sym} 1920 790 0 0 {name=l85 lab=dgate}
+C {devices/parax_cap.sym} 2560 -200 0 0 {name=Cw12 gnd=vss value=5f m=1}
+C {lab_pin.sym} 2560 -210 0 0 {name=l253 lab=ngate}
+C {devices/parax_cap.sym} 2560 0 0 0 {name=Cw13 gnd=vss value=5f m=1}
+C {lab_pin.sym} 2560 -10 0 0 {name=l254 lab=pgate}
+C {devices/parax_cap.sym} 2560 200 0 0 {name=Cw14 gnd=vss value=2f m=1}
+C {lab_pin.sym} 2560 190 0 0 {name=l255 lab=nfloat}
+C {devices/parax_cap.sym} 2560 400 0 0 {name=Cw15 gnd=vss value=2f m=1}
+C {lab_pin.sym} 2560 390 0 0 {name=l256 lab=pfloat}
+C {devices/parax_cap.sym} 2560 600 0 0 {name=Cw16 gnd=vss value=1f m=1}
+C {lab_pin.sym} 2560 590 0 0 {name=l257 lab=nstack}
+C {devices/parax_cap.sym} 2560 800 0 0 {name=Cw17 gnd=vss value=1f m=1}
+C {lab_pin.sym} 2560 790 0 0 {name=l258 lab=pstack}

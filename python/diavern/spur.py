@@ -1,4 +1,4 @@
-"""Reference spur and static phase error arithmetic for the pump bench."""
+"""Arithmetic of the pump bench: reference spur, static phase error, pulse charge and band choice."""
 
 import numpy as np
 
@@ -115,3 +115,83 @@ def phase_margin(frequency, gain):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     margin = 180 + phase[k - 1] + share * (phase[k] - phase[k - 1])
     return float(crossover), float(margin)
+
+
+def _finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise SpurError(f"{name} must be a non-empty list of finite values")
+    return values
+
+
+def charge_mismatch(up, down):
+    """Largest difference, in percent of their mean, between the charge of an UP pulse and that
+    of a DN pulse of the same width, over pairs measured at several control levels.
+
+    up holds the charge each UP pulse put into vctrl, which must be positive, and down that of
+    each DN pulse, which must be negative."""
+    up = _finite("up charges", up)
+    down = _finite("dn charges", down)
+    if up.shape != down.shape:
+        raise SpurError(f"{up.size} UP charges against {down.size} DN charges")
+    if np.any(up <= 0) or np.any(down >= 0):
+        raise SpurError("an UP charge is not positive or a DN charge is not negative")
+    return float(np.max(200 * np.abs(up + down) / (up - down)))
+
+
+def band_estimate(codes, frequencies, target):
+    """Fractional band code at which the oscillator reaches target, from a few codes at one control level.
+
+    The bank adds capacitance in equal steps, so 1/f^2 is fitted as a straight line in the code."""
+    codes = _finite("codes", codes)
+    frequencies = _finite("frequencies", frequencies)
+    if codes.shape != frequencies.shape or codes.size < 2 or np.ptp(codes) == 0:
+        raise SpurError("need a frequency for each of at least two different codes")
+    if np.any(frequencies <= 0) or not target > 0:
+        raise SpurError("frequencies and target must be positive")
+    order = np.argsort(codes)
+    if np.any(np.diff(frequencies[order]) >= 0):
+        raise SpurError("frequency does not fall as the code rises")
+    slope, intercept = np.polyfit(codes, frequencies ** -2.0, 1)
+    return float((target ** -2.0 - intercept) / slope)
+
+
+def nearest_code(codes, frequencies, target):
+    """Code whose frequency lies nearest target, which must lie within the frequencies swept."""
+    codes = _finite("codes", codes)
+    frequencies = _finite("frequencies", frequencies)
+    if codes.shape != frequencies.shape or codes.size < 2:
+        raise SpurError("need a frequency for each of at least two codes")
+    if not frequencies.min() <= target <= frequencies.max():
+        raise SpurError(f"{target:.4g} Hz lies outside the {frequencies.min():.4g} to {frequencies.max():.4g} Hz swept")
+    return int(codes[np.argmin(np.abs(frequencies - target))])
+
+
+def window_frequencies(edges, windows):
+    """Mean frequency of the same-direction edges inside each (start, stop) window."""
+    edges = _finite("edges", edges)
+    if np.any(np.diff(edges) <= 0):
+        raise SpurError("edge times do not rise")
+    if len(windows) == 0:
+        raise SpurError("no window to measure in")
+    frequencies = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 3:
+            raise SpurError(f"{inside.size} edges between {start:.4g} and {stop:.4g} s, at least 3 needed")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def alternating_gain(frequencies, step):
+    """Gain in Hz/V from four frequencies measured at a control level less, plus, less and plus
+    step in turn.
+
+    The weights -1, 3, -3, 1 cancel any drift up to a quadratic in time, such as the
+    amplitude still settling after the oscillator's start."""
+    frequencies = _finite("frequencies", frequencies)
+    if frequencies.size != 4:
+        raise SpurError(f"{frequencies.size} frequencies, 4 needed")
+    if not step > 0:
+        raise SpurError("the control step must be positive")
+    return float(np.dot([-1, 3, -3, 1], frequencies) / (8 * step))
