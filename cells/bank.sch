@@ -303,14 +303,14 @@ C {lab_pin.sym} 3860 -30 0 0 {name=l149 lab=vbl}
 C {lab_pin.sym} 3860 0 0 0 {name=l150 lab=vbl}
 T {replica, 12 uA/um lets the lower edge rise with temperature} 3880 -60 0 0 0.2 0.2 {}
 T {fixed capacitance, plates crossed for symmetry} 4140 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 4160 -200 0 0 {name=CFA w=14.87u l=14.87u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4160 -200 0 0 {name=CFA w=11u l=11u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 4160 -230 0 0 {name=l151 lab=outp}
 C {lab_pin.sym} 4160 -170 0 0 {name=l152 lab=outn}
-T {sets 3.52 GHz at code 0} 4200 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4160 0 0 0 {name=CFB w=14.87u l=14.87u m=1 model=cap_cmim spiceprefix=X}
+T {3.53 GHz at code 0 with the 384 um pair} 4200 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4160 0 0 0 {name=CFB w=11u l=11u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 4160 -30 0 0 {name=l153 lab=outn}
 C {lab_pin.sym} 4160 30 0 0 {name=l154 lab=outp}
-T {sets 3.52 GHz at code 0} 4200 -60 0 0 0.2 0.2 {}
+T {3.53 GHz at code 0 with the 384 um pair} 4200 -60 0 0 0.2 0.2 {}
 T {wire loads} 4460 -340 0 0 0.3 0.3 {}
 C {devices/parax_cap.sym} 4480 -200 0 0 {name=Cw1 gnd=vss value=10f m=1}
 C {lab_pin.sym} 4480 -210 0 0 {name=l155 lab=outp}

@@ -18,7 +18,7 @@ xdump dump vctrl dgate ibias_dump vdd vss pump_amp
 xlf vctrl vpre pre_en pre_enb vdd vss filter
 
 * oscillator: core, coil with its centre tap on vdd, bank and varactors
-xvco outp outn itail vdd vss vco
+xvco outp outn itail band4 band3 band2 band1 band0 vdd vss vco
 xcoil outp outn vdd vss coil
 xbank outp outn vctrl band4 band3 band2 band1 band0 vdd vss bank
 

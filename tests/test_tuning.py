@@ -213,3 +213,163 @@ def test_ramp_capacitance_raises_without_a_ramp_or_an_oscillation():
         tuning.ramp_capacitance(time, current, volts, positive, negative, (18e-9, 22e-9), (6e-9, 10e-9))
     with pytest.raises(MeasureError):
         tuning.ramp_capacitance(time[:-1], current, volts, positive, negative, (6e-9, 10e-9), (18e-9, 22e-9))
+
+
+def kicked_tank(growth, freq=3.0e9, start=1e-3, limit=0.3, stop=16e-9, step=5e-12):
+    """Tank nodes after a kick: the envelope grows or decays at growth per second, up to limit."""
+    time = np.arange(0, stop, step)
+    envelope = np.minimum(start * np.exp(growth * time), limit)
+    wave = envelope * np.sin(2 * np.pi * freq * time)
+    return time, 1.2 + wave / 2, 1.2 - wave / 2
+
+
+def test_cycle_amplitudes_of_a_steady_tone():
+    time, positive, negative = kicked_tank(0.0, start=0.25)
+    peaks = tuning.cycle_amplitudes(time, positive, negative, 2e-9, 6e-9)
+    assert peaks.size == 11
+    assert peaks == pytest.approx(np.full(11, 0.25), rel=1e-3)
+    flat = np.full_like(time, 1.2)
+    assert tuning.cycle_amplitudes(time, flat, flat, 2e-9, 6e-9).size == 0
+
+
+def test_a_live_oscillator_is_told_from_a_ringing_tank():
+    kick, window = (0.0, 0.6e-9), (6e-9, 8e-9)
+    assert tuning.oscillates(*kicked_tank(1.5e9), kick, window)
+    assert tuning.oscillates(*kicked_tank(0.0), kick, window)
+    # ringing down at the loss of a tank with Q 10: a frequency would still read from it
+    dead = kicked_tank(-np.pi * 3.0e9 / 10)
+    assert tuning.frequency(dead[0], dead[1], dead[2], *window) == pytest.approx(3.0e9, rel=1e-3)
+    assert not tuning.oscillates(*dead, kick, window)
+    # a tank that swings far more than the kick left but halves across the window
+    time, positive, negative = kicked_tank(0.0)
+    envelope = np.interp(time, [0, 1e-9, 6e-9, 8e-9], [1e-3, 0.3, 0.3, 0.15])
+    wave = envelope * np.sin(2 * np.pi * 3.0e9 * time)
+    assert not tuning.oscillates(time, 1.2 + wave / 2, 1.2 - wave / 2, kick, window)
+    assert tuning.oscillates(time, 1.2 + wave / 2, 1.2 - wave / 2, kick, (5e-9, 6e-9))
+    time, positive, _ = kicked_tank(0.0)
+    flat = np.full_like(time, 1.2)
+    assert not tuning.oscillates(time, flat + 1e-3 * (time < 0.5e-9), flat, kick, window)
+
+
+def test_oscillates_rejects_a_garbled_run():
+    time, positive, negative = kicked_tank(1.5e9)
+    with pytest.raises(MeasureError):
+        tuning.oscillates(time[:-1], positive, negative, (0.0, 0.6e-9), (6e-9, 8e-9))
+    with pytest.raises(MeasureError):
+        tuning.oscillates(time, positive, negative, (6e-9, 8e-9), (0.0, 0.6e-9))
+    bad = positive.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        tuning.oscillates(time, bad, negative, (0.0, 0.6e-9), (6e-9, 8e-9))
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(MeasureError):
+        tuning.oscillates(time, flat, flat, (0.0, 0.6e-9), (6e-9, 8e-9))
+
+
+def admittances(negative, loss=3e-3, inductance=2e-9, capacitance=1.2e-12, pair_capacitance=0.3e-12):
+    frequency = np.linspace(2.4e9, 4.0e9, 41)
+    omega = 2 * np.pi * frequency
+    pair = -negative + 1j * omega * pair_capacitance
+    tank = loss + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+    return frequency, tank + pair, pair
+
+
+def test_startup_margin_of_a_known_tank():
+    resonance = 1 / (2 * np.pi * np.sqrt(2e-9 * 1.5e-12))
+    for negative, expected in ((6e-3, 2.0), (3e-3, 1.0), (1.5e-3, 0.5)):
+        margin, found = tuning.startup_margin(*admittances(negative))
+        assert margin == pytest.approx(expected, rel=1e-6)
+        assert found == pytest.approx(resonance, rel=2e-3)
+
+
+def test_startup_margin_sign_and_swapped_inputs():
+    frequency, total, pair = admittances(-6e-3)
+    margin, _ = tuning.startup_margin(frequency, total, pair)
+    assert margin == pytest.approx(-2.0)
+    frequency, total, pair = admittances(6e-3)
+    with pytest.raises(MeasureError):
+        tuning.startup_margin(frequency, pair, total)
+
+
+def test_startup_margin_rejects_a_missing_resonance_or_garbled_sweep():
+    frequency, total, pair = admittances(6e-3)
+    with pytest.raises(MeasureError):
+        tuning.startup_margin(frequency[:10], total[:10], pair[:10])
+    with pytest.raises(MeasureError):
+        tuning.startup_margin(frequency[::-1], total[::-1], pair[::-1])
+    with pytest.raises(MeasureError):
+        tuning.startup_margin(frequency, total[:-1], pair)
+    bad = total.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        tuning.startup_margin(frequency, bad, pair)
+    # a loss taken up entirely by the pair leaves no tank loss to compare with
+    with pytest.raises(MeasureError):
+        tuning.startup_margin(frequency, total - 3e-3, pair)
+
+
+def divided(ratios, period=1 / 3.2e9, delay=130e-12, start=2e-9):
+    """Tank crossings and the divided edges of a divider taking the given ratios in turn."""
+    tank = start + period * np.arange(sum(ratios) + 80)
+    index = np.concatenate(([0], np.cumsum(ratios))) + 10
+    return tank, tank[index] + delay
+
+
+def test_feedback_counts_of_a_divider_by_32():
+    tank, feedback = divided([32, 32, 32])
+    assert list(tuning.feedback_counts(tank, feedback)) == [32, 32, 32]
+    assert tuning.divides_by(tuning.feedback_counts(tank, feedback), 32)
+    # a delay that puts every feedback edge on a tank crossing, with a little jitter
+    tank, feedback = divided([32, 32, 32], delay=0.0)
+    feedback = feedback + np.array([0.3e-12, -0.3e-12, 0.2e-12, -0.2e-12])
+    assert list(tuning.feedback_counts(tank, feedback)) == [32, 32, 32]
+
+
+def test_feedback_counts_find_a_miscount_in_either_order():
+    for ratios in ([32, 48], [48, 32]):
+        tank, feedback = divided(ratios)
+        counts = tuning.feedback_counts(tank, feedback)
+        assert sorted(counts) == [32, 48]
+        assert not tuning.divides_by(counts, 32)
+    tank, feedback = divided([48, 48])
+    assert list(tuning.feedback_counts(tank, feedback)) == [48, 48]
+    assert tuning.divides_by(tuning.feedback_counts(tank, feedback), 48)
+
+
+def test_feedback_counts_without_a_whole_period_or_with_garbled_edges():
+    tank, feedback = divided([32])
+    assert tuning.feedback_counts(tank, feedback[:1]).size == 0
+    assert not tuning.divides_by(tuning.feedback_counts(tank, feedback[:1]), 32)
+    assert not tuning.divides_by([], 32)
+    with pytest.raises(MeasureError):
+        tuning.feedback_counts(tank, feedback[::-1])
+    with pytest.raises(MeasureError):
+        tuning.feedback_counts(tank[40:], feedback)
+    bad = feedback.copy()
+    bad[0] = np.nan
+    with pytest.raises(MeasureError):
+        tuning.feedback_counts(tank, bad)
+
+
+def test_tank_swings_about_the_mean_of_whole_cycles():
+    time = np.arange(0, 10e-9, 2e-12)
+    phase = 2 * np.pi * 3.1e9 * time
+    # a second harmonic puts the downward peak 0.48 and the upward 0.40 from 1.2 V
+    wave = 0.44 * np.sin(phase) + 0.04 * np.cos(2 * phase)
+    positive, negative = 1.2 + wave, 1.2 - 0.5 * wave
+    for stop in (6.0e-9, 6.1e-9, 6.25e-9):
+        first, second = tuning.tank_swings(time, positive, negative, 2e-9, stop)
+        assert first == pytest.approx(0.48, abs=1e-3)
+        assert second == pytest.approx(0.24, abs=1e-3)
+    assert tuning.tank_swings(time, negative, positive, 2e-9, 6e-9) == pytest.approx((0.24, 0.48), abs=1e-3)
+    # the mean of a window that ends inside a cycle reads the same node 6 mV high
+    assert tuning.peak_swing(time, positive, 2e-9, 6.0e-9) > 0.485
+
+
+def test_tank_swings_need_a_whole_cycle():
+    time = np.arange(0, 10e-9, 2e-12)
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(MeasureError):
+        tuning.tank_swings(time, flat, flat, 2e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        tuning.tank_swings(time[:-1], flat, flat, 2e-9, 6e-9)

@@ -2,6 +2,7 @@
 """Datasheet plots from the run folders of the vco and loop benches."""
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
@@ -18,7 +19,7 @@ import numpy as np  # noqa: E402
 
 import loop  # noqa: E402
 import vco  # noqa: E402
-from diavern import measure, sim, tuning  # noqa: E402
+from diavern import measure, sim  # noqa: E402
 
 
 def tuning_curves(folders, labels, output, run):
@@ -27,11 +28,16 @@ def tuning_curves(folders, labels, output, run):
         log = (Path(folder) / "vco.log").read_text()
         low, high = (float(value) for value in re.search(r"^window (\S+) (\S+)", log, re.M).groups())
         volts = np.array([low, (low + high) / 2, high])
-        for code in range(vco.CODES):
-            data = sim.read_wrdata(Path(folder) / f"code_{code:02d}.txt", ["v(outp)", "v(outn)"])
-            freqs = [tuning.frequency(data["time"], data["v(outp)"], data["v(outn)"], *window) / 1e9
-                     for window in vco.band_windows()]
-            axes.plot(volts, freqs, color=colour, linewidth=0.8, label=label if code == 0 else None)
+        with open(Path(folder) / "bands.csv") as handle:
+            bands = list(csv.DictReader(handle))
+        if len(bands) != vco.CODES:
+            raise SystemExit(f"{folder}: {len(bands)} bands in bands.csv, expected {vco.CODES}")
+        # a band that did not oscillate after its kick has no tuning curve
+        for band in bands:
+            if band["live"] != "1":
+                continue
+            freqs = [float(band[key]) for key in ("f_low_ghz", "f_mid_ghz", "f_high_ghz")]
+            axes.plot(volts, freqs, color=colour, linewidth=0.8, label=label if band["code"] == "0" else None)
     axes.axhspan(3.12, 3.28, color="0.85", zorder=0, label="3.12 to 3.28 GHz")
     axes.set_xlabel("vctrl across the control window (V)")
     axes.set_ylabel("oscillator frequency (GHz)")

@@ -54,6 +54,25 @@ def peak_swing(time, values, start, stop):
     return float(max(values.max() - mean, mean - values.min()))
 
 
+def tank_swings(time, positive, negative, start, stop):
+    """Peak swing of each tank node about its own mean, over the whole cycles in [start, stop].
+
+    The cycles run between the first and the last rising zero crossing of positive - negative,
+    because the mean of a window that ends inside a cycle is pulled towards the part it holds."""
+    time, diff = _differential(time, positive, negative)
+    edges = crossings(time, diff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError(f"no whole tank cycle between {start} and {stop}")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    swings = []
+    for values in (positive, negative):
+        values = np.asarray(values, dtype=float)
+        centre = _integral(time, values, edges[0], edges[-1]) / (edges[-1] - edges[0])
+        swings.append(float(max(values[inside].max() - centre, centre - values[inside].min())))
+    return tuple(swings)
+
+
 def _bands(*arrays):
     arrays = [np.asarray(a, dtype=float) for a in arrays]
     size = arrays[0].size
@@ -180,3 +199,116 @@ def ramp_capacitance(time, current, volts, positive, negative, before, after):
     if abs(v_stop - v_start) < 1e-3:
         raise MeasureError("the control voltage did not move during the ramp")
     return _integral(time, current, start, stop) / (v_stop - v_start)
+
+
+def _differential(time, positive, negative):
+    time = np.asarray(time, dtype=float)
+    diff = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    if time.ndim != 1 or time.shape != diff.shape or time.size < 4:
+        raise MeasureError("time and tank waveforms must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(diff))):
+        raise MeasureError("tank waveform holds a non-finite sample")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, diff
+
+
+def cycle_amplitudes(time, positive, negative, start, stop):
+    """Peak of |positive - negative| in each whole cycle between rising zero crossings in [start, stop].
+
+    A tank without two crossings in the window has no whole cycle and gives an empty array."""
+    time, diff = _differential(time, positive, negative)
+    if not stop > start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    edges = crossings(time, diff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    peaks = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= second)
+        if not np.any(inside):
+            raise MeasureError("a cycle holds no sample")
+        peaks.append(np.abs(diff[inside]).max())
+    return np.array(peaks)
+
+
+def oscillates(time, positive, negative, kick, window, hold=0.8):
+    """True when the tank still oscillates in window after the kick that started it.
+
+    kick is the (start, stop) span just after the kick, whose peak differential swing is the
+    reference. Every whole cycle in window must swing at least hold times that much, and the
+    last cycle at least hold times the first, so that a tank ringing down from the kick reads
+    false."""
+    time, diff = _differential(time, positive, negative)
+    if not (kick[0] < kick[1] <= window[0] < window[1]):
+        raise MeasureError("the kick span must come before the window")
+    inside = (time >= kick[0]) & (time <= kick[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than 2 samples in the kick span")
+    reference = np.abs(diff[inside]).max()
+    if reference <= 0:
+        raise MeasureError("the kick left no swing on the tank")
+    peaks = cycle_amplitudes(time, positive, negative, *window)
+    if peaks.size < 2:
+        return False
+    return bool(peaks.min() >= hold * reference and peaks[-1] >= hold * peaks[0])
+
+
+def startup_margin(frequency, total, pair):
+    """Small-signal start-up margin of a cross-coupled pair on its tank, and the resonance.
+
+    total is the differential admittance of the whole tank with the pair, pair that of the pair
+    alone, both complex over ascending frequencies. At the resonance, where the susceptance of
+    total rises through zero, the margin is the pair's negative conductance over the loss
+    conductance of the rest. A pair that adds conductance gives a negative margin."""
+    frequency = np.asarray(frequency, dtype=float)
+    total = np.asarray(total, dtype=complex)
+    pair = np.asarray(pair, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or total.shape != frequency.shape or pair.shape != frequency.shape:
+        raise MeasureError("frequency and admittances must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(total)) and np.all(np.isfinite(pair))):
+        raise MeasureError("admittance holds a non-finite point")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must ascend")
+    susceptance = total.imag
+    rises = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if rises.size != 1:
+        raise MeasureError(f"{rises.size} resonances in the sweep, expected one")
+    k = rises[0]
+    share = -susceptance[k] / (susceptance[k + 1] - susceptance[k])
+    resonance = frequency[k] + share * (frequency[k + 1] - frequency[k])
+    negative = -np.interp(resonance, frequency, pair.real)
+    loss = np.interp(resonance, frequency, total.real - pair.real)
+    if not loss > 0:
+        raise MeasureError(f"tank loss conductance {loss} is not positive")
+    return float(negative / loss), float(resonance)
+
+
+def feedback_counts(tank, feedback):
+    """Tank cycles between consecutive feedback edges of one direction.
+
+    tank holds the rising zero crossings of the tank, feedback the edges of one direction of
+    the divided clock, both in s. The divider's delay can put a feedback edge on a tank
+    crossing, so the feedback edges are first shifted together to lie midway between tank
+    crossings on average."""
+    tank = np.asarray(tank, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    for name, edges in (("tank", tank), ("feedback", feedback)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"{name} edges must be increasing finite times")
+    if feedback.size < 2:
+        return np.zeros(0, dtype=int)
+    if tank.size < 2 or tank[0] > feedback[0] or tank[-1] < feedback[-1]:
+        raise MeasureError("tank crossings do not span the feedback edges")
+    index = np.clip(np.searchsorted(tank, feedback, side="right") - 1, 0, tank.size - 2)
+    period = tank[index + 1] - tank[index]
+    angle = 2 * np.pi * (feedback - tank[index]) / period
+    phase = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi)
+    shifted = feedback + ((0.5 - phase + 0.5) % 1.0 - 0.5) * np.median(period)
+    shifted = shifted[(shifted >= tank[0]) & (shifted <= tank[-1])]
+    return np.diff(np.searchsorted(tank, shifted))
+
+
+def divides_by(counts, ratio):
+    """True when at least one whole feedback period was seen and every one held ratio cycles."""
+    counts = np.asarray(counts)
+    return bool(counts.size > 0 and np.all(counts == ratio))
