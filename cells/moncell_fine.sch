@@ -62,7 +62,7 @@ T {switch per unit, low r against the load} 40 1140 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 320 -200 0 0 {name=C3 gnd=vss value=0.5f m=1}
 C {lab_pin.sym} 320 -210 0 0 {name=l27 lab=rsel1}
 T {local} 360 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M7 w=0.5u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M7 w=0.51u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l28 lab=rx1}
 C {lab_pin.sym} 300 0 0 0 {name=l29 lab=nr}
 C {lab_pin.sym} 340 30 0 0 {name=l30 lab=rx1}
@@ -74,9 +74,9 @@ C {lab_pin.sym} 300 200 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 340 230 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 340 200 0 0 {name=l35 lab=vss}
 T {switch per unit, low r against the load} 360 140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 320 400 0 0 {name=C4 gnd=vss value=0.5f m=1}
+C {devices/parax_cap.sym} 320 400 0 0 {name=C4 gnd=vss value=2.4f m=1}
 C {lab_pin.sym} 320 390 0 0 {name=l36 lab=rx1}
-T {local} 360 340 0 0 0.2 0.2 {}
+T {local, strap over its units} 360 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=M9 w=0.5u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 570 0 0 {name=l37 lab=rx2}
 C {lab_pin.sym} 300 600 0 0 {name=l38 lab=nr}
@@ -89,39 +89,39 @@ C {lab_pin.sym} 300 800 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 340 830 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 340 800 0 0 {name=l44 lab=vss}
 T {switch per unit, low r against the load} 360 740 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 320 1000 0 0 {name=C5 gnd=vss value=0.5f m=1}
+C {devices/parax_cap.sym} 320 1000 0 0 {name=C5 gnd=vss value=1.2f m=1}
 C {lab_pin.sym} 320 990 0 0 {name=l45 lab=rx2}
-T {local} 360 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {local, strap over its units} 360 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=M11 w=0.28u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1170 0 0 {name=l46 lab=rx3}
 C {lab_pin.sym} 300 1200 0 0 {name=l47 lab=nr}
 C {lab_pin.sym} 340 1230 0 0 {name=l48 lab=rx3}
 C {lab_pin.sym} 340 1200 0 0 {name=l49 lab=vss}
 T {off, matches trim bit} 360 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -200 0 0 {name=M12 w=0.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -200 0 0 {name=M12 w=0.16u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -230 0 0 {name=l50 lab=rx3}
 C {lab_pin.sym} 620 -200 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 660 -170 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 660 -200 0 0 {name=l53 lab=vss}
 T {switch per unit, low r against the load} 680 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 640 0 0 0 {name=C6 gnd=vss value=0.5f m=1}
+C {devices/parax_cap.sym} 640 0 0 0 {name=C6 gnd=vss value=0.45f m=1}
 C {lab_pin.sym} 640 -10 0 0 {name=l54 lab=rx3}
-T {local} 680 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=M13 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {local, strap over its units} 680 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=M13 w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 170 0 0 {name=l55 lab=rx4}
 C {lab_pin.sym} 620 200 0 0 {name=l56 lab=nr}
 C {lab_pin.sym} 660 230 0 0 {name=l57 lab=rx4}
 C {lab_pin.sym} 660 200 0 0 {name=l58 lab=vss}
 T {off, matches trim bit} 680 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=M14 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=M14 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 370 0 0 {name=l59 lab=rx4}
 C {lab_pin.sym} 620 400 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 660 430 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 660 400 0 0 {name=l62 lab=vss}
 T {switch per unit, low r against the load} 680 340 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 640 600 0 0 {name=C7 gnd=vss value=0.5f m=1}
+C {devices/parax_cap.sym} 640 600 0 0 {name=C7 gnd=vss value=0.15f m=1}
 C {lab_pin.sym} 640 590 0 0 {name=l63 lab=rx4}
-T {local} 680 540 0 0 0.2 0.2 {}
+T {local, strap over its units} 680 540 0 0 0.2 0.2 {}
 T {sig path} 940 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -200 0 0 {name=M15 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -170 0 0 {name=l64 lab=ns}
@@ -168,66 +168,66 @@ T {switch per unit, low r against the load} 1000 1140 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1280 -200 0 0 {name=C13 gnd=vss value=0.5f m=1}
 C {lab_pin.sym} 1280 -210 0 0 {name=l90 lab=ssel0}
 T {local} 1320 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M21 w=0.5u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M21 w=0.51u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l91 lab=strim3}
 C {lab_pin.sym} 1260 0 0 0 {name=l92 lab=ns}
 C {lab_pin.sym} 1300 30 0 0 {name=l93 lab=strim3}
 C {lab_pin.sym} 1300 0 0 0 {name=l94 lab=vss}
-T {trim bit 3, 0.2 step unit} 1320 -60 0 0 0.2 0.2 {}
+T {trim bit 3, sixteen half units, width for twice bit 2} 1320 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=M22 w=0.3u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l95 lab=strim3}
 C {lab_pin.sym} 1260 200 0 0 {name=l96 lab=trim3}
 C {lab_pin.sym} 1300 230 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1300 200 0 0 {name=l98 lab=vss}
 T {switch per unit, low r against the load} 1320 140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1280 400 0 0 {name=C14 gnd=vss value=0.5f m=1}
+C {devices/parax_cap.sym} 1280 400 0 0 {name=C14 gnd=vss value=2.4f m=1}
 C {lab_pin.sym} 1280 390 0 0 {name=l99 lab=strim3}
-T {local} 1320 340 0 0 0.2 0.2 {}
+T {local, strap over its units} 1320 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=M23 w=0.5u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 570 0 0 {name=l100 lab=strim2}
 C {lab_pin.sym} 1260 600 0 0 {name=l101 lab=ns}
 C {lab_pin.sym} 1300 630 0 0 {name=l102 lab=strim2}
 C {lab_pin.sym} 1300 600 0 0 {name=l103 lab=vss}
-T {trim bit 2, 0.2 step unit} 1320 540 0 0 0.2 0.2 {}
+T {trim bit 2, eight half units} 1320 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 800 0 0 {name=M24 w=0.3u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 770 0 0 {name=l104 lab=strim2}
 C {lab_pin.sym} 1260 800 0 0 {name=l105 lab=trim2}
 C {lab_pin.sym} 1300 830 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 1300 800 0 0 {name=l107 lab=vss}
 T {switch per unit, low r against the load} 1320 740 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1280 1000 0 0 {name=C15 gnd=vss value=0.5f m=1}
+C {devices/parax_cap.sym} 1280 1000 0 0 {name=C15 gnd=vss value=1.2f m=1}
 C {lab_pin.sym} 1280 990 0 0 {name=l108 lab=strim2}
-T {local} 1320 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=M25 w=0.5u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {local, strap over its units} 1320 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=M25 w=0.28u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1170 0 0 {name=l109 lab=strim1}
 C {lab_pin.sym} 1260 1200 0 0 {name=l110 lab=ns}
 C {lab_pin.sym} 1300 1230 0 0 {name=l111 lab=strim1}
 C {lab_pin.sym} 1300 1200 0 0 {name=l112 lab=vss}
-T {trim bit 1, 0.2 step unit} 1320 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M26 w=0.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 1, three half units, so that two cells step by one} 1320 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M26 w=0.16u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l113 lab=strim1}
 C {lab_pin.sym} 1580 -200 0 0 {name=l114 lab=trim1}
 C {lab_pin.sym} 1620 -170 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1620 -200 0 0 {name=l116 lab=vss}
 T {switch per unit, low r against the load} 1640 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1600 0 0 0 {name=C16 gnd=vss value=0.5f m=1}
+C {devices/parax_cap.sym} 1600 0 0 0 {name=C16 gnd=vss value=0.45f m=1}
 C {lab_pin.sym} 1600 -10 0 0 {name=l117 lab=strim1}
-T {local} 1640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M27 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {local, strap over its units} 1640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M27 w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l118 lab=strim0}
 C {lab_pin.sym} 1580 200 0 0 {name=l119 lab=ns}
 C {lab_pin.sym} 1620 230 0 0 {name=l120 lab=strim0}
 C {lab_pin.sym} 1620 200 0 0 {name=l121 lab=vss}
-T {trim bit 0, 0.2 step unit} 1640 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M28 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bit 0, one half unit, 0.09 step} 1640 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M28 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l122 lab=strim0}
 C {lab_pin.sym} 1580 400 0 0 {name=l123 lab=trim0}
 C {lab_pin.sym} 1620 430 0 0 {name=l124 lab=vss}
 C {lab_pin.sym} 1620 400 0 0 {name=l125 lab=vss}
 T {switch per unit, low r against the load} 1640 340 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1600 600 0 0 {name=C17 gnd=vss value=0.5f m=1}
+C {devices/parax_cap.sym} 1600 600 0 0 {name=C17 gnd=vss value=0.15f m=1}
 C {lab_pin.sym} 1600 590 0 0 {name=l126 lab=strim0}
-T {local} 1640 540 0 0 0.2 0.2 {}
+T {local, strap over its units} 1640 540 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1600 800 0 0 {name=C30 gnd=vss value=1f m=1}
 C {lab_pin.sym} 1600 790 0 0 {name=l127 lab=sel1}
 T {static code line} 1640 740 0 0 0.2 0.2 {}

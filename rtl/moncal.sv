@@ -7,8 +7,10 @@ module moncal #(
     // cycles that busy stays high on the run codes at either end, so that no reading straddles
     // a change of codes
     parameter int HOLD = 3,
-    // trim steps from mid-scale that a null may take before the comparator's code takes a step
-    parameter int ZONE = 4
+    // trim steps from mid-scale that a null may take before the comparator's code takes a
+    // step, and the same for a pair of fine cells in fine bit-0 units
+    parameter int ZONE = 4,
+    parameter int PAIR_ZONE = 8
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -26,7 +28,9 @@ module moncal #(
 
     localparam int CELLS = 45;
     localparam int COMPARATORS = 16;
-    localparam int TRIAL = SETTLE + SAMPLES - 1;
+    // A trial ends one cycle after its last sample, so that the decision uses registered bits
+    // only. The bits come from the falling-edge capture, half a cycle before the rising edge.
+    localparam int TRIAL = SETTLE + SAMPLES;
     localparam logic [3:0] TRIM_MID = 4'd8;
     localparam logic [2:0] CODE_MID = 3'd4;
     localparam logic [1:0] SEL_OFF = 2'b00, SEL_SIG = 2'b01, SEL_REF = 2'b10;
@@ -37,8 +41,8 @@ module moncal #(
         ENTRY,         // busy on the run codes, so that readings stop before any code moves
         NULL,          // step 1: the trim of the cell or cells ahead, then the comparator's code
         MATCH,         // step 2: coarse difference against c1 reversed
-        SPAN_COARSE,   // step 3: the line's four trims together
-        SPAN_FINE,     // step 3: one trim at a time
+        SPAN_COARSE,   // step 3: a bit-2 step in each half of the line at a time
+        SPAN_FINE,     // step 3: halving the bracket down to one bit-0 step
         CENTRE_LOW,    // step 4: the -1 threshold one step nearer, f5_1 off
         CENTRE_HIGH,   // step 4: the +1 threshold one step nearer, o1 off
         CENTRE_MOVE,   // step 4: to the mean of the two
@@ -57,8 +61,48 @@ module moncal #(
     logic [3:0] timer;
     logic [2:0] ones;
 
-    // knob of the present search: up to four cells stepped in turn (slot), and the comparator watched
-    logic [CELLS-1:0] in_group, up_hit, down_hit, at_top, at_bottom;
+    // Fine trim bits 1 and 0 weigh 3 and 1 of bit 0 and bit 2 weighs 8, so the codes of two
+    // fine cells together step evenly in bit-0 units. A pair of fine cells is searched by its
+    // position in those units from both cells at mid-scale: bits 3 and 2 take whole multiples
+    // of 8 in turn and bits 1 and 0 the rest by the table below.
+    function automatic logic [4:0] pair_code(input bit second, input logic signed [7:0] position);
+        logic signed [7:0] eights, share, upper;
+        logic [1:0] low;
+        eights = position >>> 3;
+        share = second ? eights >>> 1 : eights - (eights >>> 1);
+        case (3'(position))
+            3'd0: low = 2'd0;
+            3'd1: low = second ? 2'd0 : 2'd1;
+            3'd2: low = 2'd1;
+            3'd3: low = second ? 2'd0 : 2'd2;
+            3'd4: low = second ? 2'd1 : 2'd2;
+            3'd5: low = second ? 2'd1 : 2'd3;
+            3'd6: low = 2'd2;
+            default: low = second ? 2'd2 : 2'd3;
+        endcase
+        upper = 8'sd2 + share;
+        // bit 4 marks a position beyond the cell's range
+        return {upper < 8'sd0 || upper > 8'sd3, 2'(upper), low};
+    endfunction
+
+    // Step 3 searches the line's position in the same units, shared out evenly between its
+    // halves (f1 and f2, f3 and f4) from where step 1 left them, so that the half span takes
+    // half the correction.
+    function automatic logic [4:0] line_code(input int n, input logic signed [7:0] position,
+                                             input logic signed [7:0] second_half);
+        if (n < 2)
+            return pair_code(n == 1, position - (position >>> 1));
+        return pair_code(n == 3, second_half + (position >>> 1));
+    endfunction
+
+    // position of each line's second half after step 1
+    logic signed [7:0] pair_start [8];
+    logic pair;
+    assign pair = phase == NULL && index % 2 == 1;
+
+    // knob of the present search: up to four cells stepped in turn (slot) or a fine pair moved
+    // together, and the comparator watched
+    logic [CELLS-1:0] in_group, up_hit, down_hit;
     logic [1:0] slot [CELLS];
     logic [1:0] up_slot, down_slot;
     logic [3:0] watch, line;
@@ -69,12 +113,8 @@ module moncal #(
         watch = index;
         group = 3'd1;
         case (phase)
-            NULL: group = (index % 2 == 1) ? 3'd2 : 3'd1;
             MATCH: watch = 4'(index << 1);
-            SPAN_COARSE, SPAN_FINE: begin
-                group = 3'd4;
-                watch = 4'((index << 1) + 1);
-            end
+            SPAN_COARSE, SPAN_FINE: watch = 4'((index << 1) + 1);
             CENTRE_LOW, CENTRE_HIGH, CENTRE_MOVE: begin
                 group = 3'd4;
                 watch = (phase == CENTRE_LOW) ? 4'd8 : 4'd7;
@@ -91,16 +131,10 @@ module moncal #(
                 NULL:
                     if (index % 2 == 0)
                         in_group[i] = i >= 4 && i < 12 && 4'(i - 4) == line;
-                    else if (i >= 13 && 4'((i - 13) / 4) == line && (i - 13) % 4 >= 2) begin
-                        in_group[i] = 1'b1;
-                        slot[i] = 2'((i - 13) % 4 - 2);
-                    end
-                // alternate between the line's halves: f1, f3, f2, f4
+                    else
+                        in_group[i] = i >= 13 && 4'((i - 13) / 4) == line && (i - 13) % 4 >= 2;
                 SPAN_COARSE, SPAN_FINE:
-                    if (i >= 13 && 4'((i - 13) / 4) == index) begin
-                        in_group[i] = 1'b1;
-                        slot[i] = (i - 13) % 4 == 1 ? 2'd2 : (i - 13) % 4 == 2 ? 2'd1 : 2'((i - 13) % 4);
-                    end
+                    in_group[i] = i >= 13 && 4'((i - 13) / 4) == index;
                 CENTRE_LOW, CENTRE_HIGH, CENTRE_MOVE:
                     if (i < 4) begin
                         in_group[i] = 1'b1;
@@ -108,16 +142,14 @@ module moncal #(
                     end
                 default: ;
             endcase
-            up_hit[i] = in_group[i] && slot[i] == up_slot;
-            down_hit[i] = in_group[i] && slot[i] == down_slot;
-            at_top[i] = trim_code[i] == 4'd15;
-            at_bottom[i] = trim_code[i] == 4'd0;
+            up_hit[i] = in_group[i] && (pair || slot[i] == up_slot);
+            down_hit[i] = in_group[i] && (pair || slot[i] == down_slot);
         end
     end
 
     // the codes of the cells stepped next, and the cells that a failed step names
     logic [3:0] up_code, down_code;
-    logic [5:0] up_member, down_member, blocked_up, blocked_down;
+    logic [5:0] up_member, down_member;
 
     // at most one cell is hit in each direction, so an OR of the hit cells selects it
     always_comb begin
@@ -125,19 +157,11 @@ module moncal #(
         down_code = '0;
         up_member = '0;
         down_member = '0;
-        blocked_up = '0;
-        blocked_down = '0;
         for (int i = 0; i < CELLS; i++) begin
             up_code |= up_hit[i] ? trim_code[i] : 4'd0;
             down_code |= down_hit[i] ? trim_code[i] : 4'd0;
             up_member |= up_hit[i] ? 6'(i) : 6'd0;
             down_member |= down_hit[i] ? 6'(i) : 6'd0;
-        end
-        for (int i = CELLS - 1; i >= 0; i--) begin
-            if (in_group[i] && at_top[i])
-                blocked_up = 6'(i);
-            if (in_group[i] && at_bottom[i])
-                blocked_down = 6'(i);
         end
         if (phase == MATCH) begin
             up_code = match_code[index - 4'd2];
@@ -147,17 +171,13 @@ module moncal #(
         end
     end
 
-    logic all_up, all_down;
-    assign all_up = !(|(in_group & at_top));
-    assign all_down = !(|(in_group & at_bottom));
-
     // a trial's vote and what it asks for
     logic sample, vote, decide;
     move_t move;
 
     always_comb begin
         sample = q[watch];
-        vote = (ones + 3'(sample)) > 3'(SAMPLES / 2);
+        vote = ones > 3'(SAMPLES / 2);
         decide = busy && timer == 4'd1;
         if (!started) begin
             if (vote) move = GO_DOWN;
@@ -177,17 +197,25 @@ module moncal #(
     logic blocked;
     logic [5:0] blocked_member;
 
+    // codes of a pair one position up and one down
+    logic [4:0] pair_up [2];
+    logic [4:0] pair_down [2];
+
+    always_comb
+        for (int n = 0; n < 2; n++) begin
+            pair_up[n] = pair_code(n == 1, position + 8'sd1);
+            pair_down[n] = pair_code(n == 1, position - 8'sd1);
+        end
+
     always_comb begin
+        logic [4:0] first, second;
         blocked = 1'b0;
         blocked_member = up_member;
-        if (phase == SPAN_COARSE) begin
-            if (move == GO_UP && !all_up) begin
-                blocked = 1'b1;
-                blocked_member = blocked_up;
-            end else if (move == GO_DOWN && !all_down) begin
-                blocked = 1'b1;
-                blocked_member = blocked_down;
-            end
+        first = (move == GO_UP) ? pair_up[0] : pair_down[0];
+        second = (move == GO_UP) ? pair_up[1] : pair_down[1];
+        if (pair) begin
+            blocked = (move == GO_UP || move == GO_DOWN) && (first > 5'd15 || second > 5'd15);
+            blocked_member = 6'(13 + 4 * line + (first > 5'd15 ? 2 : 3));
         end else if (move == GO_UP && up_code == 4'd15) begin
             blocked = 1'b1;
         end else if (move == GO_DOWN && down_code == 4'd0) begin
@@ -202,17 +230,79 @@ module moncal #(
     // moves one way only for each comparator, so that a null cannot swing between the two.
     logic code_end, relieve, relieve_up;
     assign code_end = (move == GO_UP) ? off_code[index] == 3'd7 : off_code[index] == 3'd0;
-    assign relieve_up = final_position > 8'(ZONE);
+    logic signed [7:0] zone;
+    assign zone = pair ? 8'(PAIR_ZONE) : 8'(ZONE);
+    assign relieve_up = final_position > zone;
     assign relieve = phase == NULL && (move == FOUND || move == FOUND_BELOW)
                      && (relieve_up ? off_code[index] != 3'd7
-                                    : final_position < -8'(ZONE) && off_code[index] != 3'd0)
+                                    : final_position < -zone && off_code[index] != 3'd0)
                      && (!relieved || relieved_up == relieve_up);
 
+    // Span search: from where step 1 left the line, by a bit-2 step in each half until the
+    // comparator flips, then halving the bracket to the lowest position that reads high. A
+    // step that would leave the range is cut to the largest power of two that stays in it,
+    // so that a failure is only flagged with a code at its end.
+    localparam int SPAN_SHIFT = 4;
+
+    logic signed [7:0] span_low, span_high, span_next, span_step;
+    logic span_found, span_fine, span_out;
+    logic [5:0] span_member;
+    logic [4:0] span_codes [4];
+
+    function automatic logic span_valid(input logic signed [7:0] position, input logic signed [7:0] second_half);
+        logic [4:0] code;
+        for (int n = 0; n < 4; n++) begin
+            code = line_code(n, position, second_half);
+            if (code > 5'd15)
+                return 1'b0;
+        end
+        return 1'b1;
+    endfunction
+
+    always_comb begin
+        logic signed [7:0] second_half;
+        logic [4:0] code;
+        second_half = pair_start[3'(index)];
+        span_found = 1'b0;
+        span_fine = 1'b0;
+        span_out = 1'b0;
+        span_step = '0;
+        if (phase == SPAN_COARSE && started && rising && vote) begin
+            span_fine = 1'b1;
+            span_next = (span_low + position) >>> 1;
+        end else if (phase == SPAN_COARSE && started && !rising && !vote) begin
+            span_fine = 1'b1;
+            span_next = (position + span_high) >>> 1;
+        end else if (phase == SPAN_COARSE) begin
+            for (int shift = 0; shift <= SPAN_SHIFT; shift++)
+                if (span_valid(vote ? position - 8'(1 << shift) : position + 8'(1 << shift), second_half))
+                    span_step = 8'(1 << shift);
+            span_out = span_step == 8'sd0;
+            span_next = vote ? position - span_step : position + span_step;
+        end else if (vote ? position - span_low <= 8'sd1 : span_high - position <= 8'sd1) begin
+            span_found = 1'b1;
+            span_next = vote ? position : span_high;
+        end else begin
+            span_next = vote ? (span_low + position) >>> 1 : (position + span_high) >>> 1;
+        end
+
+        // the cell at its end when the range runs out
+        span_member = 6'(13 + 4 * index);
+        for (int n = 3; n >= 0; n--) begin
+            code = line_code(n, vote ? position - 8'sd1 : position + 8'sd1, second_half);
+            if (code > 5'd15)
+                span_member = 6'(13 + 4 * index + n);
+        end
+        for (int n = 0; n < 4; n++)
+            span_codes[n] = line_code(n, span_next, second_half);
+    end
+
     // Trims move through step_up, step_down, to_mid and commit, so that each cell has one
-    // incrementer whatever the branch that moves it.
+    // incrementer whatever the branch that moves it. Fine cells searched as a pair or a line
+    // take the codes of their position instead.
     always_ff @(posedge clk or negedge rst_n) begin : update
         logic [CELLS-1:0] step_up, step_down;
-        logic to_mid, commit;
+        logic to_mid, commit, span_load;
 
         if (!rst_n) begin
             phase <= IDLE;
@@ -226,6 +316,10 @@ module moncal #(
             position <= '0;
             low_mark <= '0;
             target <= '0;
+            span_low <= '0;
+            span_high <= '0;
+            for (int j = 0; j < 8; j++)
+                pair_start[j] <= '0;
             started <= 1'b0;
             rising <= 1'b0;
             relieved <= 1'b0;
@@ -241,6 +335,7 @@ module moncal #(
             step_down = '0;
             to_mid = 1'b0;
             commit = 1'b0;
+            span_load = 1'b0;
 
             if (!busy) begin
                 if (start) begin
@@ -285,13 +380,46 @@ module moncal #(
                 end
             end else if (!decide) begin
                 timer <= timer - 4'd1;
-                if (timer <= 4'(SAMPLES))
+                if (timer <= 4'(SAMPLES + 1))
                     ones <= ones + 3'(sample);
             end else begin
                 timer <= 4'(TRIAL);
                 ones <= '0;
 
-                if (blocked && phase == NULL && !code_end) begin
+                if ((phase == SPAN_COARSE || phase == SPAN_FINE) && span_out) begin
+                    fail <= 1'b1;
+                    fail_elem <= span_member;
+                    to_mid = 1'b1;
+                    for (int k = 0; k < COMPARATORS; k++)
+                        off_code[k] <= CODE_MID;
+                    phase <= FINISH;
+                    timer <= 4'(HOLD);
+                end else if (phase == SPAN_COARSE || phase == SPAN_FINE) begin
+                    span_load = 1'b1;
+                    position <= span_next;
+                    if (vote)
+                        span_high <= position;
+                    else
+                        span_low <= position;
+                    if (phase == SPAN_COARSE) begin
+                        started <= 1'b1;
+                        if (!started)
+                            rising <= !vote;
+                        if (span_fine)
+                            phase <= SPAN_FINE;
+                    end else if (span_found) begin
+                        started <= 1'b0;
+                        position <= '0;
+                        if (index == 4'd7) begin
+                            // matched coarse codes go in together, once nothing else is matched
+                            commit = 1'b1;
+                            phase <= CENTRE_LOW;
+                        end else begin
+                            phase <= SPAN_COARSE;
+                            index <= index + 4'd1;
+                        end
+                    end
+                end else if (blocked && phase == NULL && !code_end) begin
                     off_code[index] <= (move == GO_UP) ? off_code[index] + 3'd1 : off_code[index] - 3'd1;
                     started <= 1'b0;
                 end else if (blocked) begin
@@ -303,25 +431,10 @@ module moncal #(
                         off_code[k] <= CODE_MID;
                     phase <= FINISH;
                     timer <= 4'(HOLD);
-                end else if (phase == SPAN_COARSE && (move == FOUND || move == FOUND_BELOW)) begin
-                    // past the flip by less than one common step: come back one trim at a time
-                    phase <= SPAN_FINE;
-                    rising <= !rising;
-                    if (rising) begin
-                        step_down = down_hit;
-                        position <= position - 8'sd1;
-                    end else begin
-                        step_up = up_hit;
-                        position <= position + 8'sd1;
-                    end
                 end else if (move == GO_UP || move == GO_DOWN) begin
                     started <= 1'b1;
                     rising <= (move == GO_UP);
-                    if (phase == SPAN_COARSE) begin
-                        if (move == GO_UP) step_up = in_group;
-                        else step_down = in_group;
-                        position <= (move == GO_UP) ? position + 8'sd4 : position - 8'sd4;
-                    end else if (move == GO_UP) begin
+                    if (move == GO_UP) begin
                         if (phase == MATCH)
                             match_code[index - 4'd2] <= match_code[index - 4'd2] + 4'd1;
                         else
@@ -354,6 +467,9 @@ module moncal #(
                     relieved <= 1'b0;
                     position <= (phase == CENTRE_LOW || phase == CENTRE_HIGH) ? final_position : 8'sd0;
 
+                    if (pair)
+                        pair_start[3'(line)] <= final_position;
+
                     case (phase)
                         NULL:
                             if (index == 4'd15) begin
@@ -369,15 +485,6 @@ module moncal #(
                                 phase <= SPAN_COARSE;
                                 index <= 4'd0;
                             end else begin
-                                index <= index + 4'd1;
-                            end
-                        SPAN_FINE:
-                            if (index == 4'd7) begin
-                                // matched coarse codes go in together, once nothing else is matched
-                                commit = 1'b1;
-                                phase <= CENTRE_LOW;
-                            end else begin
-                                phase <= SPAN_COARSE;
                                 index <= index + 4'd1;
                             end
                         CENTRE_LOW: begin
@@ -398,10 +505,12 @@ module moncal #(
                     trim_code[i] <= TRIM_MID;
                 else if (commit && i >= 6 && i < 12)
                     trim_code[i] <= match_code[i - 6];
+                else if (span_load && in_group[i])
+                    trim_code[i] <= 4'(span_codes[(i - 13) % 4]);
                 else if (step_up[i])
-                    trim_code[i] <= trim_code[i] + 4'd1;
+                    trim_code[i] <= pair ? 4'(pair_up[(i - 13) % 2]) : trim_code[i] + 4'd1;
                 else if (step_down[i])
-                    trim_code[i] <= trim_code[i] - 4'd1;
+                    trim_code[i] <= pair ? 4'(pair_down[(i - 13) % 2]) : trim_code[i] - 4'd1;
         end
     end
 

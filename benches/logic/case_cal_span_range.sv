@@ -1,0 +1,124 @@
+`timescale 1ps/1fs
+
+// A coarse difference that no fine span can match (c2's reversed difference, which line 3 is matched
+// to, 2.5 times its size): calibration must run line 3's trims to the end of their range and end in
+// the failure flag naming one of its cells.
+module case_cal_span_range;
+
+    localparam real PERIOD = 10000.0;
+    localparam real LEAD = 1000.0;
+    localparam int CAL_CYCLES = 20000;
+    localparam int LINE = 3;
+    localparam real SCALE = 2.5;
+
+    logic source = 1'b0, ref_edge = 1'b0;
+    logic rst_n = 1'b0, start = 1'b0;
+    logic [15:0] q, captured;
+    logic [179:0] last_trim;
+    wire cal, busy, done, fail;
+    wire [5:0] fail_elem;
+    wire [89:0] sel;
+    wire [179:0] trim;
+    wire [47:0] off;
+    int failures = 0;
+
+    always #(PERIOD / 2.0) source = !source;
+    always @(source) ref_edge <= #(LEAD) source;
+    always @(negedge ref_edge) captured <= q;
+
+    // codes in the cycle that decides the failure
+    always @(posedge ref_edge)
+        if (!fail) last_trim <= trim;
+
+    monitor_model monitor (.ref_edge(ref_edge), .fb_edge(ref_edge), .en(1'b1), .cal(cal), .sel(sel), .trim(trim),
+                           .off(off), .q(q));
+
+    moncal calibration (.clk(ref_edge), .rst_n(rst_n), .start(start), .q(captured), .cal(cal), .busy(busy),
+                        .done(done), .fail(fail), .fail_elem(fail_elem), .sel(sel), .trim(trim), .off(off));
+
+    function automatic real changed(input string name, input real value);
+        return (name == $sformatf("c%0d_ref_load", LINE - 1)) ? SCALE * value : value;
+    endfunction
+
+    // this case's parameter file: the typical one with the change above
+    task automatic derive(input string path);
+        string source, line, name, rest;
+        int input_file, output_file, count;
+        real value;
+        if (!$value$plusargs("monitor_params=%s", source))
+            $fatal(1, "no +monitor_params=FILE");
+        input_file = $fopen(source, "r");
+        if (input_file == 0)
+            $fatal(1, "cannot open %s", source);
+        output_file = $fopen(path, "w");
+        if (output_file == 0)
+            $fatal(1, "cannot write %s", path);
+        $fdisplay(output_file, "# %s with c%0d's reversed difference %.1f times its size", source, LINE - 1, SCALE);
+        while ($fgets(line, input_file)) begin
+            name = "";
+            count = $sscanf(line, "%s %f %s", name, value, rest);
+            if (count == 2 && name[0] != "#")
+                $fdisplay(output_file, "%s %.9e", name, changed(name, value));
+        end
+        $fclose(input_file);
+        $fclose(output_file);
+    endtask
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL: %s", what);
+        end
+    endtask
+
+    task automatic calibrate(output int cycles);
+        @(posedge ref_edge);
+        #1 start = 1'b1;
+        @(posedge ref_edge);
+        #1 start = 1'b0;
+        cycles = 1;
+        while (busy && cycles < CAL_CYCLES) begin
+            @(posedge ref_edge);
+            cycles++;
+        end
+    endtask
+
+    initial begin
+        int cycles, first, ended;
+
+        #1 derive("case_cal_span_range.params");
+        monitor.load("case_cal_span_range.params");
+        repeat (4) @(posedge ref_edge);
+        rst_n = 1'b1;
+        calibrate(cycles);
+        $display("calibration took %0d reference cycles, done %b, fail %b, element %0d", cycles, done, fail,
+                 fail_elem);
+        check(!busy, $sformatf("calibration still busy after %0d cycles", CAL_CYCLES));
+        check(fail && !done, "no failure flagged");
+        first = 13 + 4 * (LINE - 1);
+        check(fail_elem >= first && fail_elem < first + 4,
+              $sformatf("failure names element %0d, not a cell of line %0d (%0d to %0d)", fail_elem, LINE, first,
+                        first + 3));
+
+        // a failure only with a code at the end of its range
+        ended = 0;
+        for (int i = first; i < first + 4; i++)
+            if (last_trim[4*i +: 4] == 4'd0 || last_trim[4*i +: 4] == 4'd15)
+                ended++;
+        check(ended > 0, "failure flagged with no code of the line at the end of its range");
+
+        // the run codes go back to mid-scale
+        for (int i = 0; i < 45; i++) begin
+            check(sel[2*i +: 2] == ((i < 5) ? 2'b10 : 2'b01), $sformatf("cell %0d select %b after the failure", i,
+                                                                        sel[2*i +: 2]));
+            check(trim[4*i +: 4] == 4'd8, $sformatf("cell %0d trim %0d after the failure", i, trim[4*i +: 4]));
+        end
+        for (int k = 0; k < 16; k++)
+            check(off[3*k +: 3] == 3'd4, $sformatf("comparator k%0d code %0d after the failure", k + 1, off[3*k +: 3]));
+        check(!cal, "monitor left in calibration");
+
+        $display("case cal_span_range failures %0d", failures);
+        $finish;
+    end
+
+endmodule
