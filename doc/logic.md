@@ -64,7 +64,7 @@ A restart command takes every state but bias back to preset, with the PFD in res
 | band search, seven trials of 64 + 1024 | 7616 | 76.16 µs |
 | lock, at least 64 windows of 32 | 2048 | 20.48 µs |
 | lock time-out | 16384 | 163.84 µs |
-| calibration | moncal's own, about 500 on the typical model | 5 µs |
+| calibration | moncal's own, about 580 on the typical model | 5.8 µs |
 | calibration interval in run | 65536 | 655.36 µs |
 | tracking hold-off | 300 | 3 µs |
 
@@ -134,14 +134,14 @@ The cell and comparator codes are those that moncal applies at the moment of the
 
 ## Monitor calibration
 
-Calibration drives both monitor paths with the reference edge (cal high in moninbuf) and walks from the input, so that a code set once is not disturbed by a later one.
+Calibration drives both monitor paths with the reference edge (cal high in moninbuf) and walks from the input, so that a code set once is not disturbed by a later one. Every trial waits two cycles after its codes change, because the evaluation on the edge where they change is spoiled, votes on three captured bits, and decides one cycle after its last sample on the registered count alone. A search stops on the lowest setting that reads high. Fine cells are searched by position in units of their trim bit 0: the fine trim bits weigh 1, 3, 8 and 16 times bit 0, so two fine cells together step evenly by one bit 0 (about 0.09 step).
 
-1. With every difference off, each comparator is nulled by its own 3-bit code and then by the 4-bit trim of the cell just ahead of it on its path (the coarse cell before the line for a tap-2 comparator, the line's last two fine cells for a tap-4 comparator).
-2. Each coarse difference is matched to the first coarse cell's, with the first coarse cell reversed (-d) as the only reference. Every cell not being matched keeps its step-1 code, and the matched codes are loaded together at the end of the step, because a trim acts with its difference off and a code left from an earlier match would shift the next one.
-3. Each fine line's span is matched to the coarse cell ahead of its branch, set reversed, at the line's tap-4 comparator, again with every other cell on its step-1 code. The four trims of the line are first stepped together, then one trim at a time, alternating between the line's first and second halves, until the tap-4 comparator flips, which keeps the 0.2-step resolution of a single trim.
-4. With every difference on, the fixed offset's trim centres the zero reading between the -1 and +1 thresholds.
+1. With every difference off, each comparator is nulled in turn, first by the trim of the cell or cells just ahead of it on its path (the coarse cell before the line for a tap-2 comparator, the pair of the line's last two fine cells moved together for a tap-4 comparator), and by its own 3-bit code only where those trims run out or would move more than four code steps (eight positions for a fine pair) from mid-scale. The trims then carry the latency of the path, and a later comparator inherits at most the cells and the offset of the null before it.
+2. Each coarse difference is matched to the first coarse cell's, with the first coarse cell reversed (-d) as the only reference, at the first comparator downstream of both. Every cell not being matched keeps its step-1 code. The matched codes are kept aside through step 3, which also needs the step-1 codes on the coarse cells, and are loaded together before step 4.
+3. Each fine line's span is matched to the coarse cell ahead of its branch, set reversed, at the line's tap-4 comparator. The search starts from the positions that step 1 left and shares every position evenly between the line's halves, so that the half span takes half the correction. The line moves by a bit-2 step in each half until the comparator flips, and the bracket is then halved to the lowest position that reads high in four trials. A step that would leave the range is cut to the largest power of two that stays in it.
+4. With every difference on, the fixed offset's trim centres the zero reading. k9 is searched with f5_1 off and k8 with o1 off, so that both flip at the centre itself, and the offset cells take the mean of the two positions.
 
-A code at either end of its range without a flip is a calibration failure, reported by element. In run, startup repeats the calibration at a fixed interval, with the readings marked invalid while it runs, so that comparator offsets and trims that drift as the die warms are followed.
+A code at either end of its range without a flip is a calibration failure. The failure flag is set, the failing element is reported (cell i as i, comparator k as 45 + k), and the run codes return to mid-scale. busy rises three cycles before any code moves and falls three cycles after the run codes return, so that no reading straddles a change of codes. A calibration takes about 580 reference cycles (5.8 µs) on the typical model. In run, startup repeats the calibration at a fixed interval, with the readings marked invalid while it runs, so that comparator offsets and trims that drift as the die warms are followed.
 
 ## Verification
 
@@ -158,4 +158,15 @@ The logic bench (benches/logic.py, `make logic`) compiles every case file benche
 | bandctl | bandctl alone with a counted feedback: searches with the target beyond code 0, beyond code 31 and between two codes, the limits at 0 and 31 in tracking, and the reversal rule |
 | registers | reset values, read and write, the band hold, read-only fields and the cell and comparator codes before calibration |
 
-The bench also runs the monitor's calibration cases (case_cal_*.sv). In the reset test (benches/logic/reset_test.sv) every input of diavern_logic is unknown until reset, and clk_fb, above, below and mon_q stay unknown through reset and 20 cycles after it, as they are before the bias is up. Every output bit must be known at the end of reset and 20 cycles after its release. `make rtl-check` synthesises rtl/ with Yosys onto sg13g2_stdcell and fails on any latch.
+The bench also runs the monitor's calibration cases:
+
+| Case | What must hold |
+|---|---|
+| cal_typical | calibration on the typical tables ends with every threshold within 0.25 step of ideal and the reading within 1.25 steps |
+| cal_coarse | one coarse difference 7.5% large: the taps after it move by 0.1 step at most on average and 0.2 step each, and the reading errs by 1.45 steps at most |
+| cal_span | one fine line's span 0.4 step long: the span ends within 0.1 step and the half span within 0.2 step |
+| cal_span_range | a reversed coarse difference 2.5 times its size, which no span can match: failure naming a cell of the line with a code at an end |
+| cal_line_loads | one fine line's loads drawn 25% large: span and half span within 0.2 step |
+| cal_stuck | a comparator that never flips: failure flag with that comparator named, codes back to mid-scale |
+| cal_repeat | calibration repeated in run: readings invalid while busy, valid again after, the same codes |
+ In the reset test (benches/logic/reset_test.sv) every input of diavern_logic is unknown until reset, and clk_fb, above, below and mon_q stay unknown through reset and 20 cycles after it, as they are before the bias is up. Every output bit must be known at the end of reset and 20 cycles after its release. `make rtl-check` synthesises rtl/ with Yosys onto sg13g2_stdcell and fails on any latch.
