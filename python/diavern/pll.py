@@ -37,6 +37,31 @@ def levels(root):
     return "\n".join(f".include {root / path}" for path in LEVELS)
 
 
+def statements(text):
+    """SPICE lines with their + continuations joined, comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line.strip())
+    return joined
+
+
+def instances(root, names):
+    """The instance lines of spice/pll.spice with the given names, in the order asked, so that
+    a block deck connects each block exactly as the loop does."""
+    found = {}
+    for line in statements((root / "spice" / "pll.spice").read_text()):
+        name = line.split()[0].lower()
+        if name in names:
+            found[name] = line
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise sim.SimError(f"spice/pll.spice has no instance {', '.join(missing)}")
+    return "\n".join(found[name] for name in names)
+
+
 def band_sources(vdd, band):
     lines = []
     for bit in range(5):
