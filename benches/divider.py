@@ -16,8 +16,10 @@ from diavern import divide, measure, sim  # noqa: E402
 STEP = 6.25e-12
 CODES = 32
 
-# chain run: the divider level on the tank, from the kick to at least three feedback half periods
-CHAIN_CODE = 12
+# chain run: the divider level on the tank, from the kick to at least three feedback half periods,
+# on the highest band at the top of the window, where the chain runs fastest
+CHAIN_CODE = 0
+CHAIN_CONTROL = "1"
 CHAIN_START = 3e-9
 CHAIN_STOP = 24e-9
 
@@ -111,7 +113,7 @@ def chain_deck(ctx):
 vvdd vdd 0 {ctx.vdd:.6g}
 vvss vss 0 0
 {bias_lines()}
-{tank_lines(ctx.vdd, fixed_band(ctx.vdd, CHAIN_CODE), "0.5")}
+{tank_lines(ctx.vdd, fixed_band(ctx.vdd, CHAIN_CODE), CHAIN_CONTROL)}
 {divider_lines()}
 .options method=trap
 .control
