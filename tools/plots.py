@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-import loop  # noqa: E402
+import model  # noqa: E402
 import vco  # noqa: E402
 from diavern import measure, sim  # noqa: E402
 
@@ -48,13 +48,13 @@ def tuning_curves(folders, labels, output, run):
 
 
 def lock_transient(folder, output, run):
-    names = [f"v({node})" for node in loop.SAVED] + ["i(vvdd)"]
+    names = [f"v({node})" for node in model.SAVED] + ["i(vvdd)"]
     wave = sim.read_wrdata(Path(folder) / "loop.txt", names)
     vdd = float(np.max(wave["v(ref_pfd)"]))
-    ref = loop.edges(wave, "ref_pfd", vdd)
-    fb = loop.edges(wave, "fb_pfd", vdd)
-    ref = ref[ref > loop.RELEASE]
-    paired, error = measure.pair_edges(ref, fb, 0.5 / loop.FREF)
+    ref = model.rising(wave, "ref_pfd", vdd)
+    fb = model.rising(wave, "fb_pfd", vdd)
+    ref = ref[ref > model.RELEASE]
+    paired, error = measure.pair_edges(ref, fb, 0.5 / model.FREF)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     upper.plot(wave["time"] * 1e9, wave["v(vctrl)"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")

@@ -9,10 +9,6 @@ RATIO = 32
 STEP = 6.25e-12
 LEVELS = ("spice/divider.spice", "spice/pll.spice")
 
-# preset band for each corner: the code whose tuning holds 3.2 GHz nearest the window centre in
-# the vco bench (tt 27 C, ss 125 C at 1.14 V, ff -40 C at 1.26 V)
-BAND = {"tt": 12, "ss": 7, "ff": 18}
-
 INSTANCE = """xpll ref_in clk_out ref_pfd fb_pfd vctrl band4 band3 band2 band1 band0 pfd_rst pre_en pre_enb
 + bias_en above below vdd vss pll"""
 
@@ -25,12 +21,6 @@ cclkf fb_pfd vss 6f
 cout clk_out vss 100f
 cab above vss 5f
 cbe below vss 5f"""
-
-
-def band_for(corner):
-    if corner not in BAND:
-        raise sim.SimError(f"no preset band for corner {corner}")
-    return BAND[corner]
 
 
 def levels(root):

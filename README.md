@@ -86,7 +86,7 @@ On a machine with ngspice, xschem, the IHP SG13G2 PDK under $PDK_ROOT and `signo
 | `make signoff` | builds the netlists from the xschem schematics and runs the whole sign-off (about 40 minutes on 8 cores) |
 | `make test` | runs the unit tests of the measurement code and the netlist checks |
 
-`bash .ci/run` does both in the order that CI uses. `make loop-edges` reruns the typical loop and writes the edge times in tests/cases/loop_edges_tt.csv, which the monitor's replay will read. `build/venv/bin/python benches/swaps/run.py` reruns the loop with behavioural stand-ins swapped for transistors one group at a time (doc/notes/loop-swaps.md).
+`bash .ci/run` does both in the order that CI uses. `make loop-edges` reruns the typical loop and writes the edge times in tests/cases/loop_edges_tt.csv, which the monitor's replay will read.
 
 ## Layout of the project
 

@@ -13,6 +13,6 @@ Every step starts from the same preset (vctrl at vpre, band 12), releases the PF
 | s4 | and the divider, driven by the behavioural oscillator's sine | 28 | 258 ns | -1.1 ps | 1690 s |
 | s5 | every block (the loop bench) | 28 | 258 ns | -2.7 ps | 1363 s |
 
-Runs: benches/swaps/run.py at tt, schematic netlists with behavioural stand-ins as listed (s0 in a later rerun with the same script), and benches/loop.py at tt for s5. The wall times were taken with other simulations running on the same machine.
+Runs: the swap script of the first cut (benches/swaps/run.py, since removed: the real-number models of benches/model.py took its place, and the stand-ins no longer fit the oscillator's band-following tail) at tt, schematic netlists with behavioural stand-ins as listed (s0 in a later rerun with the same script), and the loop bench at tt for s5. The wall times were taken with other simulations running on the same machine.
 
 The loop stayed locked at every step. The final error of s1 to s3 (about 8 ps) disappeared with the transistor divider in s4; its cause was not traced further.
