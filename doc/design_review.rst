@@ -7,7 +7,8 @@ CPU time of the longest run) and reported only faults that they could show. A se
 plan and the specification, also without simulation, added five cases (R1 to R5 below). Each row gives
 the failing case, its severity, the fix taken into the plan, and the bench figure or run that covers
 it. High means the IP would miss a binding row or not work. Rows whose covering part is not built
-yet stand in ``signoff/pending`` until it is.
+yet stand in ``signoff/pending`` until it is. Every figure named here comes from the sign-off run
+named in the README, on the schematic netlists or the models as the figure's bench says.
 
 .. list-table::
    :header-rows: 1
@@ -25,32 +26,36 @@ yet stand in ``signoff/pending`` until it is.
      - high
      - lockdet keeps the running difference of reference and feedback counts since release; the
        feedback count crosses on the falling reference edge.
-     - Logic bench cases (frozen band controller during the ramp, fixed 16 and 30 MHz offsets, a
-       one-count dither in lock). Not built yet: pending ``logic``.
+     - Logic bench cases ``frozen_band`` (band controller frozen, the loop pinned 16 and 30 MHz
+       short, each flagged within 100 us, then the ramp) and ``lock_dither`` (30 ps of reference
+       jitter, lock held).
    * - 2
      - The far comparators sit behind about 17 cells, whose summed path mismatch (1.3 to 1.8 steps
        sigma) exceeds the 3-bit comparator code on most samples.
      - high
      - Stage-by-stage nulling from the input: each comparator by its own code, then by the trim of
        the cell just ahead of it on its path.
-     - Monitor bench under 8 mismatch samples, largest code per sample. Not built yet: pending
-       ``monitor_calibration``.
+     - The sequencer nulls by the trims ahead first and by the comparator's code only where they
+       run out (doc/notes/moncal-code-first-accumulates.md); ``case_cal_typical`` on the model.
+       On transistors under 8 mismatch samples: pending ``monitor_calibration``.
    * - 3
      - With one edge on both inputs every selected load pushes the same way, so no comparator sees
        a fine line against its coarse cell and span matching runs out of trim on every part.
      - high
      - A cell's switched load can sit on either path (off, +d, -d); coarse differences are matched
        with the earlier cell reversed, fine spans against the coarse cell ahead, set reversed.
-     - moncell_coarse and moncell_fine carry the three-way select now. The 25% planted-load case
-       and the failure flag come with the calibration: pending ``monitor_calibration``.
+     - Logic bench cases ``cal_line_loads`` (one fine line's loads 25% large, span within 0.2
+       step) and ``cal_stuck`` (failure flag naming the comparator), on the model. The same case on
+       transistors: pending ``monitor_calibration``.
    * - 4
      - The monitor's error budget did not close: quantisation takes 1 step of the 1.5, and code
        residuals and uncalibrated differences take the rest.
      - high
      - Error budget of 1.00 + 0.10 + 0.15 + 0.10 + 0.10 steps; coarse comparator codes, fine cell
        trims of 0.2 step.
-     - ``monitor.span_error_steps`` and ``monitor.replay_error_steps`` with 8 samples. Pending
-       ``monitor_calibration``.
+     - ``case_cal_typical`` (worst threshold 0.18 step, reading within 1.18 steps on the typical
+       tables, model). ``monitor.span_error_steps`` and ``monitor.replay_error_steps`` with 8
+       samples on transistors: pending ``monitor_calibration``.
    * - 5
      - ref and fb reach the PFD and the monitor with different edge rates and loads; 10 ps of edge
        mismatch moves every reading by 1.4 steps and the static phase error by as much.
@@ -80,24 +85,26 @@ yet stand in ``signoff/pending`` until it is.
      - medium
      - Thermometer groups for the two top bits, window widened to 0.25 to 0.75 vdd, Kvco near
        100 MHz/V, landing rule at every corner, reversal refused within four hold-offs.
-     - ``vco.step_share_max`` at every corner and temperature end now; the model case forcing a
-       trip at each threshold comes with the model (pending ``model``).
+     - ``vco.step_share_max`` at every corner and temperature end; ``model.trip_above_steps`` and
+       ``model.trip_below_steps`` (rows model_trip_above and model_trip_below, one step in ten
+       hold-offs) at every corner; logic bench cases ``tracking`` and ``bandctl``.
    * - 9
      - A binary search can end one band from the target, so vctrl settles about 0.27 V from vpre
        and, at ss, past the pump's matched range, where an edge-triggered controller never acts.
      - medium
      - A rounding trial of code and code+1 ends the search; bandctl acts on comparator levels
        sampled after each hold-off, including at enable.
-     - Logic case with a comparator asserted at enable and a per-corner model case. Pending
-       ``logic`` and ``model``.
+     - Logic bench case ``tracking`` (comparator asserted at enable) and
+       ``model.release_window_margin_mv`` (row model_release_landing) at every corner.
    * - 10
      - With PFD and pump running during the search, about 200 uA of pump current overrides the
        preset gate, and the counted band is off by up to two codes.
      - medium
      - The PFD takes a reset held by start-up through preset and search, released with pre_en.
-     - ``loop.search_vctrl_dev_mv``: the transistor deck holds the PFD in reset with the preset on
-       for ten reference cycles before release, and vctrl must stay within 10 mV of vpre. The
-       model case comes with the model.
+     - ``loop.search_vctrl_dev_mv`` (transistor deck, PFD in reset with the preset on for ten
+       reference cycles); ``model.search_vctrl_dev_mv`` through every search trial and
+       ``model.search_code_error`` against the sweep's nearest code (rows model_search_hold and
+       model_search_code), at every corner.
    * - 11
      - Icp*R followed the beta multiplier (x0.6 to x1.8 over corners) and the varactor gates on
        vctrl were undercounted, so the margin fell to 25 to 31 degrees at ss.
@@ -127,14 +134,16 @@ yet stand in ``signoff/pending`` until it is.
      - high
      - The replica loop's correction is limited so that UP stays above about 80% of its nominal
        current.
-     - ``pump.startup_up_ua`` at every corner (vctrl held at 0 V, reference leading).
+     - ``pump.startup_up_pct`` (row pump_start) at every corner (vctrl held at 0 V, reference
+       leading).
    * - R2
      - The monitor is calibrated once, cold, and the die then warms to 125 C; a comparator offset
        nulled cold that drifts by 10% moves its threshold by 0.15 step and the reading error past
        1.5 steps, while per-corner benches still pass.
      - high
      - Calibration repeats periodically in run, with readings marked invalid meanwhile.
-     - A monitor bench case with codes found at the other temperature end. Not built yet: pending
+     - Logic bench case ``cal_repeat`` (readings invalid while busy, the same codes after). The
+       monitor bench case with codes found at the other temperature end, on transistors: pending
        ``review_r2_recalibration``.
    * - R3
      - A single cycle slip moves the count difference by 1, but loss of lock needs 2, so one slip
@@ -142,19 +151,107 @@ yet stand in ``signoff/pending`` until it is.
      - high
      - Loss when the difference moves by 1 from its value at lock; the difference restarts from
        zero after each loss.
-     - Logic bench case with one slip. Not built yet: pending ``review_r3_single_slip``.
+     - Logic bench case ``single_slip`` (flagged within 1 us, lock declared again, the flag held
+       until cleared); the logic fault ``lockdet_two_count`` must fail it.
    * - R4
      - Calibration steps 2 and 3 leave earlier trims in the path, so a 0.3-step error in one
        coarse cell is copied into the next and into every later tap.
      - high
      - Steps 2 and 3 keep the step-1 codes on every cell not being matched, use the first coarse
        cell reversed as the only reference, and load the matched codes together at the end.
-     - Calibration case with one coarse difference 7.5% large. Not built yet: pending
-       ``review_r4_trim_isolation``.
+     - Logic bench case ``cal_coarse`` (taps after the large cell move 0.003 step on the typical
+       tables). The same case on transistors comes with the monitor's calibration there.
    * - R5
      - Stepping a fine line's four trims together moves its tap-4 threshold by 0.8 step a code,
        leaving up to 0.4 step against a 0.1-step allowance.
      - high
      - After the common stepping, single trims are stepped, alternating between the line's two
        halves, until the tap-4 comparator flips.
-     - Calibration case with a span 0.4 step long. Not built yet: pending ``review_r5_fine_trim``.
+     - Logic bench cases ``cal_span`` (span 0.033 step off on the typical tables) and
+       ``cal_span_range``. The fine trim bits now weigh 1, 3, 8 and 16 times bit 0 and the sequencer
+       searches by position, because a single trim step of 0.18 step could not end within 0.1
+       (doc/notes/moncal-span-residual.md).
+
+Review of the first cut
+-----------------------
+
+The first-cut transistor loop was reviewed by reading every leaf, level, bench and measurement
+script and by short decks at single corners and crossings. The loop gain, the spur, the op-amp
+loops and the pump matching at the crossings held. The rows below are the faults shown, with their
+repairs. The review also found the leaf schematics written by a program from cell descriptions;
+the schematics in cells/ are now the sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss, -40 C, 1.14 V cmldiv2 gave 112 mV differential under its real load, cml2cmos took one
+       phase on 35 uA from the beta multiplier, and the first TSPC divided by 3, so the feedback
+       divided by 48.
+     - high
+     - cmldiv2's tail raised to 250 uA a latch with 1.6 kOhm loads; cml2cmos is an NMOS pair that
+       takes both phases on a 200 uA tail mirrored from the V/R branch, AC-coupled into a
+       self-biased inverter and a buffer.
+     - ``vco.div_miscount_bands`` (row divider_count): the whole divider on the tank at every band,
+       at every corner and both temperature ends; the divider and vco benches at the crossings
+       (doc/crossings.md).
+   * - F2
+     - The divider benches drove and loaded ideally: 9 fF on cmldiv2 where cml2cmos puts 31 fF, an
+       ideal square wave and current into cml2cmos, 5 fF on the edge buffer.
+     - high
+     - Each bench drives its block from the netlist of the stage ahead, loads it with the next one
+       and biases it from the bias block: the divider bench runs on the tank, and the vco bench
+       loads the fb edge buffer with the pfd, the monitor's input stage and the logic's branch.
+     - ``divider.chain_ratio`` and ``divider.tspc_toggle_max_ghz`` (rows divider_ratio and
+       divider_toggle) and ``vco.div_miscount_bands``.
+   * - F3
+     - The vco bench read 2.760 GHz from a dead tank ringing after its 2 mA kick, and the start-up
+       margin at ss, 125 C, code 31 was about 1.35, because the tail had been cut to meet the
+       swing limit at code 0.
+     - high
+     - Each band starts from a 50 uA kick and is read only where the swing holds; the tail follows
+       the band code in five binary segments (1.9 to 2.7 mA at tt) on a wider pair.
+     - ``vco.swing_min_v``, ``vco.startup_margin`` and ``vco.swing_max_v`` (rows tank_swing_min,
+       vco_start_margin and tank_swing) at every corner and both temperature ends.
+   * - F4
+     - The pump's dump node could only sink, so in a 4 ns DN pulse it fell to 3 mV and UP and DN
+       delivered 463 against 510 uA*T.
+     - medium
+     - A class-AB dump follower that sources and sinks the whole pump current.
+     - ``pump.charge_mismatch_pct`` (row pump_charge): 4 ns UP and DN pulses through the PFD at the
+       window's ends and centre, at every corner and the crossings.
+   * - F5
+     - The converter, window comparator and op-amp biases followed the beta multiplier's 2.5x
+       spread, weakening the converter exactly where F1 failed.
+     - medium
+     - They mirror the V/R branch (about +-15% over corners); the V/R amplifier's own bias stays
+       on the beta core, which starts the branch.
+     - ``divider.ibias_c2c_ua`` and ``divider.win_range_errors`` at the corners and crossings.
+   * - F6
+     - Under mismatch the monitor bench applied one comparator's offset, measured apart, to all 16
+       thresholds.
+     - medium
+     - Each comparator's threshold measured in place on its own taps, with the calibration.
+     - Pending ``monitor_calibration``: it comes with the monitor bench's calibration on
+       transistors.
+   * - F7
+     - The loop's preset band was written into the bench per corner, and the loop and pump benches
+       could not run at a crossing.
+     - medium
+     - The loop bench takes its band from the model's search at the same corner in the same script;
+       the pump bench chooses its own band from the tank; every bench takes a temperature, a supply
+       and passive corners.
+     - ``loop.band_code`` and ``model.search_code_error`` at every corner; the loop at the crossings
+       (doc/crossings.md).
+   * - F8
+     - The sign-off took 37 to 40 minutes on 8 cores, with calibration, models, jitter, layout,
+       flow and faults still to come, where a CI machine may have 2 cores and 120 minutes.
+     - high
+     - The whole sign-off kept under 180 CPU-minutes.
+     - CI prints the sum of every bench run's time (tools/cpu_minutes.py) beside the wall time.
