@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vco bench: every band started from a small kick, with the whole feedback divider on the tank."""
+"""vco bench: the bands stepped through in four runs from a small kick, with the whole feedback divider on the tank."""
 
 import argparse
 import csv
@@ -21,35 +21,47 @@ CODES = 32
 TARGET = 3.2e9
 RATIO = 32
 STEP = 6.25e-12
+EDGE = 50e-12
 
 # start-up kick, tens of uA so that only a live oscillator reaches full swing
 KICK = 50e-6
 KICK_WIDTH = 100e-12
 KICK_SPAN = (0.0, 0.6e-9)
 
-# band run, in s: start-up at the low control level, then the middle and the high one
+# band runs: each group of eight codes sharing band4 and band3 starts from its own operating
+# point at its lowest code and steps up through the rest. A step of band3 or band4 in a running
+# tank takes tens of ns to settle, because the plates of its units charge through the bank's
+# 12 kOhm bias resistors, so those steps are made by starting the next run instead.
+GROUP_BITS = 3
 START = 6.5e-9
-LOW_END = 8.5e-9
-MID_END = 11.5e-9
-SETTLE = 1e-9
-MEASURE = 2e-9
-
-# feedback count over whole periods from START, once the tank has settled: the divider's delay
-# still moves by a quarter of a tank cycle while the swing grows at ss, 125 C. A band runs until
-# its third edge is due, reckoned from the band before with a period a little longer than the
-# slowest corner's, and runs again for longer if the edges have not come.
 COUNT_FROM = START
-FIRST_EDGE = 11e-9
-GUARD = 1e-9
-RERUN = 1.4
+
+# wait after a band step, by the highest bit that it switches in, for the frequency to come
+# within about 0.6 MHz of its settled value. The runs step up although steps down settle
+# sooner, because each step down left the band about 0.35 MHz higher than a fresh start would
+# (2.7 MHz after seven steps at ff, -40 C) and each step up under 0.1 MHz.
+BAND_SETTLE = {0: 3.0e-9, 1: 5.0e-9, 2: 9.0e-9}
+
+# wait after a control step, then a window of at least three periods of the slowest corner
+SETTLE = 0.6e-9
+WINDOW_PERIODS = 3.1
+
+# every band holds at least this many slow periods, so that a feedback edge of one direction
+# or the other falls inside it and closes a whole period over it
+HOLD_PERIODS = 16.5
+
+# code 0's highest control level is read for longer, for the divided clock's frequency
+TOGGLE = 2e-9
 
 # gain run: +-25 mV pairs about 3.2 GHz and at FRACTIONS of vdd, then a ramp through the centre
+GAIN_FIRST = 8.5e-9
 SEGMENT = 2.5e-9
 PAIR = 0.025
 FRACTIONS = (0.3, 0.5, 0.7)
 RAMP = 0.05
 RAMP_HOLD = 2e-9
 RAMP_TIME = 4e-9
+GAIN_SETTLE = 1e-9
 
 # admittance sweeps for the start-up margin; the tail rises with the code more slowly than the
 # tank loss, so the margin falls towards code 31
@@ -59,20 +71,76 @@ AC_LOW = 2.4e9
 AC_HIGH = 4.0e9
 
 DIVIDER = "xdiv outp outn vcm fb ibias_div ibias_c2c vdd vss divider"
-SAVED = ("outp", "outn", "vctrl", "xdiv.divp", "xdiv.divn", "fb_pfd", "clk_out")
-
-
-def ramp(levels):
-    """PWL points holding each level up to the end of its segment, with 50 ps steps between."""
-    ends = (LOW_END, MID_END)
-    points = [f"0 {levels[0]}"]
-    for end, before, after in zip(ends, levels, levels[1:]):
-        points.append(f"{end:.4g} {before} {end + 50e-12:.4g} {after}")
-    return " ".join(points)
+BAND_SAVED = ("outp", "outn", "xdiv.divp", "xdiv.divn", "fb_pfd")
+GAIN_SAVED = ("outp", "outn", "vctrl", "clk_out")
 
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
+
+
+def slow_period(code):
+    """A period a little longer than the band's at the slowest corner."""
+    return 1 / (3.40e9 - 20.5e6 * code)
+
+
+def groups(codes):
+    """The codes of each band run in the order they are stepped, highest group first."""
+    runs = {}
+    for code in codes:
+        runs.setdefault(code >> GROUP_BITS, []).append(code)
+    return [sorted(runs[key]) for key in sorted(runs, reverse=True)]
+
+
+def schedule(codes):
+    """Switch time, low, middle and high control windows and end of each band of one run."""
+    bands, start = [], 0.0
+    for k, code in enumerate(codes):
+        if k == 0:
+            low, least = START, COUNT_FROM
+        else:
+            highest = (codes[k - 1] ^ code).bit_length() - 1
+            if code < codes[k - 1] or highest not in BAND_SETTLE:
+                raise sim.SimError(f"no settling time for a step from code {codes[k - 1]} to {code}")
+            low, least = start + BAND_SETTLE[highest], start
+        length = WINDOW_PERIODS * slow_period(code)
+        windows = [(low, low + length)]
+        for _ in range(2):
+            begin = windows[-1][1] + SETTLE
+            windows.append((begin, begin + length))
+        if code == 0:
+            windows[2] = (windows[2][0], windows[2][0] + max(length, TOGGLE))
+        end = max(windows[2][1], least + HOLD_PERIODS * slow_period(code))
+        bands.append(dict(code=code, start=start, windows=tuple(windows), end=end))
+        start = end
+    return bands
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def staircase(values, times):
+    """PWL points holding each value until the next time, with EDGE between."""
+    points = [(0.0, values[0])]
+    for when, before, after in zip(times, values, values[1:]):
+        points += [(when, before), (when + EDGE, after)]
+    return points
+
+
+def band_sources(bands, vdd, volts):
+    """Band bit and control sources of one band run."""
+    bit_sources = []
+    for bit in range(5):
+        values = [bits(band["code"])[bit] * vdd for band in bands]
+        bit_sources.append(pwl(staircase(values, [band["start"] for band in bands[1:]])))
+    levels, times = [], []
+    for k, band in enumerate(bands):
+        if k:
+            times.append(band["start"])
+        levels += list(volts)
+        times += [band["windows"][0][1], band["windows"][1][1]]
+    return bit_sources, pwl(staircase(levels, times))
 
 
 def bias_lines():
@@ -107,37 +175,28 @@ cclkf fb_pfd vss 6f
 """
 
 
-def band_windows():
-    """Measurement windows of a band run: the low, middle and high control levels."""
-    return ((START, LOW_END), (LOW_END + SETTLE, MID_END), (MID_END + SETTLE, MID_END + SETTLE + MEASURE))
-
-
-def gain_levels(vdd):
-    """Control steps of the gain run, as (time, volts) PWL points, and the run's stop time.
-
-    The first two levels are offsets about the 3.2 GHz point, which the deck adds itself."""
-    levels = [-PAIR, PAIR]
+def gain_levels(vdd, vstar):
+    """Control voltage of the gain run as (time, volts) PWL points, and the run's stop time."""
+    levels = [vstar - PAIR, vstar + PAIR]
     for fraction in FRACTIONS:
         levels += [fraction * vdd - PAIR, fraction * vdd + PAIR]
-    points = [(0.0, levels[0])]
-    end = LOW_END
-    for before, after in zip(levels, levels[1:]):
-        points += [(end, before), (end + 50e-12, after)]
-        end += SEGMENT
+    times = [GAIN_FIRST + k * SEGMENT for k in range(len(levels) - 1)]
+    end = GAIN_FIRST + (len(levels) - 1) * SEGMENT
     low, high = 0.5 * vdd - RAMP, 0.5 * vdd + RAMP
-    points += [(end, levels[-1]), (end + 50e-12, low)]
+    points = staircase(levels + [low], times + [end])
     points += [(end + RAMP_HOLD, low), (end + RAMP_HOLD + RAMP_TIME, high)]
     return points, end + 2 * RAMP_HOLD + RAMP_TIME
 
 
 def gain_windows():
     """Measurement windows of the gain run: eight level segments, then the two ramp holds."""
-    windows = [(START, LOW_END)]
-    start = LOW_END
+    windows = [(START, GAIN_FIRST)]
+    start = GAIN_FIRST
     for _ in range(7):
-        windows.append((start + SETTLE, start + SEGMENT))
+        windows.append((start + GAIN_SETTLE, start + SEGMENT))
         start += SEGMENT
-    holds = ((start + SETTLE, start + RAMP_HOLD), (start + RAMP_HOLD + RAMP_TIME, start + 2 * RAMP_HOLD + RAMP_TIME))
+    holds = ((start + GAIN_SETTLE, start + RAMP_HOLD),
+             (start + RAMP_HOLD + RAMP_TIME, start + 2 * RAMP_HOLD + RAMP_TIME))
     return windows, holds
 
 
@@ -170,93 +229,13 @@ def divider_instance(level, cell):
     raise sim.SimError(f"no {cell} instance in {level}")
 
 
-def slow_period(code):
-    """A period a little longer than the band's at the slowest corner."""
-    return 1 / (3.40e9 - 20.5e6 * code)
-
-
 def wrdata_names(names):
     return " ".join(f"v({name})" for name in names)
 
 
-def band_setup(code, vdd):
-    # reset before every run: ngspice starts a second tran from a stale state of the
-    # coil's coupled inductors otherwise
-    lines = ["reset"]
-    lines += [f"alter vb{bit} dc = {value * vdd:.6g}" for bit, value in enumerate(bits(code))]
-    return "\n".join(lines)
-
-
-def band_tran(vdd):
-    """A band's transient from the control script's stop, with its feedback edges counted."""
-    return f"""alter vc0 dc = wlo
-alter esweep gain = whalf
-tran {STEP:.4g} $&stop 0 {STEP:.4g}
-set tp = $curplot
-let fbh = v(fb_pfd) gt {vdd / 2:.6g}
-let npts = length(fbh)
-let fbch = abs(fbh[1,npts-1] - fbh[0,npts-2]) * (time[1,npts-1] gt {COUNT_FROM:.4g})
-let moves = mean(fbch) * (npts - 1)
-let tfirst = vecmin(time[1,npts-1] + (1 - fbch))
-setplot op1
-let moves = {{$tp}}.moves
-let tfirst = {{$tp}}.tfirst"""
-
-
-def band_block(code, vdd):
-    """Control lines of one band: admittance sweep where asked, then the kicked transient."""
-    windows = band_windows()
-    lines = [band_setup(code, vdd)]
-    if code in AC_CODES:
-        lines.append(f"""alter vc0 dc = wlo + whalf
-alter esweep gain = 0
-ac lin {AC_POINTS} {AC_LOW:.4g} {AC_HIGH:.4g}
-let vd = v(outp) - v(outn)
-let ytre = real(1 / vd)
-let ytim = imag(1 / vd)
-let ypre = real((i(vprobep) - i(vproben)) / 2 / vd)
-let ypim = imag((i(vprobep) - i(vproben)) / 2 / vd)
-wrdata ac_{code:02d}.txt ytre ytim ypre ypim
-destroy
-setplot op1""")
-    lines.append(f"""let stop = tfb + {GUARD:.4g} + {33.5 * slow_period(code):.6g}
-if stop lt {windows[2][1] + 0.2e-9:.4g}
-  let stop = {windows[2][1] + 0.2e-9:.4g}
-end
-{band_tran(vdd)}
-if moves lt 2.5
-  destroy $tp
-  let stop = stop * {RERUN:g}
-  echo "rerun {code} $&stop"
-{band_setup(code, vdd)}
-{band_tran(vdd)}
-end
-if moves gt 0.5
-  let tfb = tfirst
-end
-setplot $tp
-let itank = -i(vct)[0]
-echo "optank {code} $&itank"
-let vd = v(outp) - v(outn)
-meas tran ta when vd=0 rise=1 td={windows[0][0]:.4g}
-meas tran tb when vd=0 rise=5 td={windows[0][0]:.4g}
-meas tran tc when vd=0 rise=1 td={windows[1][0]:.4g}
-meas tran td when vd=0 rise=5 td={windows[1][0]:.4g}
-meas tran te when vd=0 rise=1 td={windows[2][0]:.4g}
-meas tran tf when vd=0 rise=5 td={windows[2][0]:.4g}
-wrdata code_{code:02d}.txt {wrdata_names(SAVED)}
-setplot op1
-let flo[{code}] = 4 / ({{$tp}}.tb - {{$tp}}.ta)
-let fmid[{code}] = 4 / ({{$tp}}.td - {{$tp}}.tc)
-let fhi[{code}] = 4 / ({{$tp}}.tf - {{$tp}}.te)
-destroy $tp""")
-    return "\n".join(lines)
-
-
-def circuit(ctx):
-    """The bench's netlist, without output or analysis lines."""
+def circuit(ctx, bit_sources, control):
+    """The bench's netlist with the given band bit and control sources, without output or analysis lines."""
     vdd = ctx.vdd
-    points, _ = gain_levels(vdd)
     kick = f"pulse(0 {KICK:.4g} 0 20p 20p {KICK_WIDTH:.4g} 1)"
     lines = [f"* vco bench, {ctx.corner} at {ctx.temp:g} C, vdd {vdd:g} V", ctx.preamble(),
              f".include {ROOT / 'spice' / 'divider.spice'}"]
@@ -267,17 +246,11 @@ vct ct 0 {vdd:.6g}
 {bias_lines()}
 * band code through a driver impedance
 """)
-    for bit in range(5):
-        lines.append(f"vb{bit} b{bit}_src 0 0\nrb{bit} b{bit}_src band{bit} 1k")
+    for bit, source in enumerate(bit_sources):
+        lines.append(f"vb{bit} b{bit}_src 0 {source}\nrb{bit} b{bit}_src band{bit} 1k")
     lines.append(f"""
-* control voltage, the sweep scaled to the probed window or the gain run's levels
-vsweep sweep 0 pwl({ramp((0, 1, 2))})
-vfirst first 0 pwl(0 1 {LOW_END + SEGMENT:.4g} 1 {LOW_END + SEGMENT + 50e-12:.4g} 0)
-vlevels levels 0 pwl({' '.join(f'{t:.5g} {v:.6g}' for t, v in points)})
-vc0 vc0_node 0 {0.25 * vdd:.6g}
-esweep vc1 vc0_node sweep 0 {0.25 * vdd:.6g}
-efirst vc2 vc1 first 0 0
-elevels vc_src vc2 levels 0 0
+* control voltage through the filter's output resistance
+vc vc_src 0 {control}
 rvc vc_src vctrl_drive 200
 * the rest of the control node (pump op-amp inputs, 0.27 pF) shunts the varactors' second harmonic
 xc2 vctrl_drive vss cap_cmim w=13.4u l=13.4u m=1
@@ -304,9 +277,14 @@ xlout clk_out vss cap_cmim w=8.1u l=8.1u m=1
     return "\n".join(lines)
 
 
+def static_circuit(ctx):
+    """The netlist with the band bits and control voltage on plain DC sources, for op and ac."""
+    return circuit(ctx, ["dc 0"] * 5, f"dc {0.25 * ctx.vdd:.6g}")
+
+
 def op_deck(ctx):
     """A plain operating point at code 0, every node voltage printed to a file."""
-    return circuit(ctx) + """.control
+    return static_circuit(ctx) + """.control
 op
 print all > opvals.txt
 .endc
@@ -331,12 +309,11 @@ def nodesets(folder):
     return "\n".join(".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
 
 
-def deck(ctx, div_devices, codes, guesses=""):
+def static_deck(ctx, div_devices, codes, guesses):
+    """Window thresholds, divider saturation, tank current at every code and the admittance sweeps."""
     vdd = ctx.vdd
-    _, stop = gain_levels(vdd)
-    lines = [circuit(ctx)]
-    lines.append(f"""{guesses}
-.save {wrdata_names(SAVED)} v(vwin_lo) v(vwin_hi) i(vct) i(vmeas) i(vprobep) i(vproben)
+    lines = [static_circuit(ctx), f"""{guesses}
+.save v(outp) v(outn) v(vwin_lo) v(vwin_hi) i(vct) i(vprobep) i(vproben)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -346,62 +323,66 @@ let wlo = v(vwin_lo)
 let whi = v(vwin_hi)
 let whalf = (whi - wlo) / 2
 echo "window $&wlo $&whi"
-""")
+"""]
     for dev, model in div_devices:
         ref = f"@n.xdiv.{dev}.n{model}"
         lines.append(f"let vds = {ref}[vds]\nlet vdss = {ref}[vdss]\necho \"opsat {dev} $&vds $&vdss\"")
-    lines.append(f"""let flo = vector({CODES})*0
-let fmid = vector({CODES})*0
-let fhi = vector({CODES})*0
-""")
-    lines.append(f"let tfb = {FIRST_EDGE:.4g}")
+    lines.append("alter vc dc = wlo")
     for code in codes:
-        lines.append(band_block(code, vdd))
-    # gain run: band with its mid-window frequency nearest the target, +-25 mV about 3.2 GHz
-    lines.append(f"""let best = 1e12
-let band = {codes[0]}
-""")
-    for code in codes:
-        lines.append(f"""if abs(fmid[{code}] - {TARGET:.6g}) < best
-  let best = abs(fmid[{code}] - {TARGET:.6g})
-  let band = {code}
-end""")
-    lines.append(f"""let f0 = flo[band]
-let f1 = fmid[band]
-let f2 = fhi[band]
-let vstar = wlo + whalf
-if {TARGET:.6g} <= f1
-  let vstar = wlo + whalf * ({TARGET:.6g} - f0) / (f1 - f0)
-else
-  let vstar = wlo + whalf + whalf * ({TARGET:.6g} - f1) / (f2 - f1)
-end
-if vstar < wlo
-  let vstar = wlo
-end
-if vstar > whi
-  let vstar = whi
-end
-echo "kvband $&band"
-echo "kvstar $&vstar"
-let bit0 = band - 2 * floor(band / 2)
-let bit1 = floor(band / 2) - 2 * floor(band / 4)
-let bit2 = floor(band / 4) - 2 * floor(band / 8)
-let bit3 = floor(band / 8) - 2 * floor(band / 16)
-let bit4 = floor(band / 16)
-""")
-    lines.append("reset")
-    for bit in range(5):
-        lines.append(f"let vbit = bit{bit} * {vdd:.6g}\nalter vb{bit} dc = vbit")
-    lines.append(f"""alter vc0 dc = 0
-alter esweep gain = 0
-alter efirst gain = vstar
-alter elevels gain = 1
-tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}
-wrdata kvco.txt {wrdata_names(SAVED)} i(vmeas)
+        lines += [f"alter vb{bit} dc = {value * vdd:.6g}" for bit, value in enumerate(bits(code))]
+        lines.append(f"""op
+let itank = -i(vct)
+echo "optank {code} $&itank"
+destroy
+setplot op1""")
+        if code in AC_CODES:
+            lines.append(f"""alter vc dc = wlo + whalf
+ac lin {AC_POINTS} {AC_LOW:.4g} {AC_HIGH:.4g}
+let vd = v(outp) - v(outn)
+let ytre = real(1 / vd)
+let ytim = imag(1 / vd)
+let ypre = real((i(vprobep) - i(vproben)) / 2 / vd)
+let ypim = imag((i(vprobep) - i(vproben)) / 2 / vd)
+wrdata ac_{code:02d}.txt ytre ytim ypre ypim
+destroy
+setplot op1
+alter vc dc = wlo""")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def band_deck(ctx, bands, volts, guesses):
+    """One band run: a kick at the first code, then every step, with the tank and divider saved."""
+    bit_sources, control = band_sources(bands, ctx.vdd, volts)
+    stop = bands[-1]["end"]
+    return circuit(ctx, bit_sources, control) + f"""{guesses}
+.save {wrdata_names(BAND_SAVED)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}
+wrdata band_{bands[0]['code']:02d}.txt {wrdata_names(BAND_SAVED)}
 .endc
 .end
-""")
-    return "\n".join(lines)
+"""
+
+
+def gain_deck(ctx, code, vstar, guesses):
+    """The gain run on one band, started from its own kick."""
+    points, stop = gain_levels(ctx.vdd, vstar)
+    bit_sources = [f"dc {value * ctx.vdd:.6g}" for value in bits(code)]
+    return circuit(ctx, bit_sources, pwl(points)) + f"""{guesses}
+.save {wrdata_names(GAIN_SAVED)} i(vmeas)
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}
+wrdata kvco.txt {wrdata_names(GAIN_SAVED)} i(vmeas)
+.endc
+.end
+"""
 
 
 def parse_log(text, tag, count):
@@ -411,20 +392,24 @@ def parse_log(text, tag, count):
     return rows
 
 
-def band_run(folder, code):
-    return sim.read_wrdata(folder / f"code_{code:02d}.txt", [f"v({n})" for n in SAVED])
+def window_volts(log, vdd):
+    lo, hi = (float(value) for value in parse_log(log, "window", 1)[0])
+    if not 0 < lo < hi < vdd:
+        raise sim.SimError(f"window thresholds {lo} and {hi} out of order")
+    return np.array([lo, (lo + hi) / 2, hi])
 
 
-def divider_count(data, vdd):
-    """Tank cycles in every whole feedback period of a band run, both edge directions."""
+def band_counts(data, vdd, bands):
+    """Tank cycles in every whole feedback period over each band of a run, both edge directions."""
     t = data["time"]
     tank = crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
-    counts = []
+    edges = []
     for edge in ("rise", "fall"):
         feedback = crossings(t, data["v(fb_pfd)"], vdd / 2, edge)
         # an edge after the last tank crossing has no cycle to close its period
-        counts.append(tuning.feedback_counts(tank, feedback[(feedback >= COUNT_FROM) & (feedback <= tank[-1])]))
-    return np.concatenate(counts)
+        edges.append(feedback[(feedback >= COUNT_FROM) & (feedback <= tank[-1])])
+    return [np.concatenate([tuning.overlapping_counts(tank, feedback, band["start"], band["end"])
+                            for feedback in edges]) for band in bands]
 
 
 def margin(folder, code):
@@ -435,65 +420,71 @@ def margin(folder, code):
     return tuning.startup_margin(data["time"], total, pair)
 
 
-def measure(ctx, codes, log, div_devices):
-    folder = ctx.folder
-    vdd = ctx.vdd
-    lo, hi = (float(value) for value in parse_log(log, "window", 1)[0])
-    if not 0 < lo < hi < vdd:
-        raise sim.SimError(f"window thresholds {lo} and {hi} out of order")
-    currents = {int(code): float(value) for code, value in parse_log(log, "optank", len(codes))}
-    volts = np.array([lo, (lo + hi) / 2, hi])
-    windows = band_windows()
-
-    rows, dead = [], []
-    table = np.full((len(codes), 3), np.nan)
-    swings = np.zeros((len(codes), 2))
-    toggle = 0
-    for i, code in enumerate(codes):
-        data = band_run(folder, code)
+def measure_bands(folder, vdd, codes, currents):
+    """One row per code, lowest first, from the band runs and admittance sweeps."""
+    rows = {}
+    for run in groups(codes):
+        bands = schedule(run)
+        data = sim.read_wrdata(folder / f"band_{run[0]:02d}.txt", [f"v({n})" for n in BAND_SAVED])
         t, p, n = data["time"], data["v(outp)"], data["v(outn)"]
-        live = all(tuning.oscillates(t, p, n, KICK_SPAN, window) for window in windows)
-        sides = [swing for window in windows for swing in tuning.tank_swings(t, p, n, *window)]
-        swings[i] = min(sides), max(sides)
-        counts = divider_count(data, vdd)
-        good = live and tuning.divides_by(counts, RATIO)
-        start_margin, resonance = margin(folder, code) if code in AC_CODES else (np.nan, np.nan)
-        if live:
-            table[i] = [tuning.frequency(t, p, n, *window) for window in windows]
-        else:
-            dead.append(code)
-        if code == 0 and live:
-            f_div = tuning.frequency(t, data["v(xdiv.divp)"], data["v(xdiv.divn)"], *windows[2])
-            toggle = int(tuning.halves(table[i, 2], f_div))
-        rows.append(dict(code=code, live=int(live), tank_ma=currents[code] * 1e3,
-                         f_low_ghz=table[i, 0] / 1e9, f_mid_ghz=table[i, 1] / 1e9, f_high_ghz=table[i, 2] / 1e9,
-                         swing_min_v=swings[i, 0], swing_max_v=swings[i, 1], margin=start_margin,
-                         resonance_ghz=resonance / 1e9, counts=" ".join(str(c) for c in counts),
-                         divides=int(good)))
+        if t[-1] < bands[-1]["end"] * (1 - 1e-6):
+            raise sim.SimError(f"band run {run[0]} stopped at {t[-1]:.4g} s")
+        counts = band_counts(data, vdd, bands)
+        floor = 0.8 * tuning.kick_swing(t, p, n, KICK_SPAN)
+        for k, band in enumerate(bands):
+            windows = band["windows"]
+            if k == 0:
+                live = all(tuning.oscillates(t, p, n, KICK_SPAN, window) for window in windows)
+            else:
+                live = tuning.sustains(t, p, n, windows[0][0], band["end"], floor)
+            sides = [swing for window in windows for swing in tuning.tank_swings(t, p, n, *window)]
+            freqs = [tuning.frequency(t, p, n, *window) if live else np.nan for window in windows]
+            toggle = 0
+            if band["code"] == 0 and live:
+                f_tank = tuning.frequency(t, p, n, *windows[2])
+                f_div = tuning.frequency(t, data["v(xdiv.divp)"], data["v(xdiv.divn)"], *windows[2])
+                toggle = int(tuning.halves(f_tank, f_div))
+            code = band["code"]
+            start_margin, resonance = margin(folder, code) if code in AC_CODES else (np.nan, np.nan)
+            rows[code] = dict(code=code, live=int(live), tank_ma=currents[code] * 1e3,
+                              f_low_ghz=freqs[0] / 1e9, f_mid_ghz=freqs[1] / 1e9, f_high_ghz=freqs[2] / 1e9,
+                              swing_min_v=min(sides), swing_max_v=max(sides), margin=start_margin,
+                              resonance_ghz=resonance / 1e9, counts=" ".join(str(c) for c in counts[k]),
+                              divides=int(live and tuning.divides_by(counts[k], RATIO)), toggle=toggle)
+    return [rows[code] for code in sorted(rows)]
 
+
+def write_bands(folder, rows):
     with open(folder / "bands.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        fields = [key for key in rows[0] if key != "toggle"]
+        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
             writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
 
+
+def sweep_figures(rows, volts, log, div_devices):
+    """Figures of the band runs; the frequency figures only when every band oscillated."""
+    codes = [row["code"] for row in rows]
+    table = np.array([[row["f_low_ghz"], row["f_mid_ghz"], row["f_high_ghz"]] for row in rows]) * 1e9
     figures = {}
-    figures["swing_min_v"] = swings[:, 0].min()
-    figures["swing_max_v"] = swings[:, 1].max()
+    figures["swing_min_v"] = min(row["swing_min_v"] for row in rows)
+    figures["swing_max_v"] = max(row["swing_max_v"] for row in rows)
     margins = {row["code"]: row["margin"] for row in rows if row["code"] in AC_CODES}
     if margins:
         worst = min(margins, key=margins.get)
         figures["startup_margin"] = margins[worst]
         figures["startup_margin_code"] = worst
     figures["div_miscount_bands"] = sum(1 for row in rows if not row["divides"])
-    figures["tank_current_ma"] = currents[codes[0]] * 1e3
-    figures["tank_current_top_ma"] = currents[codes[-1]] * 1e3
+    figures["tank_current_ma"] = rows[0]["tank_ma"]
+    figures["tank_current_top_ma"] = rows[-1]["tank_ma"]
     sat = parse_log(log, "opsat", len(div_devices))
     figures["cmldiv2_unsaturated"] = sum(1 for _, vds, vdss in sat if float(vds) < float(vdss))
-    figures["vwin_lo_v"] = lo
-    figures["vwin_hi_v"] = hi
+    figures["vwin_lo_v"] = volts[0]
+    figures["vwin_hi_v"] = volts[2]
+    dead = [row["code"] for row in rows if not row["live"]]
     if dead:
-        return figures, dead
+        return figures, dead, table
 
     f_low, f_mid, f_high = table[:, 0], table[:, 1], table[:, 2]
     figures["fmin_ghz"] = f_low[-1] / 1e9
@@ -504,34 +495,65 @@ def measure(ctx, codes, log, div_devices):
     figures["step_max_mhz"] = step.max() / 1e6
     figures["step_share_max"] = tuning.step_shares(f_low, f_mid, f_high).max()
     figures["landing_margin_mv"] = tuning.landing_margins(volts, f_low, f_mid, f_high).min() * 1e3
-    figures["div_toggle"] = toggle
+    figures["div_toggle"] = rows[0]["toggle"] if codes[0] == 0 else 0
+    return figures, [], table
 
-    # the deck picks the band from its own crossing counts; a near tie may differ from ours
-    band = codes.index(int(float(parse_log(log, "kvband", 1)[0][0])))
-    if band != tuning.nearest_band(volts, f_low, f_mid, f_high, TARGET)[0]:
-        print(f"kvco band {codes[band]} differs from the nearest by the sweep", file=sys.stderr)
-    data = sim.read_wrdata(folder / "kvco.txt", [f"v({n})" for n in SAVED] + ["i(vmeas)"])
+
+def gain_figures(folder, vdd, volts, table, band, code):
+    """Figures of the gain run on the band nearest the target; a dead start gives none."""
+    data = sim.read_wrdata(folder / "kvco.txt", [f"v({n})" for n in GAIN_SAVED] + ["i(vmeas)"])
     t, p, n, control = data["time"], data["v(outp)"], data["v(outn)"], data["v(vctrl)"]
     windows, holds = gain_windows()
     if not tuning.oscillates(t, p, n, KICK_SPAN, windows[0]):
-        return figures, [codes[band]]
+        return {}, [code]
     freqs = [tuning.frequency(t, p, n, *window) for window in windows]
     levels = [np.mean(control[(t >= start) & (t <= stop)]) for start, stop in windows]
     gains = [tuning.kvco(freqs[k], freqs[k + 1], levels[k], levels[k + 1]) / 1e6 for k in range(0, 8, 2)]
+    f_low, f_mid, f_high = table[band]
+    figures = {}
     figures["kvco_mhz_per_v"] = gains[0]
-    figures["kvco_band"] = codes[band]
+    figures["kvco_band"] = code
     figures["kvco_vctrl_v"] = (levels[0] + levels[1]) / 2
     figures["kvco_lo_mhz_per_v"] = gains[1]
     figures["kvco_mid_mhz_per_v"] = gains[2]
     figures["kvco_hi_mhz_per_v"] = gains[3]
     figures["kvco_centre_mhz_per_v"] = gains[2]
     # average slopes of that band over the lower and upper half of the window
-    figures["kvco_low_half_mhz_per_v"] = (f_mid[band] - f_low[band]) / (volts[1] - volts[0]) / 1e6
-    figures["kvco_high_half_mhz_per_v"] = (f_high[band] - f_mid[band]) / (volts[2] - volts[1]) / 1e6
+    figures["kvco_low_half_mhz_per_v"] = (f_mid - f_low) / (volts[1] - volts[0]) / 1e6
+    figures["kvco_high_half_mhz_per_v"] = (f_high - f_mid) / (volts[2] - volts[1]) / 1e6
     capacitance = tuning.ramp_capacitance(t, data["i(vmeas)"], control, p, n, *holds)
     figures["vctrl_cap_ff"] = capacitance * 1e15
     figures["outbuf_duty_pct"] = 100 * tuning.duty_cycle(t, data["v(clk_out)"], vdd / 2, *windows[1])
     return figures, []
+
+
+def run(ctx, codes, div_devices):
+    """Every deck of the bench in turn; returns the figures and the codes that did not oscillate."""
+    folder, vdd = ctx.folder, ctx.vdd
+    # every later operating point starts from this one: without a guess the op of some bands
+    # needs over 2000 iterations at ss, -40 C, and at one band ngspice found none
+    sim.run(op_deck(ctx), folder, "op")
+    guesses = nodesets(folder)
+    log = sim.run(static_deck(ctx, div_devices, codes, guesses), folder, "vco")
+    # a control-script vector that was never made reads as false in an if, which ngspice only warns about
+    missing = [line for line in log.splitlines() if line.startswith("Warning from checkvalid")]
+    if missing:
+        raise sim.SimError(missing[0])
+    volts = window_volts(log, vdd)
+    currents = {int(code): float(value) for code, value in parse_log(log, "optank", len(codes))}
+    for group in groups(codes):
+        sim.run(band_deck(ctx, schedule(group), volts, guesses), folder, f"band_{group[0]:02d}")
+
+    rows = measure_bands(folder, vdd, codes, currents)
+    write_bands(folder, rows)
+    figures, dead, table = sweep_figures(rows, volts, log, div_devices)
+    if dead:
+        return figures, dead
+    band, vstar = tuning.nearest_band(volts, table[:, 0], table[:, 1], table[:, 2], TARGET)
+    sim.run(gain_deck(ctx, codes[band], vstar, guesses), folder, "kvco")
+    gains, dead = gain_figures(folder, vdd, volts, table, band, codes[band])
+    figures.update(gains)
+    return figures, dead
 
 
 def main():
@@ -539,32 +561,21 @@ def main():
     parser.add_argument("--codes", help="comma-separated codes, for development runs")
     args = parser.parse_args()
     ctx = sim.context_from(args)
-    codes = [int(c) for c in args.codes.split(",")] if args.codes else list(range(CODES))
+    codes = sorted({int(c) for c in args.codes.split(",")}) if args.codes else list(range(CODES))
     cml = divider_instance(ROOT / "spice" / "divider.spice", "cmldiv2")
     div_devices = [(f"{cml}.{dev}", model) for dev, model in cell_devices(ctx.netlist, "cmldiv2")]
     started = time.time()
-    # every later operating point starts from this one: without a guess the op of some bands
-    # needs over 2000 iterations at ss, -40 C, and at one band ngspice found none
-    sim.run(op_deck(ctx), ctx.folder, "op")
-    log = sim.run(deck(ctx, div_devices, codes, nodesets(ctx.folder)), ctx.folder, "vco")
-    # a control-script vector that was never made reads as false in an if, which ngspice only warns about
-    missing = [line for line in log.splitlines() if line.startswith("Warning from checkvalid")]
-    if missing:
-        raise SystemExit(f"vco bench: {missing[0]}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for line in log.splitlines():
-        if line.startswith("rerun "):
-            print(f"band {line.split()[1]} ran again for its third feedback edge", file=sys.stderr)
     try:
-        figures, dead = measure(ctx, codes, log, div_devices)
-    except MeasureError as error:
+        figures, dead = run(ctx, codes, div_devices)
+    except (MeasureError, sim.SimError) as error:
         raise SystemExit(f"vco bench: {error}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"wall time {time.time() - started:.0f} s, ngspice cpu time {used.ru_utime + used.ru_stime:.0f} s",
           file=sys.stderr)
     if dead:
-        raise SystemExit(f"vco bench: no oscillation left after the kick at code {', '.join(map(str, dead))}")
+        raise SystemExit(f"vco bench: no oscillation held at code {', '.join(map(str, dead))}")
 
 
 if __name__ == "__main__":

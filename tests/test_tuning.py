@@ -373,3 +373,107 @@ def test_tank_swings_need_a_whole_cycle():
         tuning.tank_swings(time, flat, flat, 2e-9, 6e-9)
     with pytest.raises(MeasureError):
         tuning.tank_swings(time[:-1], flat, flat, 2e-9, 6e-9)
+
+
+def enveloped(points, freq=3.0e9, stop=12e-9, step=5e-12):
+    """Tank nodes with a differential envelope through the given (time, amplitude) points."""
+    time = np.arange(0, stop, step)
+    envelope = np.interp(time, *zip(*points))
+    wave = envelope * np.sin(2 * np.pi * freq * time)
+    return time, 1.2 + wave / 2, 1.2 - wave / 2
+
+
+def test_a_band_that_holds_its_swing_is_told_from_one_that_decays():
+    steady = enveloped([(0, 0.6), (12e-9, 0.6)])
+    assert tuning.sustains(*steady, 2e-9, 10e-9)
+    rising = enveloped([(0, 0.3), (12e-9, 0.6)])
+    assert tuning.sustains(*rising, 2e-9, 10e-9)
+    # decay of a tank with Q 10 from the swing the band before left, 8 ns after the switch
+    time = np.arange(0, 12e-9, 5e-12)
+    wave = 0.6 * np.exp(-np.pi * 3.0e9 * time / 10) * np.sin(2 * np.pi * 3.0e9 * time)
+    assert not tuning.sustains(time, 1.2 + wave / 2, 1.2 - wave / 2, 2e-9, 10e-9)
+    assert not tuning.sustains(*enveloped([(0, 0.6), (12e-9, 0.3)]), 2e-9, 10e-9)
+
+
+def test_sustains_holds_every_cycle_to_the_first():
+    # 15% below the first cycle passes at 0.8 and fails at 0.9, wherever the dip lies
+    for dip in (3e-9, 9e-9):
+        wave = enveloped([(0, 0.6), (dip - 1e-9, 0.6), (dip, 0.51), (dip + 1e-9, 0.6), (12e-9, 0.6)])
+        assert tuning.sustains(*wave, 2e-9, 10e-9)
+        assert not tuning.sustains(*wave, 2e-9, 10e-9, hold=0.9)
+    time, positive, negative = enveloped([(0, 0.6), (12e-9, 0.6)])
+    flat = np.full_like(time, 1.2)
+    assert not tuning.sustains(time, flat, flat, 2e-9, 10e-9)
+
+
+def test_sustains_rejects_a_garbled_run():
+    time, positive, negative = enveloped([(0, 0.6), (12e-9, 0.6)])
+    with pytest.raises(MeasureError):
+        tuning.sustains(time[:-1], positive, negative, 2e-9, 10e-9)
+    bad = negative.copy()
+    bad[500] = np.nan
+    with pytest.raises(MeasureError):
+        tuning.sustains(time, positive, bad, 2e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        tuning.sustains(time, positive, negative, 10e-9, 2e-9)
+
+
+def test_overlapping_counts_take_every_period_over_a_span():
+    tank, feedback = divided([32, 32, 32])
+    period = 32 / 3.2e9
+    inside = feedback[1] + 0.4 * period
+    assert list(tuning.overlapping_counts(tank, feedback, inside, inside + 0.2 * period)) == [32]
+    assert list(tuning.overlapping_counts(tank, feedback, inside - 0.6 * period, inside)) == [32, 32]
+    assert list(tuning.overlapping_counts(tank, feedback, feedback[0] - 1e-9, feedback[-1] + 1e-9)) == [32] * 3
+    # a span that ends on an edge does not reach the period that starts there
+    assert list(tuning.overlapping_counts(tank, feedback, feedback[1] - 1e-9, feedback[1])) == [32]
+    assert list(tuning.overlapping_counts(tank, feedback, feedback[1], feedback[1] + 1e-9)) == [32]
+
+
+def test_overlapping_counts_find_a_miscount_in_either_order():
+    for ratios in ([32, 48], [48, 32]):
+        tank, feedback = divided(ratios)
+        first = (feedback[0] + feedback[1]) / 2
+        second = (feedback[1] + feedback[2]) / 2
+        assert list(tuning.overlapping_counts(tank, feedback, first, first + 1e-9)) == [ratios[0]]
+        assert list(tuning.overlapping_counts(tank, feedback, second, second + 1e-9)) == [ratios[1]]
+        assert sorted(tuning.overlapping_counts(tank, feedback, first, second)) == [32, 48]
+
+
+def test_overlapping_counts_without_a_whole_period_or_with_garbled_edges():
+    tank, feedback = divided([32, 32])
+    assert tuning.overlapping_counts(tank, feedback, feedback[0] - 2e-9, feedback[0] - 1e-9).size == 0
+    assert tuning.overlapping_counts(tank, feedback, feedback[-1] + 1e-9, feedback[-1] + 2e-9).size == 0
+    assert tuning.overlapping_counts(tank, feedback[:1], 0, 1).size == 0
+    with pytest.raises(MeasureError):
+        tuning.overlapping_counts(tank, feedback[::-1], feedback[0], feedback[-1])
+    with pytest.raises(MeasureError):
+        tuning.overlapping_counts(tank, feedback, feedback[-1], feedback[0])
+    bad = feedback.copy()
+    bad[1] = np.nan
+    with pytest.raises(MeasureError):
+        tuning.overlapping_counts(tank, bad, feedback[0], feedback[-1])
+
+
+def test_sustains_needs_the_floor_as_well():
+    # a tank rung down to 1 mV holds its tiny swing but stays below a floor set from the kick
+    tiny = enveloped([(0, 1e-3), (12e-9, 1e-3)])
+    assert tuning.sustains(*tiny, 2e-9, 10e-9)
+    assert not tuning.sustains(*tiny, 2e-9, 10e-9, floor=2e-3)
+    assert tuning.sustains(*tiny, 2e-9, 10e-9, floor=0.5e-3)
+
+
+def test_kick_swing_of_a_known_kick():
+    # the last peak of a 3 GHz tone growing from 2 mV before 0.6 ns lies near 7/12 ns
+    time, positive, negative = kicked_tank(1.5e9, start=2e-3)
+    assert tuning.kick_swing(time, positive, negative, (0.0, 0.6e-9)) == pytest.approx(
+        2e-3 * np.exp(1.5e9 * 7 / 12 * 1e-9), rel=5e-3)
+    assert tuning.kick_swing(time, negative, positive, (0.0, 0.6e-9)) == pytest.approx(
+        tuning.kick_swing(time, positive, negative, (0.0, 0.6e-9)))
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(MeasureError):
+        tuning.kick_swing(time, flat, flat, (0.0, 0.6e-9))
+    with pytest.raises(MeasureError):
+        tuning.kick_swing(time, positive, negative, (0.6e-9, 0.0))
+    with pytest.raises(MeasureError):
+        tuning.kick_swing(time[:-1], positive, negative, (0.0, 0.6e-9))

@@ -231,6 +231,20 @@ def cycle_amplitudes(time, positive, negative, start, stop):
     return np.array(peaks)
 
 
+def kick_swing(time, positive, negative, kick):
+    """Peak differential swing of the tank in the (start, stop) span just after a kick."""
+    time, diff = _differential(time, positive, negative)
+    if not kick[1] > kick[0]:
+        raise MeasureError(f"empty kick span {kick[0]} to {kick[1]}")
+    inside = (time >= kick[0]) & (time <= kick[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than 2 samples in the kick span")
+    reference = float(np.abs(diff[inside]).max())
+    if reference <= 0:
+        raise MeasureError("the kick left no swing on the tank")
+    return reference
+
+
 def oscillates(time, positive, negative, kick, window, hold=0.8):
     """True when the tank still oscillates in window after the kick that started it.
 
@@ -238,19 +252,25 @@ def oscillates(time, positive, negative, kick, window, hold=0.8):
     reference. Every whole cycle in window must swing at least hold times that much, and the
     last cycle at least hold times the first, so that a tank ringing down from the kick reads
     false."""
-    time, diff = _differential(time, positive, negative)
     if not (kick[0] < kick[1] <= window[0] < window[1]):
         raise MeasureError("the kick span must come before the window")
-    inside = (time >= kick[0]) & (time <= kick[1])
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("fewer than 2 samples in the kick span")
-    reference = np.abs(diff[inside]).max()
-    if reference <= 0:
-        raise MeasureError("the kick left no swing on the tank")
+    reference = kick_swing(time, positive, negative, kick)
     peaks = cycle_amplitudes(time, positive, negative, *window)
     if peaks.size < 2:
         return False
     return bool(peaks.min() >= hold * reference and peaks[-1] >= hold * peaks[0])
+
+
+def sustains(time, positive, negative, start, stop, floor=0.0, hold=0.8):
+    """True when every whole cycle in [start, stop] swings at least hold times the first, and at least floor.
+
+    After a band switch the tank starts from the swing of the band before, so a band that
+    cannot sustain oscillation shows as a decay across the span rather than as a failed start.
+    The floor keeps a tank that has already rung down to nothing from passing."""
+    peaks = cycle_amplitudes(time, positive, negative, start, stop)
+    if peaks.size < 2:
+        return False
+    return bool(peaks.min() >= max(hold * peaks[0], floor))
 
 
 def startup_margin(frequency, total, pair):
@@ -312,3 +332,18 @@ def divides_by(counts, ratio):
     """True when at least one whole feedback period was seen and every one held ratio cycles."""
     counts = np.asarray(counts)
     return bool(counts.size > 0 and np.all(counts == ratio))
+
+
+def overlapping_counts(tank, feedback, start, stop):
+    """Tank cycles in every feedback period of one edge direction that overlaps [start, stop].
+
+    A period overlaps when it begins before stop and ends after start. Only whole periods
+    count, so an edge with no later edge closes nothing."""
+    feedback = np.asarray(feedback, dtype=float)
+    if not stop > start:
+        raise MeasureError(f"empty span {start} to {stop}")
+    if feedback.ndim != 1 or not np.all(np.isfinite(feedback)) or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("feedback edges must be increasing finite times")
+    first = max(int(np.searchsorted(feedback, start, side="right")) - 1, 0)
+    last = int(np.searchsorted(feedback, stop, side="left"))
+    return feedback_counts(tank, feedback[first:last + 1])
