@@ -32,6 +32,10 @@ module monitor_model (
     string names[$];
     real values[$];
 
+    // fields of the line being read, kept here because Icarus 13 crashes on the size of a
+    // queue declared in an automatic task
+    string fields[$];
+
     function automatic string cell_name(input int i);
         if (i < 5)
             return $sformatf("o%0d", i + 1);
@@ -49,11 +53,55 @@ module monitor_model (
         return 0.0;
     endfunction
 
-    // one "name value" pair a line, values in seconds
+    // Icarus reads "\r" as a plain r, so the control characters go by their codes
+    function automatic bit is_space(input byte c);
+        return c == " " || c == 8'h09 || c == 8'h0a || c == 8'h0d;
+    endfunction
+
+    function automatic bit is_digit(input byte c);
+        return c >= "0" && c <= "9";
+    endfunction
+
+    // decimal number with optional sign, fraction and exponent, and nothing else
+    function automatic bit is_number(input string text);
+        int i, digits;
+        i = 0;
+        digits = 0;
+        if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+            i++;
+        while (i < text.len() && is_digit(text[i])) begin
+            i++;
+            digits++;
+        end
+        if (i < text.len() && text[i] == ".") begin
+            i++;
+            while (i < text.len() && is_digit(text[i])) begin
+                i++;
+                digits++;
+            end
+        end
+        if (digits == 0)
+            return 1'b0;
+        if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+            i++;
+            if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+                i++;
+            digits = 0;
+            while (i < text.len() && is_digit(text[i])) begin
+                i++;
+                digits++;
+            end
+            if (digits == 0)
+                return 1'b0;
+        end
+        return i == text.len();
+    endfunction
+
+    // One "name value" pair a line, values in seconds. The fields are split here rather than
+    // by $sscanf, whose count for a short or garbled line differs between Icarus and Verilator.
     task automatic load(input string path);
-        int file, count, line_number;
-        string line, name, rest;
-        real value;
+        int file, line_number, start;
+        string line, name;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -63,17 +111,31 @@ module monitor_model (
         line_number = 0;
         while ($fgets(line, file)) begin
             line_number++;
-            name = "";
-            count = $sscanf(line, "%s %f %s", name, value, rest);
-            if (count <= 0 || name.len() == 0 || name[0] == "#")
+            fields.delete();
+            start = -1;
+            for (int i = 0; i < line.len(); i++) begin
+                if (is_space(line[i])) begin
+                    if (start >= 0)
+                        fields.push_back(line.substr(start, i - 1));
+                    start = -1;
+                end else if (start < 0) begin
+                    start = i;
+                end
+            end
+            if (start >= 0)
+                fields.push_back(line.substr(start, line.len() - 1));
+            if (fields.size() == 0)
                 continue;
-            if (count != 2)
+            name = fields[0];
+            if (name[0] == "#")
+                continue;
+            if (fields.size() != 2 || !is_number(fields[1]))
                 $fatal(1, "monitor_model: %s line %0d is not a name and a number", path, line_number);
             foreach (names[n])
                 if (names[n] == name)
                     $fatal(1, "monitor_model: %s gives %s twice", path, name);
             names.push_back(name);
-            values.push_back(value);
+            values.push_back(fields[1].atoreal());
         end
         $fclose(file);
 
@@ -158,22 +220,19 @@ module monitor_model (
     assign ref_in = en & ref_edge;
     assign sig_in = en & (cal ? ref_edge : fb_edge);
 
-    real ref_time, sig_time, first_time;
-    real due [0:COMPARATORS-1];
-    realtime changed_time = -1.0;
+    real ref_rise, sig_rise, first_time;
     bit ref_seen = 1'b0, sig_seen = 1'b0, armed = 1'b1, evaluating = 1'b0;
     event evaluate;
 
-    initial q = 'x;
-
-    initial
-        for (int k = 0; k < COMPARATORS; k++)
-            due[k] = -1.0;
+    // times in fs from here on, so that pending decisions compare exactly
+    function automatic longint femtoseconds(input real picoseconds);
+        return longint'(picoseconds * 1000.0);
+    endfunction
 
     always @(posedge ref_in)
         if (armed && !ref_seen) begin
             ref_seen = 1'b1;
-            ref_time = $realtime + (cal ? inbuf_cal_ref : inbuf_ref);
+            ref_rise = $realtime;
             if (!evaluating) begin
                 evaluating = 1'b1;
                 first_time = $realtime;
@@ -184,7 +243,7 @@ module monitor_model (
     always @(posedge sig_in)
         if (armed && !sig_seen) begin
             sig_seen = 1'b1;
-            sig_time = $realtime + (cal ? inbuf_cal_sig : inbuf_sig);
+            sig_rise = $realtime;
             if (!evaluating) begin
                 evaluating = 1'b1;
                 first_time = $realtime;
@@ -192,46 +251,122 @@ module monitor_model (
             end
         end
 
-    // the comparators precharge once both paths are low again
-    always @(negedge ref_in or negedge sig_in)
+    // The comparators precharge once both paths are low again. A pulse of no width is no
+    // edge: Icarus shows one on sig_in where a decode of flip-flops drives cal, Verilator never.
+    always @(negedge ref_in or negedge sig_in) begin
+        if (!ref_in && ref_seen && ref_rise == $realtime)
+            ref_seen = 1'b0;
+        if (!sig_in && sig_seen && sig_rise == $realtime)
+            sig_seen = 1'b0;
         if (!ref_in && !sig_in && !evaluating)
             armed = 1'b1;
+    end
+
+    // Decisions not yet at the outputs, from first to last, those due at the same time in the
+    // order they were taken. Each keeps the time of the first code change after it was taken
+    // (-1 for none).
+    localparam int PENDING = 8 * COMPARATORS;
+    longint due [0:PENDING-1];
+    longint spoiled [0:PENDING-1];
+    int due_comparator [0:PENDING-1];
+    logic due_value [0:PENDING-1];
+    int head = 0, tail = 0;
+    int scheduled = 0;
+
+    task automatic take(input longint time_due, input int k, input logic value);
+        int n;
+        if (head > 0) begin
+            for (n = head; n < tail; n++) begin
+                due[n - head] = due[n];
+                spoiled[n - head] = spoiled[n];
+                due_comparator[n - head] = due_comparator[n];
+                due_value[n - head] = due_value[n];
+            end
+            tail -= head;
+            head = 0;
+        end
+        if (tail == PENDING)
+            $fatal(1, "monitor_model: more than %0d decisions pending", PENDING);
+        for (n = tail; n > 0 && due[n - 1] > time_due; n--) begin
+            due[n] = due[n - 1];
+            spoiled[n] = spoiled[n - 1];
+            due_comparator[n] = due_comparator[n - 1];
+            due_value[n] = due_value[n - 1];
+        end
+        due[n] = time_due;
+        spoiled[n] = -1;
+        due_comparator[n] = k;
+        due_value[n] = value;
+        tail++;
+    endtask
+
+    // Net changes of the codes, cal and en, one at most in each time step, so that a pulse of
+    // no width from a decode in the logic counts in neither simulator.
+    logic [319:0] codes_before, codes_now;
+    real step_time = -1.0;
+    longint last_change = -1, change_before = -1;
+
+    always @(sel or trim or off or cal or en) begin
+        longint now;
+        now = femtoseconds($realtime);
+        if ($realtime != step_time) begin
+            step_time = $realtime;
+            codes_before = codes_now;
+            change_before = last_change;
+        end
+        codes_now = {sel, trim, off, cal, en};
+        if (codes_now !== codes_before) begin
+            last_change = now;
+            for (int n = head; n < tail; n++)
+                if (spoiled[n] < 0)
+                    spoiled[n] = now;
+        end else begin
+            last_change = change_before;
+            for (int n = head; n < tail; n++)
+                if (spoiled[n] == now)
+                    spoiled[n] = -1;
+        end
+    end
 
     // A code, cal or en that moves between the first input edge and a comparator's decision
     // leaves that decision unknown, so the bit reads x. A move before the evaluation below
     // spoils every bit; a later one spoils the bits still pending.
     always @(evaluate) begin
-        real skew, later, delay;
+        real ref_time, sig_time, skew, later, delay;
         logic bit_value;
         bit unknown;
+        longint now;
 
         #(WINDOW);
         if (!loaded)
             $fatal(1, "monitor_model: an edge arrived before the parameters were loaded");
-        unknown = changed_time >= first_time || $isunknown({sel, trim, off, cal, en});
+        now = femtoseconds($realtime);
+        unknown = last_change >= femtoseconds(first_time) || $isunknown({sel, trim, off, cal, en});
         if (!unknown)
             tap_delays();
-        for (int k = 0; k < COMPARATORS; k++) begin
-            if (unknown) begin
-                bit_value = 1'bx;
-                later = first_time;
-            end else if (ref_seen && sig_seen) begin
-                skew = (sig_time + sig_tap[k]) - (ref_time + ref_tap[k]);
-                bit_value = skew > threshold[k][off[3*k +: 3]];
-                later = (sig_time + sig_tap[k] > ref_time + ref_tap[k]) ? sig_time + sig_tap[k]
-                                                                         : ref_time + ref_tap[k];
-            end else if (ref_seen) begin
-                bit_value = 1'b1;
-                later = ref_time + ref_tap[k];
-            end else begin
-                bit_value = 1'b0;
-                later = sig_time + sig_tap[k];
+        ref_time = ref_rise + (cal ? inbuf_cal_ref : inbuf_ref);
+        sig_time = sig_rise + (cal ? inbuf_cal_sig : inbuf_sig);
+        if (ref_seen || sig_seen) begin
+            for (int k = 0; k < COMPARATORS; k++) begin
+                if (unknown) begin
+                    bit_value = 1'bx;
+                    later = first_time;
+                end else if (ref_seen && sig_seen) begin
+                    skew = (sig_time + sig_tap[k]) - (ref_time + ref_tap[k]);
+                    bit_value = skew > threshold[k][off[3*k +: 3]];
+                    later = (sig_time + sig_tap[k] > ref_time + ref_tap[k]) ? sig_time + sig_tap[k]
+                                                                             : ref_time + ref_tap[k];
+                end else if (ref_seen) begin
+                    bit_value = 1'b1;
+                    later = ref_time + ref_tap[k];
+                end else begin
+                    bit_value = 1'b0;
+                    later = sig_time + sig_tap[k];
+                end
+                delay = later + decision[k] - $realtime;
+                take(now + (delay > 0.0 ? femtoseconds(delay) : 0), k, bit_value);
             end
-            delay = later + decision[k] - $realtime;
-            if (delay < 0.0)
-                delay = 0.0;
-            due[k] = $realtime + delay;
-            q[k] <= #(delay) bit_value;
+            scheduled++;
         end
 
         ref_seen = 1'b0;
@@ -240,11 +375,39 @@ module monitor_model (
         armed = !ref_in && !sig_in;
     end
 
-    always @(sel or trim or off or cal or en) begin
-        changed_time = $realtime;
-        for (int k = 0; k < COMPARATORS; k++)
-            if (due[k] > $realtime)
-                q[k] <= #(due[k] - $realtime) 1'bx;
+    // Every decision reaches q through this one process. Verilator holds a process up for the
+    // whole of an intra-assignment delay, so a delayed assignment for each bit would add the
+    // delays up. The process wakes at the earliest pending decision, or when new ones come.
+    logic [15:0] decided = 'x;
+
+    always begin
+        longint now, next, horizon;
+        int seen;
+
+        now = femtoseconds($realtime);
+        seen = scheduled;
+        while (head < tail && due[head] <= now) begin
+            decided[due_comparator[head]] = (spoiled[head] >= 0 && spoiled[head] < due[head]) ? 1'bx
+                                                                                           : due_value[head];
+            head++;
+        end
+        next = head < tail ? due[head] : -1;
+        q <= decided;
+
+        // New decisions are taken one window after a first edge at the earliest, and never
+        // fall due before they are taken, so a wait that ends sooner needs no wake-up.
+        horizon = evaluating ? femtoseconds(first_time + WINDOW) : now + femtoseconds(WINDOW);
+        if (next < 0) begin
+            wait (scheduled != seen);
+        end else if (next < horizon) begin
+            #((next - now) / 1000.0);
+        end else begin
+            fork
+                #((next - now) / 1000.0);
+                wait (scheduled != seen);
+            join_any
+            disable fork;
+        end
     end
 
 endmodule

@@ -57,7 +57,7 @@ module moncal #(
     logic [2:0] off_code [COMPARATORS];
     logic [3:0] match_code [6];
     logic signed [7:0] position, low_mark, target;
-    logic started, rising, relieved, relieved_up;
+    logic started, rising, relieved, relieved_up, in_cal;
     logic [3:0] timer;
     logic [2:0] ones;
 
@@ -327,6 +327,7 @@ module moncal #(
             timer <= '0;
             ones <= '0;
             busy <= 1'b0;
+            in_cal <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
             fail_elem <= '0;
@@ -358,6 +359,7 @@ module moncal #(
                     for (int k = 0; k < COMPARATORS; k++)
                         off_code[k] <= CODE_MID;
                     phase <= NULL;
+                    in_cal <= 1'b1;
                     timer <= 4'(TRIAL);
                 end
             end else if (phase == FINISH) begin
@@ -376,6 +378,7 @@ module moncal #(
                     position <= position + 8'sd1;
                 end else begin
                     phase <= FINISH;
+                    in_cal <= 1'b0;
                     timer <= 4'(HOLD);
                 end
             end else if (!decide) begin
@@ -393,6 +396,7 @@ module moncal #(
                     for (int k = 0; k < COMPARATORS; k++)
                         off_code[k] <= CODE_MID;
                     phase <= FINISH;
+                    in_cal <= 1'b0;
                     timer <= 4'(HOLD);
                 end else if (phase == SPAN_COARSE || phase == SPAN_FINE) begin
                     span_load = 1'b1;
@@ -430,6 +434,7 @@ module moncal #(
                     for (int k = 0; k < COMPARATORS; k++)
                         off_code[k] <= CODE_MID;
                     phase <= FINISH;
+                    in_cal <= 1'b0;
                     timer <= 4'(HOLD);
                 end else if (move == GO_UP || move == GO_DOWN) begin
                     started <= 1'b1;
@@ -544,6 +549,8 @@ module moncal #(
             off[3*k +: 3] = off_code[k];
     end
 
-    assign cal = busy && phase != ENTRY && phase != FINISH;
+    // cal comes from a flip-flop of its own: a decode of phase and busy, which change on one
+    // edge, can glitch into the monitor's input select
+    assign cal = in_cal;
 
 endmodule
