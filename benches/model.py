@@ -21,16 +21,30 @@ TEMPS = (-40.0, 27.0, 125.0)
 
 # oscillator: five bands at five control levels at each temperature, the 32 codes at vpre
 BANDS = (0, 8, 16, 24, 31)
-LEVELS = (0.1, 0.3, 0.5, 0.7, 0.9)
 CODES = 32
-START = 3.0e-9
-SWEEP_START = 5.0e-9
-MEASURE = 0.7e-9
-SETTLE = 0.3e-9
-BIT_SETTLE = 2.5e-9
 RATIO_BAND = 2
 RATIO_STOP = 25e-9
-KICK = 0.05
+
+# Control levels as shares of the supply. The middle one is vpre, which the bias holds within a
+# few mV of half the supply, so a band's middle window is also its point of the sweep. A band
+# steps up through them, and the steps to the top two levels move the swing and settle slower.
+LEVELS = (0.1, 0.3, None, 0.7, 0.9)
+LEVEL_SETTLE = (0.0, 0.1e-9, 0.1e-9, 0.2e-9, 0.4e-9)
+LEVEL_EDGE = 50e-12
+MEASURE = 0.6e-9
+
+# Every run starts from its operating point with the tank kicked by .ic to about the swing it
+# settles to, and is read after 1.25 ns (a kick 40% too large needed 4.5 ns). The next kick is
+# this one scaled by the square of the swing reached over the swing the kick gave, because at
+# ff and -40 C the swing still grows after a short run. A band starts at its lowest level, whose
+# swing is 1 to 3% below that at vpre, so the ratio of the two in the last band carries the kick
+# across. Each temperature starts with a longer run of code 0 that only sets the kick.
+KICK = 0.026
+KICK_LIMITS = (0.5, 2.0)
+KICK_SWING = 0.4e-9
+START = 1.25e-9
+FIRST_START = 2.5e-9
+HELD_SHARE = 0.5
 
 # pump, window and bias decks
 PUMP_POINTS = 16
@@ -398,115 +412,184 @@ def pfd_figures(ctx, vpre):
 
 # oscillator: the five bands at the three temperatures, and the sweep at the corner's
 
-def band_points(vdd):
-    """PWL of the control levels of a band run, and the measurement window of each level."""
-    points, windows = [(0.0, LEVELS[0] * vdd)], [(START, START + MEASURE)]
-    end = START + MEASURE
-    for before, after in zip(LEVELS, LEVELS[1:]):
-        points += [(end, before * vdd), (end + 50e-12, after * vdd)]
-        windows.append((end + SETTLE, end + SETTLE + MEASURE))
-        end += SETTLE + MEASURE
-    return points, windows, end
+def level_volts(vdd, vpre):
+    return [vpre if share is None else share * vdd for share in LEVELS]
 
 
-def pair_windows():
-    """Switch time and windows of a code pair: the even code from the op, then the odd
-    one once bit 0 is set. A bit that is set settles within 1 MHz in 2.5 ns, far faster
-    than one that is cleared, and a second run from the op would cost more."""
-    switch = SWEEP_START + MEASURE
-    return switch, (SWEEP_START, switch), (switch + BIT_SETTLE, switch + BIT_SETTLE + MEASURE)
+def run_windows(start, band):
+    """Windows of a run measured from start, each with its level's index: the middle level
+    (vpre) alone for a code of the sweep, every level for a band. Returns the pairs and the
+    end of the last window."""
+    if not band:
+        middle = LEVELS.index(None)
+        return [(middle, (start, start + MEASURE))], start + MEASURE
+    windows, end = [], start
+    for level, settle in enumerate(LEVEL_SETTLE):
+        windows.append((level, (end + settle, end + settle + MEASURE)))
+        end += settle + MEASURE
+    return windows, end
 
 
-def oscillator_deck(ctx, vpre, order):
+def oscillator_runs(order):
+    """Temperature index, code (None for the run that sets the first kick), band index (None
+    for a code of the sweep alone), start of the windows and stop of every run, in the deck's
+    order: the 32 codes at the corner's temperature, then the five bands at each other one."""
+    runs = []
+    for j in order:
+        runs.append((j, None, 0, FIRST_START, FIRST_START + MEASURE))
+        for code in range(CODES) if j == order[0] else BANDS:
+            band = BANDS.index(code) if code in BANDS else None
+            if j == order[0] and band == RATIO_BAND:
+                stop = RATIO_STOP
+            else:
+                stop = run_windows(START, band is not None)[1]
+            runs.append((j, code, band, START, stop))
+    return runs
+
+
+def oscillator_circuit(ctx, vpre):
     vdd = ctx.vdd
-    points, _, band_stop = band_points(vdd)
-    switch, _, second = pair_windows()
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    lines = [f"* oscillator bands and code sweep, {ctx.corner}, vdd {vdd:g} V", ctx.preamble() + pll.levels(ROOT),
-             supplies(vdd),
+    windows, _ = run_windows(0.0, True)
+    volts = level_volts(vdd, vpre)
+    points = ["0", f"{volts[0]:.6g}"]
+    for (level, (begin, _)), settle in zip(windows[1:], LEVEL_SETTLE[1:]):
+        step = begin - settle
+        points += [f"{{start+{step:.6g}}}", f"{volts[level - 1]:.6g}",
+                   f"{{start+{step + LEVEL_EDGE:.6g}}}", f"{volts[level]:.6g}"]
+    lines = [ctx.preamble() + pll.levels(ROOT), supplies(vdd),
              pll.instances(ROOT, ["xbias", "xvr", "xvco", "xcoil", "xbank", "xdiv", "xout", "xebf"]),
              unused_bias("ibias_div", "ibias_c2c", "ibias_out", "itail"),
-             "* control voltage: the sweep's DC part plus the band runs' levels",
-             f"vlevels levels 0 pwl({pwl})",
+             f".param start={FIRST_START:.6g} kick={KICK:.6g}",
+             "* control voltage: vpre for a code of the sweep, the levels for a band",
+             f"vlevels levels 0 pwl({' '.join(points)})",
              f"vdc dc_part 0 {vpre:.6g}",
              "elevels force dc_part levels 0 0",
              "rforce force forced 10",
              "vmeas forced vctrl 0",
-             "* band code through 1k, bit 0 with a step for the second code of a pair",
-             f"vstep step 0 pwl(0 0 {switch:.6g} 0 {switch + 50e-12:.6g} 1)",
-             "vb0 b0_dc 0 0",
-             "estep b0_src b0_dc step 0 0",
-             "rb0 b0_src band0 1k"]
-    for bit in range(1, 5):
+             "* band code through 1k"]
+    for bit in range(5):
         lines.append(f"vb{bit} b{bit}_src 0 0\nrb{bit} b{bit}_src band{bit} 1k")
     lines += ["* next stages: the clock output's load and the feedback branches after the edge buffer",
               "cout clk_out vss 100f",
-              "cfb fb_pfd vss 20f",
-              f".ic v(outp)={vdd + KICK:.6g} v(outn)={vdd - KICK:.6g}",
+              "cfb fb_pfd vss 20f"]
+    return lines
+
+
+def oscillator_op(ctx, vpre, temp):
+    """Node voltages at code 0 and vpre. From them every run's operating point converges in a
+    few iterations, where it took gmin stepping and about 2,000 iterations from scratch."""
+    lines = [f"* oscillator operating point, {ctx.corner} at {temp:g} C, vdd {ctx.vdd:g} V",
+             *oscillator_circuit(ctx, vpre), control_head(), f"option temp = {temp:g}", "op", "print all",
+             ".endc", ".end", ""]
+    log = sim.run("\n".join(lines), ctx.folder, "oscillator_op")
+    check_temperatures(log, {temp: 1})
+    nodes = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and "(" not in words[0]:
+            try:
+                nodes[words[0]] = float(words[2])
+            except ValueError:
+                continue
+    if not {"outp", "outn", "vctrl", "itail"} <= nodes.keys():
+        raise sim.SimError("the oscillator's operating point printed no node voltages")
+    return nodes
+
+
+def oscillator_deck(ctx, vpre, runs, nodes):
+    vdd = ctx.vdd
+    names = [name for name in nodes if name not in ("outp", "outn")]
+    lines = [f"* oscillator bands and code sweep, {ctx.corner}, vdd {vdd:g} V", *oscillator_circuit(ctx, vpre)]
+    for first in range(0, len(names), 8):
+        lines.append((".nodeset " if first == 0 else "+ ") +
+                     " ".join(f"v({name})={nodes[name]:.6g}" for name in names[first:first + 8]))
+    lines += [f".ic v(outp)={{{vdd:.6g}+kick}} v(outn)={{{vdd:.6g}-kick}}",
               ".options method=trap",
-              control_head()]
+              control_head(),
+              f"let kick = {KICK:.6g}",
+              "let low = 1"]
+    floor, ceiling = (KICK * limit for limit in KICK_LIMITS)
     saved = "v(outp) v(outn) v(fb) v(vctrl) i(vmeas)"
+    middle = LEVELS.index(None)
 
     # reset before every run, because ngspice starts a second tran from a stale state of the
-    # coil's coupled inductors otherwise; reset reloads the header's temperature, so it is set after
-    for j in order:
-        for k, code in enumerate(BANDS):
-            lines += ["reset", f"option temp = {TEMPS[j]:g}"]
-            lines += [f"alter vb{bit} dc = {vdd * ((code >> bit) & 1):.6g}" for bit in range(5)]
-            stop = RATIO_STOP if j == order[0] and k == RATIO_BAND else band_stop
-            lines += ["alter elevels gain = 1", "alter vdc dc = 0", "alter estep gain = 0",
-                      f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-                      f"wrdata osc_t{j}_b{k}.txt {saved}", "destroy all"]
-        if j == order[0]:
-            for code in range(0, CODES, 2):
-                lines += ["reset", f"option temp = {TEMPS[j]:g}"]
-                lines += [f"alter vb{bit} dc = {vdd * ((code >> bit) & 1):.6g}" for bit in range(5)]
-                lines += ["alter elevels gain = 0", f"alter vdc dc = {vpre:.6g}", f"alter estep gain = {vdd:.6g}",
-                          f"tran {STEP:.6g} {second[1]:.6g} 0 {STEP:.6g}",
-                          f"wrdata sweep_{code:02d}.txt {saved}", "destroy all"]
+    # coil's coupled inductors otherwise; reset reloads the header's temperature, so it is set
+    # after
+    for n, (j, code, band, start, stop) in enumerate(runs):
+        windows = dict(run_windows(start, band is not None)[0])
+        here = 0 if band is not None else middle
+        after = 0 if n + 1 < len(runs) and runs[n + 1][2] is not None else middle
+        lines += ["alterparam kick = $&kick", f"alterparam start = {start:.6g}", "reset",
+                  f"option temp = {TEMPS[j]:g}"]
+        lines += [f"alter vb{bit} dc = {vdd * (((code or 0) >> bit) & 1):.6g}" for bit in range(5)]
+        lines += [f"alter elevels gain = {0 if band is None else 1}",
+                  f"alter vdc dc = {vpre if band is None else 0:.6g}",
+                  f"echo \"kick {j} {-1 if code is None else code} $&kick\"",
+                  f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}"]
+        if code is not None:
+            lines.append(f"wrdata osc_t{j}_c{code:02d}.txt {saved}")
+        lines += ["let swing = v(outp) - v(outn)",
+                  f"meas tran kicked pp swing from=0 to={KICK_SWING:.6g}",
+                  f"meas tran reached pp swing from={windows[here][0]:.6g} to={windows[here][1]:.6g}",
+                  "let kick = kick * (reached / kicked) * (reached / kicked)"]
+        if code is not None and band is not None:
+            lines += [f"meas tran held pp swing from={windows[middle][0]:.6g} to={windows[middle][1]:.6g}",
+                      "let low = reached / held"]
+        if here != after:
+            lines.append("let kick = kick * low" if after == 0 else "let kick = kick / low")
+        lines += [f"let kick = kick * (kick ge {floor:.6g}) + {floor:.6g} * (kick lt {floor:.6g})",
+                  f"let kick = kick * (kick le {ceiling:.6g}) + {ceiling:.6g} * (kick gt {ceiling:.6g})",
+                  "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def oscillator_figures(ctx, vpre, order):
+def oscillator_figures(ctx, vpre, order, log=None):
     """Band curves and the sweep. With order holding the corner's temperature alone, its
     curves stand for all three."""
-    log = sim.run(oscillator_deck(ctx, vpre, order), ctx.folder, "oscillator")
-    check_temperatures(log, {TEMPS[j]: len(BANDS) + (CODES // 2 if j == order[0] else 0) for j in order})
+    own = order[0]
+    nodes = oscillator_op(ctx, vpre, TEMPS[own])
+    runs = oscillator_runs(order)
+    text = sim.run(oscillator_deck(ctx, vpre, runs, nodes), ctx.folder, "oscillator")
+    check_temperatures(text, {TEMPS[j]: sum(1 for run in runs if run[0] == j) for j in order})
+    kicks = [row[2] for row in log_rows(text, "kick", len(runs))]
+    if log is not None:
+        log.write(f"oscillator kicks {min(kicks):.4g} to {max(kicks):.4g} V\n")
     names = ["v(outp)", "v(outn)", "v(fb)", "v(vctrl)", "i(vmeas)"]
-    _, windows, _ = band_points(ctx.vdd)
     curves = np.zeros((3, len(BANDS), len(LEVELS)))
     volts = np.zeros(len(LEVELS))
-    middle = len(LEVELS) // 2
-    capacitance = None
-    for j in order:
-        for k in range(len(BANDS)):
-            wave = sim.read_wrdata(ctx.folder / f"osc_t{j}_b{k}.txt", names)
-            t = wave["time"]
-            for i, window in enumerate(windows):
-                curves[j, k, i] = model_fit.zero_crossing_frequency(t, wave["v(outp)"], wave["v(outn)"], *window)
-                if j == order[0] and k == 0:
-                    volts[i] = float(np.mean(wave["v(vctrl)"][(t >= window[0]) & (t <= window[1])]))
-            if j == order[0] and k == RATIO_BAND:
-                capacitance = model_fit.node_capacitance(
-                    t, wave["i(vmeas)"], wave["v(vctrl)"], wave["v(outp)"], wave["v(outn)"],
-                    windows[middle - 1], windows[middle])
-                tank = measure.differential(t, wave["v(outp)"], wave["v(outn)"], "rise")
-                fb = measure.crossings(t, wave["v(fb)"], ctx.vdd / 2, "rise")
-                ratio, delay = model_fit.divider_timing(tank, fb[fb > START + 1e-9])
-
-    _, first, second = pair_windows()
     sweep = np.zeros(CODES)
-    for code in range(0, CODES, 2):
-        wave = sim.read_wrdata(ctx.folder / f"sweep_{code:02d}.txt", names)
-        t = wave["time"]
-        sweep[code] = model_fit.zero_crossing_frequency(t, wave["v(outp)"], wave["v(outn)"], *first)
-        sweep[code + 1] = model_fit.zero_crossing_frequency(t, wave["v(outp)"], wave["v(outn)"], *second)
+    middle = LEVELS.index(None)
+    capacitance = None
+    for j, code, band, start, stop in runs:
+        if code is None:
+            continue
+        wave = sim.read_wrdata(ctx.folder / f"osc_t{j}_c{code:02d}.txt", names)
+        t, positive, negative = wave["time"], wave["v(outp)"], wave["v(outn)"]
+        windows, end = run_windows(start, band is not None)
+        model_fit.swing_held(t, positive, negative, KICK_SWING, [window for _, window in windows], HELD_SHARE)
+        found = {level: model_fit.zero_crossing_frequency(t, positive, negative, *window)
+                 for level, window in windows}
+        if j == own:
+            sweep[code] = found[middle]
+        if band is None:
+            continue
+        for level, window in windows:
+            curves[j, band, level] = found[level]
+            if j == own and band == 0:
+                volts[level] = float(np.mean(wave["v(vctrl)"][(t >= window[0]) & (t <= window[1])]))
+        if j == own and band == RATIO_BAND:
+            capacitance = model_fit.node_capacitance(t, wave["i(vmeas)"], wave["v(vctrl)"], positive, negative,
+                                                     windows[middle - 1][1], windows[middle][1])
+            tank = measure.differential(t, positive, negative, "rise")
+            fb = measure.crossings(t, wave["v(fb)"], ctx.vdd / 2, "rise")
+            ratio, delay = model_fit.divider_timing(tank, fb[fb > end])
+
     if np.any(np.diff(sweep) >= 0):
         raise FitError("the code sweep does not fall with every code")
     for j in range(3):
         if j not in order:
-            curves[j] = curves[order[0]]
+            curves[j] = curves[own]
     return dict(curves=curves, volts=volts, sweep=sweep, ratio=ratio, delay=delay, capacitance=capacitance)
 
 
@@ -527,7 +610,7 @@ def measure_blocks(ctx, log, one_temperature=False):
         log.write(f"{name}: {time.time() - started:.1f} s\n")
     vpre = blocks["window"]["taps"][own][0]
     started = time.time()
-    blocks["oscillator"] = oscillator_figures(ctx, vpre, [own] if one_temperature else order)
+    blocks["oscillator"] = oscillator_figures(ctx, vpre, [own] if one_temperature else order, log)
     log.write(f"oscillator: {time.time() - started:.1f} s\n")
     blocks["vpre"] = vpre
     return blocks

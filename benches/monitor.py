@@ -20,17 +20,18 @@ PERIOD = 10e-9
 DECISION_MARGIN = 0.25
 RISE = 0.3e-9
 
-# tap deck: one rising edge, fb aligned with ref at the edge buffers' outputs. Steps of 5 ps
+# tap run: one rising edge, fb aligned with ref at the edge buffers' outputs. Steps of 5 ps
 # move the tap skews by at most 0.12 ps against steps of 2 ps (tt).
-TAP_STOP = 3.3e-9
 LINE_STEP = 5e-12
 
-# comparator deck: bisection on the input skew, one short tran a pass
+# comparator deck: bisection on the input skew, one short tran a pass, q read 0.9 ns after the
+# edges; the last pass ends once every comparator has resolved
 CMP_CODES = (0, 4, 7)
-CMP_STOP = 1.25e-9
+CMP_RISE = 0.05e-9
+CMP_STOP = 1.0e-9
 CMP_SPAN = 16e-12
 CMP_PASSES = 8
-RESOLVE_STOP = 4.0e-9
+RESOLVE_STOP = 3.75e-9
 RESOLVE_STEPS = 0.01
 
 # cell deck: difference on, and trims at the ends of their range
@@ -46,8 +47,10 @@ CLOCK_OHMS = 4000
 PATH_LOAD = "6f"
 PATH_CASES = (0, 10, -10)
 PATH_TOLERANCE = 0.1
-SETTLE_MARGIN = 0.25e-9
-EVALUATION = 3e-9
+
+# a case ends once every comparator has decided and its outputs have settled, and fails if
+# one has not by this time after the later edge, where the logic's falling-edge capture is near
+EVALUATION = 4.5e-9
 
 # Under mismatch the 16 comparators differ from the one measured by about 0.5 step (one
 # sigma, from 16 comparators in one sample at tt), so the bits are checked against the
@@ -109,19 +112,52 @@ def subckt_nets(netlist, name):
     return ports, sorted(nets - set(ports) - {"0"})
 
 
-def operating_point(log):
-    """Node voltages of the initial transient solution in an ngspice log."""
-    match = re.search(r"Initial Transient Solution\s+-+\s+Node\s+Voltage\s*\n\s*-+\s+-+\s*\n", log)
-    values = {}
-    for line in (log[match.end():].splitlines() if match else []):
+def pulse_points(rises, edge, vdd, high):
+    """Time and value pairs of a PWL source with rising edges at rises, each falling high later."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + high, vdd), (rise + high + edge, 0.0)]
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+def instances(text):
+    """Instance name, master and nets of every subcircuit call in the monitor level."""
+    found = []
+    for line in text.replace("\n+", " ").splitlines():
         words = line.split()
-        if len(words) != 2:
-            break
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError:
-            break
-    return values
+        if words and words[0].lower().startswith("x"):
+            found.append((words[0][1:], words[-1], words[1:-1]))
+    return found
+
+
+def rest_levels(text):
+    """Logic levels of the monitor level's own nets at rest, inputs low: every cell output and
+    the input stage's outputs low, every comparator holding a zero."""
+    levels = {}
+    for _, master, nets in instances(text):
+        if master in ("moncell_fine", "moncell_coarse"):
+            levels.update({nets[2]: 0, nets[3]: 0})
+        elif master == "moninbuf":
+            levels.update({nets[4]: 0, nets[5]: 0})
+        elif master == "moncmp":
+            levels.update({nets[2]: 0, nets[3]: 1})
+    if not levels:
+        raise BenchError("the monitor level holds no cells or comparators")
+    return levels
+
+
+def comparator_outputs(text):
+    """Instance, q and qb nets of the comparators, in the order of their q ports q1 to q16."""
+    found = {}
+    for name, master, nets in instances(text):
+        if master == "moncmp":
+            match = re.fullmatch(r"q(\d+)", nets[2])
+            if not match:
+                raise BenchError(f"comparator {name} drives {nets[2]}, not a q port")
+            found[int(match.group(1))] = (name, nets[2], nets[3])
+    if sorted(found) != list(range(1, 17)):
+        raise BenchError(f"the monitor level drives q ports {sorted(found)}, expected q1 to q16")
+    return [found[k] for k in range(1, 17)]
 
 
 class Bench:
@@ -133,7 +169,10 @@ class Bench:
         self.monitor = ROOT / "spice" / "monitor.spice"
 
     def head(self, title):
-        return f"* {title}\n{self.ctx.preamble()}.include {self.monitor}\n.options method=trap\n"
+        # KLU, because Sparse 1.3 rejects the pivots of the switched-load nodes at ss, -40 C, where
+        # they see femtoamperes, and its reordering fills the matrix: a factorisation of the whole
+        # monitor then takes a second, against a millisecond with KLU, for the same solution
+        return f"* {title}\n{self.ctx.preamble()}.include {self.monitor}\n.options method=trap klu\n"
 
     def supplies(self):
         return montables.supplies(self.vdd)
@@ -205,12 +244,14 @@ class Bench:
             params.append(f"sk{n}=0")
             bits = " ".join("hi" if code >> k & 1 else "lo" for k in (2, 1, 0))
             lines += [
-                self.pulse(f"va{n}", f"ina{n}", [RISE], 0.0, FB_EDGE),
-                f"vb{n} inb{n} 0 pwl(0 0 {{{RISE}+sk{n}}} 0 {{{RISE + FB_EDGE}+sk{n}}} {vdd})",
+                self.pulse(f"va{n}", f"ina{n}", [CMP_RISE], 0.0, FB_EDGE),
+                f"vb{n} inb{n} 0 pwl(0 0 {{{CMP_RISE}+sk{n}}} 0 {{{CMP_RISE + FB_EDGE}+sk{n}}} {vdd})",
                 f"ra{n} ina{n} ia{n} {SOURCE_OHMS}", f"rb{n} inb{n} ib{n} {SOURCE_OHMS}",
                 f"xd{n} ia{n} ib{n} a{n} b{n} lo hi hi lo lo lo vdrv 0 moncell_fine",
                 f"xk{n} a{n} b{n} q{n} qb{n} {bits} vmon 0 moncmp",
                 f"cq{n} q{n} 0 {Q_LOAD}",
+                f"br{n} resolved{n} 0 v=u(v(a{n}) - {vdd / 2:g}) * u(v(b{n}) - {vdd / 2:g}) "
+                f"* u(abs(v(xk{n}.s) - v(xk{n}.sb)) - {vdd / 2:g})",
             ]
             lines += dummy_inputs([f"a{n}", f"b{n}"], "vdrv")
         nets = []
@@ -233,7 +274,8 @@ class Bench:
         for n in range(len(CMP_CODES)):
             control += [f"let mid{n} = (lo{n} + hi{n}) / 2 + {RESOLVE_STEPS * nominal_step}",
                         f"alterparam sk{n}=$&mid{n}", f"print mid{n}"]
-        control += ["reset", f"tran 1p {RESOLVE_STOP} 0 2p", self.wrdata("monitor_comparators", nets).strip()]
+        control += ["stop" + "".join(f" when v(resolved{n}) > 0.5" for n in range(len(CMP_CODES))),
+                    "reset", f"tran 1p {RESOLVE_STOP} 0 2p", self.wrdata("monitor_comparators", nets).strip()]
         deck = (self.head("comparator offsets") + "\n".join(lines) + "\n.param " + " ".join(params)
                 + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
         text = sim.run(deck, self.ctx.folder, "monitor_comparators")
@@ -260,33 +302,26 @@ class Bench:
             resolve.append(done[0] - later)
         return offsets, max(resolve)
 
-    # tap skews at one input edge, and the bits it leaves
-    def taps(self, skew):
-        nets = ["ref_m", "fb_m"]
-        for j, line in enumerate(FINE):
-            for name in (f"c{j}", line[1], line[3]):
-                nets += [f"xmon.r_{name}", f"xmon.s_{name}"]
-        deck = (self.head("monitor tap arrival times") + self.supplies() + self.inputs([RISE], skew)
-                + f"ven en 0 {self.vdd}\n" + self.monitor_line(normal_codes())
-                + f".tran 1p {TAP_STOP} 0 {LINE_STEP}\n.control\nrun\n"
-                + self.wrdata("monitor_taps", nets + [f"q{i}" for i in range(1, 17)]) + ".endc\n.end\n")
-        data = self.run("monitor_taps", deck, nets + [f"q{i}" for i in range(1, 17)])
-        rises = {net: self.crossing(data, net) for net in nets}
-        sample = data["time"][-1]
-        bits = [int(data[f"v(q{i})"][-1] > self.vdd / 2) for i in range(1, 17)]
-        self.log.write(f"bits sampled at {sample * 1e9:.2f} ns: {bits}\n")
+    def rest_lines(self):
+        """Nodesets of a monitor at rest. Without them the operating point at ss, -40 C sits in gmin
+        stepping, because a line of cells at cold has almost no gain for Newton's first guess."""
+        ports = set(self.ports)
+        lines = []
+        for net, level in rest_levels(self.monitor.read_text()).items():
+            name = net if net in ports else f"xmon.{net}"
+            lines.append(f"v({name})={level * self.vdd:g}")
+        return ".nodeset " + " ".join(lines) + "\n"
 
-        # the later decks start from this operating point and stop once the bits have settled
-        point = operating_point((self.ctx.folder / "monitor_taps.log").read_text())
-        self.nodesets = {net: value for net, value in point.items() if net.startswith("xmon.")}
-        outputs = [data[f"v(q{i})"] for i in range(1, 17)]
-        self.settle = (vernier.resolved_at(data["time"], outputs, self.vdd)
-                       - max(rises["ref_m"], rises["fb_m"]))
-        self.log.write(f"bits settled {self.settle * 1e9:.2f} ns after the later input edge\n")
-        return rises, bits
-
-    def nodeset_lines(self):
-        return "".join(f".nodeset v({net})={value:.6g}\n" for net, value in self.nodesets.items())
+    def decided(self):
+        """A source whose voltage counts the comparators that have decided, with q and qb
+        settled on the side that the latch took: q turns high when s falls below sb."""
+        terms = []
+        for name, q, qb in comparator_outputs(self.monitor.read_text()):
+            s, sb, q, qb = f"v(xmon.x{name}.s)", f"v(xmon.x{name}.sb)", f"v({q})", f"v(xmon.{qb})"
+            high, low, apart = 0.9 * self.vdd, 0.1 * self.vdd, 0.5 * self.vdd
+            terms.append(f"(({s} < {sb} - {apart:g} && {q} > {high:g} && {qb} < {low:g}) || "
+                         f"({sb} < {s} - {apart:g} && {q} < {low:g} && {qb} > {high:g}) ? 1 : 0)")
+        return "bdone done 0 v=" + " + ".join(terms) + "\n"
 
     def path_stage(self, clock):
         """Edge buffers with the PLL's branch load, fed by the reference source and by a divider
@@ -346,35 +381,32 @@ class Bench:
     # the whole monitor on the real input paths, at edge differences of 0 and +-10 steps set by
     # the reference source
     def paths(self, step, ref_delay, fb_delay, state):
-        """Largest reading error in steps. The divider stage starts from the state it had just
-        before a rising output edge in the divider deck, so that its one edge in this short
-        transient still carries the history of a stage running at 100 MHz."""
+        """Bits and the edge difference at the monitor's inputs of each case. The divider stage
+        starts from the state it had just before a rising output edge in the divider deck, so
+        that its one edge in this short transient still carries the history of a stage running
+        at 100 MHz."""
         starts = [CLOCK_START + fb_delay - ref_delay - target * step for target in PATH_CASES]
         if min(starts) < 0:
             raise BenchError("the reference edge would have to start before time 0")
         outputs = [f"q{i}" for i in range(1, 17)]
         nets = ["ref_m", "fb_m"] + outputs
-        waiting = [f"let waiting = waiting + (abs(v({net})[last] - {self.vdd / 2}) lt {0.4 * self.vdd})"
-                   for net in outputs]
-        control = []
+        vdd = self.vdd
+
+        # each case ends when every comparator has decided, or at the evaluation limit
+        control = [f"stop when v(done) > {len(outputs) - 0.5}"]
         for n, (target, start) in enumerate(zip(PATH_CASES, starts)):
             later = CLOCK_START + fb_delay + max(0.0, -target * step)
-            points = " ".join(f"{value:.6e}" for value in (0, 0, start, 0, start + REF_EDGE, self.vdd))
+            points = " ".join(f"{value:.6e}" for value in (0, 0, start, 0, start + REF_EDGE, vdd))
             if n:
                 control.append(f"alter @vref[pwl] = [ {points} ]")
-            control += [f"tran 1p {later + self.settle + SETTLE_MARGIN:.6e} 0 {LINE_STEP}",
-                        "let last = length(time) - 1", "let waiting = 0"]
-            control += waiting
-
-            # a comparator left near its threshold gets the whole evaluation window
-            control += ["if waiting > 0", f"tran 1p {later + EVALUATION:.6e} 0 {LINE_STEP}", "end",
+            control += [f"tran 1p {later + EVALUATION:.6e} 0 {LINE_STEP}",
                         self.wrdata(f"monitor_paths_{n}", nets).strip()]
         deck = (self.head("monitor on the real input paths") + self.supplies()
                 + self.pulse("vref", "ref_s", [starts[0]], 0.0, REF_EDGE) + "\n"
                 + self.clock(CLOCK_START, 1) + self.path_stage("clk_s")
-                + f"ven en 0 {self.vdd}\n" + self.monitor_line(normal_codes())
+                + f"ven en 0 {vdd}\n" + self.monitor_line(normal_codes()) + self.decided()
                 + ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in state.items()) + "\n"
-                + self.nodeset_lines() + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+                + self.rest_lines() + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
         sim.run(deck, self.ctx.folder, "monitor_paths")
 
         cases = []
@@ -385,69 +417,102 @@ class Bench:
                 raise BenchError(f"the divider's edge came {(t_fb - CLOCK_START - fb_delay) * 1e12:+.2f} ps "
                                  "away from its running edge")
             try:
-                bits = vernier.bits([data[f"v({net})"][-1] for net in outputs], self.vdd)
+                bits = vernier.bits([data[f"v({net})"][-1] for net in outputs], vdd)
+                settled = vernier.resolved_at(data["time"], [data[f"v({net})"] for net in outputs], vdd)
             except vernier.VernierError as error:
                 raise BenchError(f"path case {target:+d}: {error}") from None
-            difference = t_fb - t_ref
-            cases.append((bits, difference))
-            self.log.write(f"path case {target:+d} steps: difference {difference * 1e12:+.2f} ps "
-                           f"({vernier.in_steps(difference, step):+.2f} steps), bits {bits}, "
-                           f"reading {vernier.reading(bits):+d}, sampled at {data['time'][-1] * 1e9:.2f} ns\n")
-        return vernier.reading_error([bits for bits, _ in cases], [difference for _, difference in cases], step)
+            cases.append(dict(target=target, bits=bits, difference=t_fb - t_ref, stop=data["time"][-1],
+                              settled=settled - max(t_ref, t_fb)))
+        self.path_log(cases, step)
+        return vernier.reading_error([case["bits"] for case in cases], [case["difference"] for case in cases], step)
 
-    # power over one 100 MHz period with en high, then one with en low; the time the line
-    # takes to reset after the falling edge, and the bits held from the falling edge, where
-    # the logic samples them, through the precharge to the next rising edge
-    def power(self, skew):
-        rises = [RISE + 0.2e-9, RISE + 0.2e-9 + PERIOD]
-        off = rises[1] - 0.3e-9
-        stop = rises[1] + PERIOD - 0.2e-9
-        last = ["xmon.r_f8_4", "xmon.s_f8_4"]
+    def path_log(self, cases, step):
+        for case in cases:
+            self.log.write(f"path case {case['target']:+d} steps: difference {case['difference'] * 1e12:+.2f} ps "
+                           f"({vernier.in_steps(case['difference'], step):+.2f} steps), bits {case['bits']}, "
+                           f"reading {vernier.reading(case['bits']):+d}, settled {case['settled'] * 1e9:.2f} ns "
+                           f"after the later edge, stopped at {case['stop'] * 1e9:.2f} ns\n")
+
+    # One session: the tap arrival times at one input edge, then power over one 100 MHz period
+    # with en low, from rest, and one with en high; the time the line takes to reset after the
+    # falling edge, and the bits held from the falling edge, where the logic samples them,
+    # through the precharge to the next rising edge.
+    def line(self, skew):
+        """The idle period comes before the active one because the last reset of an active period
+        may take up to the half period that monitor_reset allows, and would then run on into an
+        idle period measured after it."""
+        vdd = self.vdd
         outputs = [f"q{i}" for i in range(1, 17)]
-        deck = (self.head("monitor power, active then idle") + self.supplies()
-                + self.inputs(rises, skew, PERIOD / 2)
-                + f"ven en 0 pwl(0 {self.vdd} {off:.6e} {self.vdd} {off + 50e-12:.6e} 0)\n"
-                + self.monitor_line(normal_codes())
-                + f".tran 5p {stop:.6e} 0 100p\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-                f"wrdata {self.ctx.folder}/monitor_power.dat i(vmon) v(ref_m) "
-                + " ".join(f"v({net})" for net in last + outputs) + "\n.endc\n.end\n")
-        sim.run(deck, self.ctx.folder, "monitor_power")
+        taps = ["ref_m", "fb_m"]
+        for j, line in enumerate(FINE):
+            for name in (f"c{j}", line[1], line[3]):
+                taps += [f"xmon.r_{name}", f"xmon.s_{name}"]
+        rises = [RISE + 0.2e-9, RISE + 0.2e-9 + PERIOD]
+        on = rises[1] - 0.3e-9
+        stop = rises[1] + PERIOD + 0.3e-9
+        last = ["xmon.r_f8_4", "xmon.s_f8_4"]
+
+        control = [f"stop when v(done) > {len(outputs) - 0.5}",
+                   f"tran 1p {RISE + 0.5e-9 + EVALUATION:.6e} 0 {LINE_STEP}",
+                   self.wrdata("monitor_taps", taps + outputs).strip(),
+                   "delete all",
+                   f"alter @vref[pwl] = [ {pulse_points(rises, REF_EDGE, vdd, PERIOD / 2)} ]",
+                   f"alter @vfb[pwl] = [ {pulse_points([rise + skew for rise in rises], FB_EDGE, vdd, PERIOD / 2)} ]",
+                   f"alter @ven[pwl] = [ 0 0 {on:.6e} 0 {on + 50e-12:.6e} {vdd:g} ]",
+                   f"tran 5p {stop:.6e} 0 100p",
+                   f"wrdata {self.ctx.folder}/monitor_power.dat i(vmon) v(ref_m) "
+                   + " ".join(f"v({net})" for net in last + outputs)]
+        deck = (self.head("monitor tap arrival times, then power idle and active") + self.supplies()
+                + self.inputs([RISE], skew) + f"ven en 0 pwl(0 {vdd:g} 1 {vdd:g})\n"
+                + self.monitor_line(normal_codes()) + self.decided() + self.rest_lines()
+                + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+        sim.run(deck, self.ctx.folder, "monitor_line")
+
+        # the taps
+        data = sim.read_wrdata(self.ctx.folder / "monitor_taps.dat", [f"v({net})" for net in taps + outputs])
+        arrivals = {net: self.crossing(data, net) for net in taps}
+        try:
+            bits = vernier.bits([data[f"v({net})"][-1] for net in outputs], vdd)
+            settled = vernier.resolved_at(data["time"], [data[f"v({net})"] for net in outputs], vdd)
+        except vernier.VernierError as error:
+            raise BenchError(f"tap run: {error}") from None
+        self.log.write(f"bits {bits} settled {(settled - max(arrivals['ref_m'], arrivals['fb_m'])) * 1e9:.2f} ns "
+                       f"after the later input edge, stopped at {data['time'][-1] * 1e9:.2f} ns\n")
+
+        # the power
         data = sim.read_wrdata(self.ctx.folder / "monitor_power.dat",
                                ["i(vmon)", "v(ref_m)"] + [f"v({net})" for net in last + outputs])
         time, current = data["time"], -data["i(vmon)"]
-        result = []
-        for start in (rises[0] - 0.2e-9, off + 0.1e-9):
-            keep = (time >= start) & (time <= min(start + PERIOD, time[-1]))
-            result.append(measure.average_power(time[keep], current[keep], self.vdd))
-        fall = measure.crossings(time, data["v(ref_m)"], self.vdd / 2, "fall")
+        power = []
+        for start in (rises[1] - 0.2e-9, rises[0] - 0.3e-9):
+            keep = (time >= start) & (time <= start + PERIOD)
+            power.append(measure.average_power(time[keep], current[keep], vdd))
+        fall = measure.crossings(time, data["v(ref_m)"], vdd / 2, "fall")
+        fall = fall[fall > rises[1]]
         if fall.size == 0:
-            raise BenchError("no falling reference edge in the power run")
+            raise BenchError("no falling reference edge after the active one in the power run")
         reset = []
         for net in last:
-            low = measure.crossings(time, data[f"v({net})"], 0.1 * self.vdd, "fall")
+            low = measure.crossings(time, data[f"v({net})"], 0.1 * vdd, "fall")
             low = low[low > fall[0]]
             if low.size == 0:
                 raise BenchError(f"{net} never falls after the reference edge")
             reset.append(low[0] - fall[0])
         if max(reset) > PERIOD / 2:
             raise BenchError(f"the line takes {max(reset) * 1e9:.2f} ns to reset, over a half period")
-        sampled, held = ([int(np.interp(t, time, data[f"v({net})"]) > self.vdd / 2) for net in outputs]
-                         for t in (fall[0], rises[1] - 0.1e-9))
+        sampled, held = ([int(np.interp(t, time, data[f"v({net})"]) > vdd / 2) for net in outputs]
+                         for t in (fall[0], rises[1] + PERIOD - 0.1e-9))
         if sampled != held:
             raise BenchError(f"bits {sampled} at the falling edge became {held} before the next edge")
         self.log.write(f"power run: bits {sampled} at the falling edge, held to the next edge\n")
-        return result + [max(reset)]
+        return arrivals, bits, power + [max(reset)]
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", default=None)
-    parser.add_argument("--temp", type=float, default=None)
-    parser.add_argument("--vdd", type=float, default=None)
+    parser = sim.corner_arguments(argparse.ArgumentParser())
     args = parser.parse_args()
 
-    ctx = sim.Context(args.corner, folder=args.dir, temp=args.temp, vdd=args.vdd)
+    ctx = sim.context_from(args)
     log = open(ctx.folder / "monitor_bench.txt", "w")
     bench = Bench(ctx, log)
     figures = {}
@@ -455,7 +520,7 @@ def main():
     # cells alone, then the comparators, then the whole line from an aligned edge
     edge_skew, cells = bench.cells()
     offsets, resolve = bench.comparators(cells[("fine", 0b01, 8)])
-    rises, bits = bench.taps(-edge_skew)
+    rises, bits, (active, idle, reset) = bench.line(-edge_skew)
     input_skew = rises["fb_m"] - rises["ref_m"]
     skew = {name: rises[f"xmon.s_{name}"] - rises[f"xmon.r_{name}"] for name in
             [f"c{j}" for j in range(8)] + [line[k] for line in FINE for k in (1, 3)]}
@@ -492,7 +557,6 @@ def main():
     ref_delay, fb_delay, state = bench.divider(step)
     figures["path_reading_error_steps"] = bench.paths(step, ref_delay, fb_delay, state)
 
-    active, idle, reset = bench.power(-edge_skew)
     figures["line_reset_ns"] = reset * 1e9
     figures["power_active_uw"] = active * 1e6
     figures["power_idle_uw"] = idle * 1e6

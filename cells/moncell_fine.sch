@@ -29,12 +29,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=ref_in}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
 T {pulls the loaded node on the measured edge} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3 w=3.4u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l9 lab=ref_out}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=nr}
 C {lab_pin.sym} 20 170 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
-T {tap rise into two cell inputs} 40 140 0 0 0.2 0.2 {}
+T {tap rise into two cell inputs, long to cut idle leakage at 125 C with the gate area of 4u/0.13u} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l13 lab=ref_out}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=nr}
@@ -135,12 +135,12 @@ C {lab_pin.sym} 940 0 0 0 {name=l69 lab=sig_in}
 C {lab_pin.sym} 980 30 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l71 lab=vss}
 T {pulls the loaded node on the measured edge} 1000 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M17 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 200 0 0 {name=M17 w=3.4u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l72 lab=sig_out}
 C {lab_pin.sym} 940 200 0 0 {name=l73 lab=ns}
 C {lab_pin.sym} 980 170 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 980 200 0 0 {name=l75 lab=vdd}
-T {tap rise into two cell inputs} 1000 140 0 0 0.2 0.2 {}
+T {tap rise into two cell inputs, long to cut idle leakage at 125 C with the gate area of 4u/0.13u} 1000 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M18 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 0 {name=l76 lab=sig_out}
 C {lab_pin.sym} 940 400 0 0 {name=l77 lab=ns}

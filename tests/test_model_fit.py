@@ -17,6 +17,14 @@ def test_zero_crossing_frequency_of_a_sine():
     assert model_fit.zero_crossing_frequency(t, p, n, 1e-9, 1.8e-9) == pytest.approx(2.9e9, rel=1e-4)
 
 
+def test_zero_crossing_frequency_ignores_an_offset_between_half_periods():
+    # an offset of 0.1 of the swing makes the half periods alternate by about 20 ps at 3.2 GHz
+    t, p, n = tank(3.2e9, 3e-9)
+    p = p + 0.03
+    for stop in (1.55e-9, 1.7e-9, 1.8e-9):
+        assert model_fit.zero_crossing_frequency(t, p, n, 1e-9, stop) == pytest.approx(3.2e9, rel=2e-5)
+
+
 def test_zero_crossing_frequency_fails_on_short_or_garbled_input():
     t, p, n = tank(3.2e9, 3e-9)
     with pytest.raises(FitError):
@@ -26,6 +34,41 @@ def test_zero_crossing_frequency_fails_on_short_or_garbled_input():
         model_fit.zero_crossing_frequency(t, p, n, 1e-9, 1.8e-9)
     with pytest.raises(FitError):
         model_fit.zero_crossing_frequency(t[:-1], p, n, 1e-9, 1.8e-9)
+
+
+def ringing(decay, stop=4e-9, step=6.25e-12):
+    t = np.arange(0, stop, step)
+    swing = 0.3 * np.exp(-t / decay) * np.sin(2 * np.pi * 3.2e9 * t)
+    return t, 1.2 + swing, 1.2 - swing
+
+
+def test_swing_held_passes_a_running_tank_and_fails_a_ringing_one():
+    windows = [(1.5e-9, 2.1e-9), (3.0e-9, 3.6e-9)]
+    t, p, n = ringing(1e3)
+    model_fit.swing_held(t, p, n, 0.4e-9, windows, 0.5)
+    # a tank with a Q of about 10 rings down to a third in 1.5 ns
+    t, p, n = ringing(1e-9)
+    with pytest.raises(FitError):
+        model_fit.swing_held(t, p, n, 0.4e-9, windows, 0.5)
+    with pytest.raises(FitError):
+        model_fit.swing_held(t, p, n, 0.4e-9, windows[::-1], 0.5)
+    # a swing that grows after a small kick is held
+    t, p, n = ringing(-4e-9)
+    model_fit.swing_held(t, p, n, 0.4e-9, windows, 0.5)
+
+
+def test_swing_held_fails_on_missing_or_garbled_input():
+    t, p, n = ringing(1e3)
+    with pytest.raises(FitError):
+        model_fit.swing_held(t, p, n, 0.4e-9, [(5e-9, 5.6e-9)], 0.5)
+    with pytest.raises(FitError):
+        model_fit.swing_held(t[:-1], p, n, 0.4e-9, [(1.5e-9, 2.1e-9)], 0.5)
+    p[100] = np.nan
+    with pytest.raises(FitError):
+        model_fit.swing_held(t, p, n, 0.4e-9, [(1.5e-9, 2.1e-9)], 0.5)
+    t, p, n = ringing(1e3)
+    with pytest.raises(FitError):
+        model_fit.swing_held(t, np.full_like(t, 1.2), np.full_like(t, 1.2), 0.4e-9, [(1.5e-9, 2.1e-9)], 0.5)
 
 
 def test_hermite_holds_a_line_and_its_knots():

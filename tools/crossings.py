@@ -23,13 +23,13 @@ CROSSINGS = {
     "ff_wcs": ["--corner", "ff", "--res", "wcs", "--cap", "wcs"],
 }
 
-# bench, its command, and the crossings it runs at
+# bench, its command, and the crossings it runs at, longest first
 BENCHES = [
+    ("loop", ["benches/model.py", "--loop"], ["ss_cold", "ff_hot_low"]),
     ("divider", ["benches/divider.py"], list(CROSSINGS)),
     ("vco", ["benches/vco.py"], list(CROSSINGS)),
     ("pump", ["benches/pump.py"], list(CROSSINGS)),
     ("monitor", ["benches/monitor.py"], list(CROSSINGS)),
-    ("loop", ["benches/model.py", "--bench", "loop"], ["ss_cold", "ff_hot_low"]),
 ]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")

@@ -20,8 +20,9 @@ def _finite(name, values):
 
 
 def zero_crossing_frequency(time, positive, negative, start, stop):
-    """Mean frequency of positive - negative in [start, stop] from its rising and falling
-    zero crossings, so that a window of two periods still gives three half periods or more."""
+    """Mean frequency of positive - negative in [start, stop] over the whole periods between
+    its first and last zero crossings. Whole periods leave out the offset between rising and
+    falling crossings, which biases an odd count of half periods by up to 0.5 MHz in 0.7 ns."""
     time = _finite("time", time)
     diff = _finite("waveform", np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float))
     if time.shape != diff.shape:
@@ -32,7 +33,36 @@ def zero_crossing_frequency(time, positive, negative, start, stop):
     edges = crossings(time[keep], diff[keep], 0.0, "both")
     if edges.size < 3:
         raise FitError(f"only {edges.size} zero crossings between {start:.4g} and {stop:.4g} s")
+    if edges.size % 2 == 0:
+        edges = edges[:-1]
     return (edges.size - 1) / (2.0 * (edges[-1] - edges[0]))
+
+
+def swing_held(time, positive, negative, first, windows, share):
+    """Check that the swing of positive - negative (half its peak to peak) in every window is at
+    least share of its swing in [time[0], first], so that a frequency is never read from a
+    tank ringing down after its kick."""
+    time = _finite("time", time)
+    diff = _finite("waveform", np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float))
+    if time.shape != diff.shape:
+        raise FitError("time and waveforms differ in length")
+    if not 0 < share <= 1:
+        raise FitError("share must lie in (0, 1]")
+
+    def swing(start, stop):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 8:
+            raise FitError(f"fewer than 8 samples between {start:.4g} and {stop:.4g} s")
+        return float(np.ptp(diff[inside])) / 2
+
+    kicked = swing(time[0], first)
+    if not kicked > 0:
+        raise FitError("no swing after the kick")
+    for start, stop in windows:
+        held = swing(start, stop)
+        if held < share * kicked:
+            raise FitError(f"swing {held:.3g} V between {start:.4g} and {stop:.4g} s, "
+                           f"below {share:g} of the {kicked:.3g} V after the kick")
 
 
 def hermite_slopes(x, y):
