@@ -53,7 +53,7 @@ named in the README, on the schematic netlists or the models as the figure's ben
      - high
      - Error budget of 1.00 + 0.10 + 0.15 + 0.10 + 0.10 steps; coarse comparator codes, fine cell
        trims of 0.2 step.
-     - ``case_cal_typical`` (worst threshold 0.18 step, reading within 1.18 steps on the typical
+     - ``case_cal_typical`` (worst threshold 0.103 step, reading within 1.103 steps on the typical
        tables, model). ``monitor.span_error_steps`` and ``monitor.replay_error_steps`` with 8
        samples on transistors: pending ``monitor_calibration``.
    * - 5
@@ -159,15 +159,16 @@ named in the README, on the schematic netlists or the models as the figure's ben
      - high
      - Steps 2 and 3 keep the step-1 codes on every cell not being matched, use the first coarse
        cell reversed as the only reference, and load the matched codes together at the end.
-     - Logic bench case ``cal_coarse`` (taps after the large cell move 0.003 step on the typical
-       tables). The same case on transistors comes with the monitor's calibration there.
+     - Logic bench case ``cal_coarse`` (taps after the large cell move -0.002 step on the typical
+       tables; each coarse residual is read on the fine pair ahead and carried into the line,
+       doc/notes/moncal-coarse-residual.md). The same case on transistors comes with the monitor's calibration there.
    * - R5
      - Stepping a fine line's four trims together moves its tap-4 threshold by 0.8 step a code,
        leaving up to 0.4 step against a 0.1-step allowance.
      - high
      - After the common stepping, single trims are stepped, alternating between the line's two
        halves, until the tap-4 comparator flips.
-     - Logic bench cases ``cal_span`` (span 0.033 step off on the typical tables) and
+     - Logic bench cases ``cal_span`` (span 0.012 step off on the typical tables) and
        ``cal_span_range``. The fine trim bits now weigh 1, 3, 8 and 16 times bit 0 and the sequencer
        searches by position, because a single trim step of 0.18 step could not end within 0.1
        (doc/notes/moncal-span-residual.md).

@@ -36,13 +36,23 @@ module moncal #(
     localparam logic [1:0] SEL_OFF = 2'b00, SEL_SIG = 2'b01, SEL_REF = 2'b10;
     localparam int O1 = 0, F5_1 = 29;
 
+    // Each line's first pair sits six positions up (both cells at code 10) from the start of
+    // step 1, and residuals are read downward from there. A pair's step is larger where bits 3
+    // and 2 change (0.39 ps from position 0 to -1 on the tt tables, where bit 2 weighs 7.7
+    // times bit 0), and six positions keep a residual of up to 1.6 ps within bits 1 and 0.
+    localparam logic signed [7:0] LEAD_BASE = 8'sd6;
+    localparam logic [3:0] BASE_CODE = 4'd10;
+
     typedef enum logic [3:0] {
         IDLE,
         ENTRY,         // busy on the run codes, so that readings stop before any code moves
         NULL,          // step 1: the trim of the cell or cells ahead, then the comparator's code
+        NULL_LEAD,     // step 1: what the coarse null left, read on the line's first fine pair
         MATCH,         // step 2: coarse difference against c1 reversed
+        MATCH_LEAD,    // step 2: what the coarse match left, read on the same pair
         SPAN_COARSE,   // step 3: a bit-2 step in each half of the line at a time
         SPAN_FINE,     // step 3: halving the bracket down to one bit-0 step
+        SPAN_LEAD,     // step 3: the line's first half offset by its lead
         CENTRE_LOW,    // step 4: the -1 threshold one step nearer, f5_1 off
         CENTRE_HIGH,   // step 4: the +1 threshold one step nearer, o1 off
         CENTRE_MOVE,   // step 4: to the mean of the two
@@ -56,7 +66,7 @@ module moncal #(
     logic [3:0] trim_code [CELLS];
     logic [2:0] off_code [COMPARATORS];
     logic [3:0] match_code [6];
-    logic signed [7:0] position, low_mark, target;
+    logic signed [7:0] position, low_mark, target, drift;
     logic started, rising, relieved, relieved_up, in_cal;
     logic [3:0] timer;
     logic [2:0] ones;
@@ -91,14 +101,23 @@ module moncal #(
     function automatic logic [4:0] line_code(input int n, input logic signed [7:0] position,
                                              input logic signed [7:0] second_half);
         if (n < 2)
-            return pair_code(n == 1, position - (position >>> 1));
+            return pair_code(n == 1, LEAD_BASE + position - (position >>> 1));
         return pair_code(n == 3, second_half + (position >>> 1));
     endfunction
 
     // position of each line's second half after step 1
     logic signed [7:0] pair_start [8];
-    logic pair;
-    assign pair = phase == NULL && index % 2 == 1;
+    logic pair, lead_search;
+    assign lead_search = phase == NULL_LEAD || phase == MATCH_LEAD;
+    assign pair = (phase == NULL && index % 2 == 1) || lead_search;
+
+    // A coarse null or match stops on the first code that reads high, up to one coarse step
+    // (0.17 to 0.27 step) past its flip, and a matched difference carries the null's residual
+    // as well as its own into every later line. Both residuals are read in fine bit-0 units on
+    // the line's first pair, and each line's first half ends offset by the residual of the
+    // path ahead of it (lead), so that a threshold keeps at most one bit 0 of it. drift is the
+    // sum of the matched differences' errors so far.
+    logic signed [7:0] lead [8];
 
     // knob of the present search: up to four cells stepped in turn (slot) or a fine pair moved
     // together, and the comparator watched
@@ -113,7 +132,7 @@ module moncal #(
         watch = index;
         group = 3'd1;
         case (phase)
-            MATCH: watch = 4'(index << 1);
+            MATCH, MATCH_LEAD: watch = 4'(index << 1);
             SPAN_COARSE, SPAN_FINE: watch = 4'((index << 1) + 1);
             CENTRE_LOW, CENTRE_HIGH, CENTRE_MOVE: begin
                 group = 3'd4;
@@ -133,7 +152,11 @@ module moncal #(
                         in_group[i] = i >= 4 && i < 12 && 4'(i - 4) == line;
                     else
                         in_group[i] = i >= 13 && 4'((i - 13) / 4) == line && (i - 13) % 4 >= 2;
-                SPAN_COARSE, SPAN_FINE:
+                NULL_LEAD:
+                    in_group[i] = i >= 13 && 4'((i - 13) / 4) == line && (i - 13) % 4 < 2;
+                MATCH_LEAD:
+                    in_group[i] = i >= 13 && 4'((i - 13) / 4) == index && (i - 13) % 4 < 2;
+                SPAN_COARSE, SPAN_FINE, SPAN_LEAD:
                     in_group[i] = i >= 13 && 4'((i - 13) / 4) == index;
                 CENTRE_LOW, CENTRE_HIGH, CENTRE_MOVE:
                     if (i < 4) begin
@@ -209,13 +232,15 @@ module moncal #(
 
     always_comb begin
         logic [4:0] first, second;
+        logic [3:0] pair_line;
+        pair_line = (phase == MATCH_LEAD) ? index : line;
         blocked = 1'b0;
         blocked_member = up_member;
         first = (move == GO_UP) ? pair_up[0] : pair_down[0];
         second = (move == GO_UP) ? pair_up[1] : pair_down[1];
         if (pair) begin
             blocked = (move == GO_UP || move == GO_DOWN) && (first > 5'd15 || second > 5'd15);
-            blocked_member = 6'(13 + 4 * line + (first > 5'd15 ? 2 : 3));
+            blocked_member = 6'(13 + 4 * pair_line + (lead_search ? 0 : 2) + (first > 5'd15 ? 0 : 1));
         end else if (move == GO_UP && up_code == 4'd15) begin
             blocked = 1'b1;
         end else if (move == GO_DOWN && down_code == 4'd0) begin
@@ -297,12 +322,29 @@ module moncal #(
             span_codes[n] = line_code(n, span_next, second_half);
     end
 
+    // the first half of a found line with its lead, from the registered position
+    logic [4:0] lead_codes [2];
+    logic lead_out;
+    logic [5:0] lead_member;
+
+    always_comb begin
+        lead_out = 1'b0;
+        lead_member = 6'(13 + 4 * index);
+        for (int n = 1; n >= 0; n--) begin
+            lead_codes[n] = pair_code(n == 1, LEAD_BASE + position - (position >>> 1) + lead[3'(index)]);
+            if (lead_codes[n] > 5'd15) begin
+                lead_out = 1'b1;
+                lead_member = 6'(13 + 4 * index + n);
+            end
+        end
+    end
+
     // Trims move through step_up, step_down, to_mid and commit, so that each cell has one
     // incrementer whatever the branch that moves it. Fine cells searched as a pair or a line
     // take the codes of their position instead.
     always_ff @(posedge clk or negedge rst_n) begin : update
         logic [CELLS-1:0] step_up, step_down;
-        logic to_mid, commit, span_load;
+        logic to_mid, to_base, commit, span_load, lead_back, lead_load;
 
         if (!rst_n) begin
             phase <= IDLE;
@@ -318,8 +360,11 @@ module moncal #(
             target <= '0;
             span_low <= '0;
             span_high <= '0;
-            for (int j = 0; j < 8; j++)
+            for (int j = 0; j < 8; j++) begin
                 pair_start[j] <= '0;
+                lead[j] <= '0;
+            end
+            drift <= '0;
             started <= 1'b0;
             rising <= 1'b0;
             relieved <= 1'b0;
@@ -337,12 +382,16 @@ module moncal #(
             to_mid = 1'b0;
             commit = 1'b0;
             span_load = 1'b0;
+            lead_back = 1'b0;
+            lead_load = 1'b0;
+            to_base = 1'b0;
 
             if (!busy) begin
                 if (start) begin
                     phase <= ENTRY;
                     index <= '0;
                     position <= '0;
+                    drift <= '0;
                     started <= 1'b0;
                     relieved <= 1'b0;
                     timer <= 4'(HOLD);
@@ -356,6 +405,7 @@ module moncal #(
                 timer <= timer - 4'd1;
                 if (timer == 4'd1) begin
                     to_mid = 1'b1;
+                    to_base = 1'b1;
                     for (int k = 0; k < COMPARATORS; k++)
                         off_code[k] <= CODE_MID;
                     phase <= NULL;
@@ -380,6 +430,30 @@ module moncal #(
                     phase <= FINISH;
                     in_cal <= 1'b0;
                     timer <= 4'(HOLD);
+                end
+            end else if (phase == SPAN_LEAD) begin
+                timer <= 4'(TRIAL);
+                started <= 1'b0;
+                position <= '0;
+                if (lead_out) begin
+                    fail <= 1'b1;
+                    fail_elem <= lead_member;
+                    to_mid = 1'b1;
+                    for (int k = 0; k < COMPARATORS; k++)
+                        off_code[k] <= CODE_MID;
+                    phase <= FINISH;
+                    in_cal <= 1'b0;
+                    timer <= 4'(HOLD);
+                end else begin
+                    lead_load = 1'b1;
+                    if (index == 4'd7) begin
+                        // matched coarse codes go in together, once nothing else is matched
+                        commit = 1'b1;
+                        phase <= CENTRE_LOW;
+                    end else begin
+                        phase <= SPAN_COARSE;
+                        index <= index + 4'd1;
+                    end
                 end
             end else if (!decide) begin
                 timer <= timer - 4'd1;
@@ -412,16 +486,7 @@ module moncal #(
                         if (span_fine)
                             phase <= SPAN_FINE;
                     end else if (span_found) begin
-                        started <= 1'b0;
-                        position <= '0;
-                        if (index == 4'd7) begin
-                            // matched coarse codes go in together, once nothing else is matched
-                            commit = 1'b1;
-                            phase <= CENTRE_LOW;
-                        end else begin
-                            phase <= SPAN_COARSE;
-                            index <= index + 4'd1;
-                        end
+                        phase <= SPAN_LEAD;
                     end
                 end else if (blocked && phase == NULL && !code_end) begin
                     off_code[index] <= (move == GO_UP) ? off_code[index] + 3'd1 : off_code[index] - 3'd1;
@@ -465,19 +530,24 @@ module moncal #(
                     if (move == FOUND_BELOW) begin
                         if (phase == MATCH)
                             match_code[index - 4'd2] <= match_code[index - 4'd2] + 4'd1;
-                        else
+                        else if (!lead_search)
                             step_up = up_hit;
                     end
                     started <= 1'b0;
                     relieved <= 1'b0;
                     position <= (phase == CENTRE_LOW || phase == CENTRE_HIGH) ? final_position : 8'sd0;
+                    // a residual is only read, and the pair goes back to its base for the next search
+                    lead_back = lead_search;
 
-                    if (pair)
+                    if (phase == NULL && pair)
                         pair_start[3'(line)] <= final_position;
 
                     case (phase)
                         NULL:
-                            if (index == 4'd15) begin
+                            if (index % 2 == 0) begin
+                                phase <= NULL_LEAD;
+                                position <= LEAD_BASE;
+                            end else if (index == 4'd15) begin
                                 phase <= MATCH;
                                 index <= 4'd2;
                                 for (int m = 0; m < 6; m++)
@@ -485,13 +555,28 @@ module moncal #(
                             end else begin
                                 index <= index + 4'd1;
                             end
-                        MATCH:
+                        NULL_LEAD: begin
+                            lead[3'(line)] <= final_position - LEAD_BASE;
+                            phase <= NULL;
+                            index <= index + 4'd1;
+                        end
+                        MATCH: begin
+                            phase <= MATCH_LEAD;
+                            position <= LEAD_BASE;
+                        end
+                        // The match's error is its reading less the null's. The line takes its
+                        // own reading less the errors of the matches before it.
+                        MATCH_LEAD: begin
+                            lead[3'(index)] <= final_position - LEAD_BASE - drift;
+                            drift <= drift + lead[3'(index)] - (final_position - LEAD_BASE);
                             if (index == 4'd7) begin
                                 phase <= SPAN_COARSE;
                                 index <= 4'd0;
                             end else begin
+                                phase <= MATCH;
                                 index <= index + 4'd1;
                             end
+                        end
                         CENTRE_LOW: begin
                             low_mark <= final_position;
                             phase <= CENTRE_HIGH;
@@ -506,10 +591,16 @@ module moncal #(
             end
 
             for (int i = 0; i < CELLS; i++)
-                if (to_mid)
+                if (to_base && i >= 13 && (i - 13) % 4 < 2)
+                    trim_code[i] <= BASE_CODE;
+                else if (to_mid)
                     trim_code[i] <= TRIM_MID;
                 else if (commit && i >= 6 && i < 12)
                     trim_code[i] <= match_code[i - 6];
+                else if (lead_back && in_group[i])
+                    trim_code[i] <= BASE_CODE;
+                else if (lead_load && in_group[i] && (i - 13) % 4 < 2)
+                    trim_code[i] <= 4'(lead_codes[(i - 13) % 2]);
                 else if (span_load && in_group[i])
                     trim_code[i] <= 4'(span_codes[(i - 13) % 4]);
                 else if (step_up[i])
@@ -527,11 +618,11 @@ module moncal #(
         for (int i = 0; i < CELLS; i++) begin
             branch[i] = i >= 4 && i < 12 && 4'(i - 4) == index;
             case (phase)
-                NULL:
+                NULL, NULL_LEAD:
                     sel[2*i +: 2] = SEL_OFF;
-                MATCH:
+                MATCH, MATCH_LEAD:
                     sel[2*i +: 2] = (i == 5) ? SEL_REF : branch[i] ? SEL_SIG : SEL_OFF;
-                SPAN_COARSE, SPAN_FINE:
+                SPAN_COARSE, SPAN_FINE, SPAN_LEAD:
                     sel[2*i +: 2] = branch[i] ? SEL_REF : in_group[i] ? SEL_SIG : SEL_OFF;
                 // Each centring search moves one threshold by one fine difference toward zero, so
                 // that both flip at the centre itself. A mean of the two flip codes would not do,
@@ -543,7 +634,7 @@ module moncal #(
                 default:
                     sel[2*i +: 2] = (i < 5) ? SEL_REF : SEL_SIG;
             endcase
-            trim[4*i +: 4] = (phase == MATCH && branch[i]) ? match_code[i - 6] : trim_code[i];
+            trim[4*i +: 4] = ((phase == MATCH || phase == MATCH_LEAD) && branch[i]) ? match_code[i - 6] : trim_code[i];
         end
         for (int k = 0; k < COMPARATORS; k++)
             off[3*k +: 3] = off_code[k];

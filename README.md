@@ -1,6 +1,6 @@
 # DIAVERN
 
-DIAVERN is a 3.2 GHz integer-N charge-pump PLL for the PHY of a wide stacked-memory interface, in IHP SG13G2 with sg13_lv devices, for 1.14 to 1.26 V and -40 to 125 °C. It multiplies a 100 MHz reference by 32 with an LC oscillator whose 5-bit switched capacitor bank covers about 2.9 to 3.5 GHz. A band controller is to keep the control voltage inside a window across temperature, and a hierarchical Vernier monitor measures the phase error between the reference and feedback edges at the PFD inputs, so that the PHY can read where the loop stands rather than trust a lock flag alone.
+DIAVERN is a 3.2 GHz integer-N charge-pump PLL for the PHY of a wide stacked-memory interface, in IHP SG13G2 with sg13_lv devices, for 1.14 to 1.26 V and -40 to 125 °C. It multiplies a 100 MHz reference by 32 with an LC oscillator whose 5-bit switched capacitor bank covers about 2.9 to 3.5 GHz. A band controller keeps the control voltage inside a window across temperature, and a hierarchical Vernier monitor measures the phase error between the reference and feedback edges at the PFD inputs, so that the PHY can read where the loop stands rather than trust a lock flag alone.
 
 ```
 ref_in ─► edgebuf ─┬─► PFD ─► pump ─► filter ─► vctrl ──┬─► vco + bank ◄── coil (pi model)
@@ -13,7 +13,7 @@ ref_in ─► edgebuf ─┬─► PFD ─► pump ─► filter ─► vctrl �
 
 The loop has a bandwidth of 4 MHz. The pump current (500 µA) and the oscillator tail come from a V/R branch of the bias block, so that Icp·R follows only the supply. The filter is R = 19.5 kΩ and C1 = 8.0 pF with the control node's own 0.55 pF as C2; these were sized from the oscillator gain, pump current and node capacitance measured by the loop bench at typical (doc/datasheet.md). The monitor's step is set by the delay difference of its fine lines, 2.8 ps at typical in the run below.
 
-This is the first cut: every analog block is a transistor schematic, and the closed loop locks on transistors at tt, ss and ff. The logic, the real-number models, the jitter budget, the monitor's calibration and the bank's layout are not built yet. doc/logic.md describes the logic as it will be built.
+Every analog block is a transistor schematic, and the closed loop locks on transistors at tt, ss and ff from the band that the model's search chose at the same corner. The logic (startup, band controller, lock detector, registers and the monitor's calibration sequencer) is synthesisable SystemVerilog in rtl/, described in doc/logic.md. Real-number models of every block in model/ are fitted to block measurements at each corner and close the loop around the same RTL, through a cold start and a temperature ramp from -40 to 125 °C and back. The jitter budget, the monitor's calibration on transistors, the bank's layout and the logic's place and route are not built yet, and stand in signoff/pending.
 
 ## Results
 
@@ -71,7 +71,7 @@ Figures from the sign-off run that `bash .ci/run` made on a clean clone of commi
 
 <!-- end of results -->
 
-The loop bench prints its own wall time as `wall_s`. In the run above it took 1112 s at tt, 1019 s at ss and 1170 s at ff, so every corner closes the whole transistor deck in one run, under 30 minutes, and the two-run route is not used. The same run gave held_cycles of 26, 25 and 45 and lock times of 258, 260 and 67 ns at tt, ss and ff.
+The loop bench prints its own wall time as `wall_s`, and the whole transistor deck closes in one run at every corner, under 30 minutes, so the two-run route is not used.
 
 ## Sign-off
 
@@ -83,18 +83,25 @@ On a machine with ngspice, xschem, the IHP SG13G2 PDK under $PDK_ROOT and `signo
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlists from the xschem schematics and runs the whole sign-off (about 40 minutes on 8 cores) |
+| `make signoff` | builds the netlists from the xschem schematics and runs the whole sign-off |
 | `make test` | runs the unit tests of the measurement code and the netlist checks |
+| `make logic` | runs the logic bench and the reset test by hand |
+| `make rtl-check` | synthesises rtl/ with sg13g2_stdcell in Yosys and fails on a latch |
+| `make model-params` | fits the models at tt and writes model/params_tt.txt and model/monitor_params_tt.txt, which the logic bench reads |
+| `make loop-edges` | reruns the typical transistor loop and writes its edge times to tests/cases/loop_edges_tt.csv |
+| `make crossings` | runs each block's shortest bench at the crossings, outside the sign-off (doc/crossings.md) |
 
-`bash .ci/run` does both in the order that CI uses. `make loop-edges` reruns the typical loop and writes the edge times in tests/cases/loop_edges_tt.csv, which the monitor's replay will read.
+`bash .ci/run` installs what it needs, runs the tests and every sign-off configuration, and prints the wall time and the CPU-minutes of the benches.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
+| rtl | the logic in SystemVerilog |
+| model | real-number SystemVerilog models of the blocks, and their typical parameters |
 | cells | xschem schematics of the leaf cells, the sources, with the reason for each size beside its device |
 | spice | the coil and the SPICE levels above the leaves (divider, monitor, pll, diavern) |
-| benches | vco, pump, monitor, divider and loop benches, each printing `name = value` |
+| benches | vco, pump, monitor, divider, model (and loop) and logic benches, each printing `name = value` |
 | python/diavern | measurement code used by the benches |
 | tests | unit tests of the measurement code, and test inputs in tests/cases |
 | doc | datasheet, design review, logic, and one note for each design failure met |
