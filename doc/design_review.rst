@@ -256,3 +256,85 @@ the schematics in cells/ are now the sources.
      - high
      - The whole sign-off kept under 180 CPU-minutes.
      - CI prints the sum of every bench run's time (tools/cpu_minutes.py) beside the wall time.
+
+Review of the calibration change
+--------------------------------
+
+Reading each coarse residual on the fine pair ahead and carrying it into the line as a lead
+(doc/notes/moncal-coarse-residual.md) changed the calibration, so the changed sequence of
+doc/logic.md was reviewed the same way: by a reviewer who had no part in it, working cases by hand
+and with a threshold model of the sequence written for the review alone, from the requirements, the
+plan and the measured trim weights at tt. The coarse differences' spread under mismatch was not
+given to the reviewer, who assumed 2% or 5% rms where a row needs it. None of the rows below has been
+simulated on transistors yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - As written, the lead of lines 4 to 8 subtracted the earlier match errors where they must be
+       added. With c2 0.10 step short, lines 4 to 8 end 0.18 step off instead of 0.01.
+     - high
+     - None needed in the logic, which adds them (drift holds their negative sum). The wording of
+       doc/logic.md and of the sequencer's comment was wrong and is corrected.
+     - ``case_cal_coarse`` (-0.002 step) and the sweep of c3's difference from 0.80 to 1.30 of
+       nominal in the note (at most 0.045 step), on the model.
+   * - C2
+     - Line 8's lead sums eleven readings, each truncated by 0 to 1 position, so its error reaches
+       6 positions (0.55 step), about 0.09 step rms.
+     - medium
+     - Open: one direct tap-2 reading per line with the matched codes loaded, and half a position
+       added to each reading.
+     - Pending ``review_calibration_change``.
+   * - C3
+     - The lead moves both thresholds of a line, but only the tap-2 threshold carries the null's
+       residual. With c1's residual at 2 positions, k3 improves from 0.25 to 0.07 step and k4 moves
+       from 0 to -0.18 step.
+     - medium
+     - Open: move the second half back by the null reading when the lead is applied.
+     - Pending ``review_calibration_change``.
+   * - C4
+     - Step 3 matches each line to the raw difference of the coarse cell ahead of it, not to the
+       difference that step 2 equalised. With c2 0.2 step long, k6 ends 0.25 step off.
+     - medium, high above about 3% rms coarse spread
+     - Open: match lines 2 to 8 against c1 reversed, and offset line 1 by o5's reading against c1.
+     - Pending ``review_calibration_change``.
+   * - C5
+     - Both centring searches stop on the lowest setting that reads high, so their residuals
+       average instead of cancelling (a 0.16 step shift of every reading with 0.17 and 0.15 step
+       residuals).
+     - medium
+     - Open: search k8 for the highest setting that reads low, or read the centre's residual on
+       the f5 pair.
+     - Pending ``review_calibration_change``.
+   * - C6
+     - The calibrated pitch is half of c1's difference (1.975 steps at tt). A reading scaled by the
+       untrimmed fine step puts the end thresholds at +-14.81 steps and errs by 1.15 steps at
+       -14.85.
+     - low
+     - Open: the monitor bench on transistors defines the step as a quarter of c1's difference.
+     - Pending ``review_calibration_change``.
+   * - C7
+     - The plan did not say where position 6 is counted from. Counted from the bottom of the
+       range, 41 of 300 random samples fail calibration.
+     - medium
+     - The logic counts it from mid-scale (both cells at code 10), and doc/logic.md now says so.
+     - ``case_cal_typical`` and the 40 random copies of the tt tables in the note (none failed).
+   * - C8
+     - A recalibration that fails in run returns the codes to mid-scale.
+     - low
+     - None. A failed calibration leaves every reading invalid until a calibration passes
+       (doc/logic.md, Monitor readings), so no wrong reading is reported.
+     - ``case_cal_stuck`` (codes back to mid-scale, failure flag).
+   * - C9
+     - The 690 cycles are a best case, and a calibration with mismatch may take 950 to 1100.
+     - low
+     - None. busy and the readings' valid flag follow the calibration whatever its length; the
+       datasheet gives the measured count on the typical model.
+     - ``case_cal_repeat`` (readings invalid while busy).

@@ -565,7 +565,8 @@ module moncal #(
                             position <= LEAD_BASE;
                         end
                         // The match's error is its reading less the null's. The line takes its
-                        // own reading less the errors of the matches before it.
+                        // own reading plus the errors of the matches before it, whose negative
+                        // sum drift holds.
                         MATCH_LEAD: begin
                             lead[3'(index)] <= final_position - LEAD_BASE - drift;
                             drift <= drift + lead[3'(index)] - (final_position - LEAD_BASE);

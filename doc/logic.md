@@ -134,11 +134,11 @@ The cell and comparator codes are those that moncal applies at the moment of the
 
 ## Monitor calibration
 
-Calibration drives both monitor paths with the reference edge (cal high in moninbuf) and walks from the input, so that a code set once is not disturbed by a later one. Every trial waits two cycles after its codes change, because the evaluation on the edge where they change is spoiled, votes on three captured bits, and decides one cycle after its last sample on the registered count alone. A search stops on the lowest setting that reads high. Fine cells are searched by position in units of their trim bit 0: the fine trim bits are drawn to weigh 1, 3, 8 and 16 times bit 0, so two fine cells together step evenly by one bit 0 (about 0.09 step). On the tables measured at tt since the tap pull-ups were lengthened they weigh 1, 2.82, 7.68 and 15.7 times bit 0, so a pair steps by 0.233 to 0.283 ps and by 0.39 ps where bits 3 and 2 change. A coarse trim step is 0.17 to 0.27 step, too coarse for the 0.1 step that the error budget gives a trim residual, so every coarse null and match is followed by a reading of its residual on the first fine pair ahead of the watched tap-2 comparator (fn_1 and fn_2 for line n). The pair sits at position 6 from the start of step 1, steps down to the lowest position that reads high, and returns to position 6. Position 6 keeps these readings clear of the larger pair step where bits 3 and 2 change.
+Calibration drives both monitor paths with the reference edge (cal high in moninbuf) and walks from the input, so that a code set once is not disturbed by a later one. Every trial waits two cycles after its codes change, because the evaluation on the edge where they change is spoiled, votes on three captured bits, and decides one cycle after its last sample on the registered count alone. A search stops on the lowest setting that reads high. Fine cells are searched by position in units of their trim bit 0: the fine trim bits are drawn to weigh 1, 3, 8 and 16 times bit 0, so two fine cells together step evenly by one bit 0 (about 0.09 step). On the tables measured at tt since the tap pull-ups were lengthened they weigh 1, 2.82, 7.68 and 15.7 times bit 0, so a pair steps by 0.233 to 0.283 ps and by 0.39 ps where bits 3 and 2 change. A coarse trim step is 0.17 to 0.27 step, too coarse for the 0.1 step that the error budget gives a trim residual, so every coarse null and match is followed by a reading of its residual on the first fine pair ahead of the watched tap-2 comparator (fn_1 and fn_2 for line n). The pair sits six positions above mid-scale (both cells at code 10) from the start of step 1, steps down to the lowest position that reads high, and returns there. Position 6 keeps these readings clear of the larger pair step where bits 3 and 2 change.
 
 1. With every difference off, each comparator is nulled in turn, first by the trim of the cell or cells just ahead of it on its path (the coarse cell before the line for a tap-2 comparator, the pair of the line's last two fine cells moved together for a tap-4 comparator), and by its own 3-bit code only where those trims run out or would move more than four code steps (eight positions for a fine pair) from mid-scale. The trims then carry the latency of the path, and a later comparator inherits at most the cells and the offset of the null before it. Each tap-2 null is followed by the reading of its residual.
 2. Each coarse difference is matched to the first coarse cell's, with the first coarse cell reversed (-d) as the only reference, at the first comparator downstream of both. Every cell not being matched keeps its step-1 code. Each match is followed by the reading of its residual on the same pair, and the match reading less the null reading is the error of the matched difference in bit-0 units. The matched codes are kept aside through step 3, which also needs the step-1 codes on the coarse cells, and are loaded together before step 4.
-3. Each fine line's span is matched to the coarse cell ahead of its branch, set reversed, at the line's tap-4 comparator. The search starts from the positions that step 1 left and shares every position evenly between the line's halves, so that the half span takes half the correction. The line moves by a bit-2 step in each half until the comparator flips, and the bracket is then halved to the lowest position that reads high in four trials. A step that would leave the range is cut to the largest power of two that stays in it. Once the span is found, the line's first half is offset by the line's lead, which moves both its thresholds by the residual of the path ahead of them. The lead of lines 1 and 2 (after o5 and c1) is their null reading. The lead of every later line is its match reading less the errors of the matches before it, because a matched difference takes its own null's residual into every later line. A lead that takes the first half out of range is a calibration failure.
+3. Each fine line's span is matched to the coarse cell ahead of its branch, set reversed, at the line's tap-4 comparator. The search starts from the positions that step 1 left and shares every position evenly between the line's halves, so that the half span takes half the correction. The line moves by a bit-2 step in each half until the comparator flips, and the bracket is then halved to the lowest position that reads high in four trials. A step that would leave the range is cut to the largest power of two that stays in it. Once the span is found, the line's first half is offset by the line's lead, which moves both its thresholds by the residual of the path ahead of them. The lead of lines 1 and 2 (after o5 and c1) is their null reading. The lead of every later line is its match reading plus the errors of the matches before it, because a matched difference that runs long by its error moves every later line by as much. A lead that takes the first half out of range is a calibration failure.
 4. With every difference on, the fixed offset's trim centres the zero reading. k9 is searched with f5_1 off and k8 with o1 off, so that both flip at the centre itself, and the offset cells take the mean of the two positions.
 
 A code at either end of its range without a flip is a calibration failure. The failure flag is set, the failing element is reported (cell i as i, comparator k as 45 + k), and the run codes return to mid-scale. busy rises three cycles before any code moves and falls three cycles after the run codes return, so that no reading straddles a change of codes. A calibration takes about 690 reference cycles (6.9 µs) on the typical model. In run, startup repeats the calibration at a fixed interval, with the readings marked invalid while it runs, so that comparator offsets and trims that drift as the die warms are followed.

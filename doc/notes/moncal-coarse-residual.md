@@ -6,7 +6,7 @@ The null of step 1 leaves the same kind of residual on the coarse cell ahead of 
 
 ## Fix
 
-Each coarse null and each coarse match is now followed by a reading of its residual on the first fine pair ahead of the watched tap-2 comparator (fn_1 and fn_2 of line n), with the same position search in bit-0 units that step 3 uses. The pair steps down to the lowest position that reads high and goes back to where it was, so the reading changes no code. The match reading less the null reading is the error of the matched difference in bit-0 units. When a line's span has been found in step 3, its first half is offset by the line's lead: the null reading for lines 1 and 2, and for every later line its match reading less the errors of the matches before it. Both thresholds of the line then move by the residual of the whole path ahead of them, to within one bit 0. A lead that takes the first half out of range is flagged as a calibration failure of that cell.
+Each coarse null and each coarse match is now followed by a reading of its residual on the first fine pair ahead of the watched tap-2 comparator (fn_1 and fn_2 of line n), with the same position search in bit-0 units that step 3 uses. The pair steps down to the lowest position that reads high and goes back to where it was, so the reading changes no code. The match reading less the null reading is the error of the matched difference in bit-0 units. When a line's span has been found in step 3, its first half is offset by the line's lead: the null reading for lines 1 and 2, and for every later line its match reading plus the errors of the matches before it. Both thresholds of the line then move by the residual of the whole path ahead of them, to within one bit 0. A lead that takes the first half out of range is flagged as a calibration failure of that cell.
 
 The first pair sits six positions above mid-scale (codes 10 and 10) from the start of step 1. On the present tables the fine bits weigh 1, 2.82, 7.68 and 15.7 times bit 0 (0.283 ps), so a pair steps by 0.233 to 0.283 ps within a multiple of 8 and by 0.39 ps where bits 3 and 2 change, which is the step from position 0 to -1. Readings taken downward from mid-scale fell on that step, and position 6 keeps residuals of up to 1.6 ps within bits 1 and 0.
 
