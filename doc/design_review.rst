@@ -262,10 +262,11 @@ Review of the calibration change
 
 Reading each coarse residual on the fine pair ahead and carrying it into the line as a lead
 (doc/notes/moncal-coarse-residual.md) changed the calibration, so the changed sequence of
-doc/logic.md was reviewed the same way: by a reviewer who had no part in it, working cases by hand
-and with a threshold model of the sequence written for the review alone, from the requirements, the
-plan and the measured trim weights at tt. The coarse differences' spread under mismatch was not
-given to the reviewer, who assumed 2% or 5% rms where a row needs it. None of the rows below has been
+doc/logic.md was reviewed the same way, apart from its design and from the requirements, the plan
+and the measured trim weights at tt alone. Cases were worked through step by step, and some were
+counted with a threshold model of the sequence written for the review alone. The coarse
+differences' spread under mismatch was not among the facts given, so 2% or 5% rms was assumed
+where a row needs it. None of the rows below has been
 simulated on transistors yet.
 
 .. list-table::
