@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it
-by hand (headroom, range, stability and start-up at the worst corner, the logic's sequences and the
-CPU time of the longest run) and reported only faults that they could show. A second reading of the
+The plan was reviewed before any circuit was designed. The review worked concrete cases through it
+without simulation (headroom, range, stability and start-up at the worst corner, the logic's
+sequences and the CPU time of the longest run) and reported only faults that it could show. A second reading of the
 plan and the specification, also without simulation, added five cases (R1 to R5 below). Each row gives
 the failing case, its severity, the fix taken into the plan, and the bench figure or run that covers
 it. High means the IP would miss a binding row or not work. Rows whose covering part is not built

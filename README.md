@@ -94,7 +94,7 @@ On a machine with ngspice, xschem, the IHP SG13G2 PDK under $PDK_ROOT and `signo
 |---|---|
 | `make signoff` | builds the netlists from the xschem schematics and runs the whole sign-off |
 | `make test` | runs the unit tests of the measurement code and the netlist checks |
-| `make logic` | runs the logic bench and the reset test by hand |
+| `make logic` | runs the logic bench and the reset test outside the sign-off |
 | `make rtl-check` | synthesises rtl/ with sg13g2_stdcell in Yosys and fails on a latch |
 | `make model-params` | fits the models at tt and writes model/params_tt.txt and model/monitor_params_tt.txt, which the logic bench reads |
 | `make loop-edges` | reruns the typical transistor loop and writes its edge times to tests/cases/loop_edges_tt.csv |
