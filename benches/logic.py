@@ -37,7 +37,9 @@ def sources(folder):
 
 def compile_top(top, files, folder):
     image = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", top] + [str(path) for path in files]
+    # the cases include their shared tasks from the bench folder
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "benches" / "logic"), "-o", str(image), "-s", top]
+    command += [str(path) for path in files]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

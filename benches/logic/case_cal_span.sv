@@ -37,12 +37,9 @@ module case_cal_span;
     moncal calibration (.clk(ref_edge), .rst_n(rst_n), .start(start), .q(captured), .cal(cal), .busy(busy),
                         .done(done), .fail(fail), .fail_elem(fail_elem), .sel(sel), .trim(trim), .off(off));
 
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            failures++;
-            $display("FAIL: %s", what);
-        end
-    endtask
+    `include "calibration.svh"
+    `include "derive.svh"
+    `include "thresholds.svh"
 
     function automatic real changed(input string name, input real value);
         for (int n = 1; n <= 4; n++)
@@ -51,101 +48,20 @@ module case_cal_span;
         return value;
     endfunction
 
-    // this case's parameter file: the typical one with the change above
-    task automatic derive(input string path);
-        string source, line, name, rest;
-        int input_file, output_file, count;
-        real value;
-        if (!$value$plusargs("monitor_params=%s", source))
-            $fatal(1, "no +monitor_params=FILE");
-        input_file = $fopen(source, "r");
-        if (input_file == 0)
-            $fatal(1, "cannot open %s", source);
-        output_file = $fopen(path, "w");
-        if (output_file == 0)
-            $fatal(1, "cannot write %s", path);
-        $fdisplay(output_file, "# %s with %s", source, "fine line 3 span 0.4 step long");
-        while ($fgets(line, input_file)) begin
-            name = "";
-            count = $sscanf(line, "%s %f %s", name, value, rest);
-            if (count == 2 && name[0] != "#")
-                $fdisplay(output_file, "%s %.9e", name, changed(name, value));
-        end
-        $fclose(input_file);
-        $fclose(output_file);
-    endtask
-
-    task automatic calibrate(input string which);
-        int cycles;
-        @(posedge ref_edge);
-        #1 start = 1'b1;
-        @(posedge ref_edge);
-        #1 start = 1'b0;
-        cycles = 1;
-        while (busy && cycles < CAL_CYCLES) begin
-            @(posedge ref_edge);
-            cycles++;
-        end
-        check(!busy, $sformatf("%s calibration still busy after %0d cycles", which, CAL_CYCLES));
-        check(done && !fail, $sformatf("%s calibration ended with done %b, fail %b, element %0d", which, done, fail,
-                                       fail_elem));
-        $display("%s calibration took %0d reference cycles", which, cycles);
-    endtask
-
-    // edge difference (fb after ref, ps) at which each comparator turns high
-    task automatic thresholds();
-        real low, high;
-        for (int k = 0; k < 16; k++) begin
-            low = -200.0;
-            high = 200.0;
-            repeat (16) begin
-                skew = (low + high) / 2.0;
-                repeat (2) @(posedge ref_edge);
-                #1;
-                if (captured[k]) high = skew;
-                else low = skew;
-            end
-            levels[k] = (low + high) / 2.0;
-        end
-    endtask
-
-    // step from the least-squares line through the origin, and the worst reading error
-    task automatic accuracy(output real step, output real worst);
-        real sum_xy, sum_xx, x, error;
-        int ones;
-        sum_xy = 0.0;
-        sum_xx = 0.0;
-        for (int k = 0; k < 16; k++) begin
-            sum_xy += (15.0 - 2.0 * k) * levels[k];
-            sum_xx += (15.0 - 2.0 * k) * (15.0 - 2.0 * k);
-        end
-        step = sum_xy / sum_xx;
-        worst = 0.0;
-        for (int n = 0; n < 34; n++) begin
-            x = (n < 32) ? levels[n / 2] / step + ((n % 2) ? 1.0e-6 : -1.0e-6) : ((n == 32) ? -16.0 : 16.0);
-            ones = 0;
-            for (int k = 0; k < 16; k++)
-                if (x > levels[k] / step) ones++;
-            error = 2.0 * ones - 16.0 - x;
-            if (error < 0.0) error = -error;
-            if (error > worst) worst = error;
-        end
-    endtask
-
     initial begin
         real step, worst, reference_step;
 
         repeat (4) @(posedge ref_edge);
         rst_n = 1'b1;
-        calibrate("typical");
+        calibrate_checked("typical");
         thresholds();
         accuracy(reference_step, worst);
         for (int k = 0; k < 16; k++)
             typical[k] = levels[k];
 
-        derive("case_cal_span.params");
+        derive("case_cal_span.params", "fine line 3 span 0.4 step long");
         monitor.load("case_cal_span.params");
-        calibrate("perturbed");
+        calibrate_checked("perturbed");
         thresholds();
         accuracy(step, worst);
         for (int k = 0; k < 16; k++) begin

@@ -40,53 +40,14 @@ module case_cal_span_range;
         return (name == $sformatf("c%0d_ref_load", LINE - 1)) ? SCALE * value : value;
     endfunction
 
-    // this case's parameter file: the typical one with the change above
-    task automatic derive(input string path);
-        string source, line, name, rest;
-        int input_file, output_file, count;
-        real value;
-        if (!$value$plusargs("monitor_params=%s", source))
-            $fatal(1, "no +monitor_params=FILE");
-        input_file = $fopen(source, "r");
-        if (input_file == 0)
-            $fatal(1, "cannot open %s", source);
-        output_file = $fopen(path, "w");
-        if (output_file == 0)
-            $fatal(1, "cannot write %s", path);
-        $fdisplay(output_file, "# %s with c%0d's reversed difference %.1f times its size", source, LINE - 1, SCALE);
-        while ($fgets(line, input_file)) begin
-            name = "";
-            count = $sscanf(line, "%s %f %s", name, value, rest);
-            if (count == 2 && name[0] != "#")
-                $fdisplay(output_file, "%s %.9e", name, changed(name, value));
-        end
-        $fclose(input_file);
-        $fclose(output_file);
-    endtask
-
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            failures++;
-            $display("FAIL: %s", what);
-        end
-    endtask
-
-    task automatic calibrate(output int cycles);
-        @(posedge ref_edge);
-        #1 start = 1'b1;
-        @(posedge ref_edge);
-        #1 start = 1'b0;
-        cycles = 1;
-        while (busy && cycles < CAL_CYCLES) begin
-            @(posedge ref_edge);
-            cycles++;
-        end
-    endtask
+    `include "calibration.svh"
+    `include "derive.svh"
 
     initial begin
         int cycles, first, ended;
 
-        #1 derive("case_cal_span_range.params");
+        #1 derive("case_cal_span_range.params",
+                  $sformatf("c%0d's reversed difference %.1f times its size", LINE - 1, SCALE));
         monitor.load("case_cal_span_range.params");
         repeat (4) @(posedge ref_edge);
         rst_n = 1'b1;

@@ -35,53 +35,13 @@ module case_cal_stuck;
         return value;
     endfunction
 
-    // this case's parameter file: the typical one with the change above
-    task automatic derive(input string path);
-        string source, line, name, rest;
-        int input_file, output_file, count;
-        real value;
-        if (!$value$plusargs("monitor_params=%s", source))
-            $fatal(1, "no +monitor_params=FILE");
-        input_file = $fopen(source, "r");
-        if (input_file == 0)
-            $fatal(1, "cannot open %s", source);
-        output_file = $fopen(path, "w");
-        if (output_file == 0)
-            $fatal(1, "cannot write %s", path);
-        $fdisplay(output_file, "# %s with comparator k%0d never turning high", source, STUCK + 1);
-        while ($fgets(line, input_file)) begin
-            name = "";
-            count = $sscanf(line, "%s %f %s", name, value, rest);
-            if (count == 2 && name[0] != "#")
-                $fdisplay(output_file, "%s %.9e", name, changed(name, value));
-        end
-        $fclose(input_file);
-        $fclose(output_file);
-    endtask
-
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            failures++;
-            $display("FAIL: %s", what);
-        end
-    endtask
-
-    task automatic calibrate(output int cycles);
-        @(posedge ref_edge);
-        #1 start = 1'b1;
-        @(posedge ref_edge);
-        #1 start = 1'b0;
-        cycles = 1;
-        while (busy && cycles < CAL_CYCLES) begin
-            @(posedge ref_edge);
-            cycles++;
-        end
-    endtask
+    `include "calibration.svh"
+    `include "derive.svh"
 
     initial begin
         int cycles;
 
-        #1 derive("case_cal_stuck.params");
+        #1 derive("case_cal_stuck.params", $sformatf("comparator k%0d never turning high", STUCK + 1));
         monitor.load("case_cal_stuck.params");
         repeat (4) @(posedge ref_edge);
         rst_n = 1'b1;

@@ -33,24 +33,7 @@ module case_cal_typical;
     moncal calibration (.clk(ref_edge), .rst_n(rst_n), .start(start), .q(captured), .cal(cal), .busy(busy),
                         .done(done), .fail(fail), .fail_elem(fail_elem), .sel(sel), .trim(trim), .off(off));
 
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            failures++;
-            $display("FAIL: %s", what);
-        end
-    endtask
-
-    task automatic calibrate(output int cycles);
-        @(posedge ref_edge);
-        #1 start = 1'b1;
-        @(posedge ref_edge);
-        #1 start = 1'b0;
-        cycles = 1;
-        while (busy && cycles < CAL_CYCLES) begin
-            @(posedge ref_edge);
-            cycles++;
-        end
-    endtask
+    `include "calibration.svh"
 
     // edge difference (fb after ref, ps) at which comparator k turns high
     task automatic threshold(input int k, output real level);
