@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, sim, vernier
+from . import measure, model_fit, sim, vernier
 
 ROOT = Path(__file__).resolve().parents[2]
 MONITOR = ROOT / "spice" / "monitor.spice"
@@ -310,22 +310,11 @@ def write(path, values, title):
 
 
 def read(path):
-    """A parameter file back as a dict; a garbled or repeated line fails."""
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 2:
-            raise TableError(f"{path} line {number}: not a name and a value")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise TableError(f"{path} line {number}: {words[1]!r} is not a number") from None
-        if words[0] in values:
-            raise TableError(f"{path} line {number}: {words[0]} given twice")
-        values[words[0]] = value
-    return values
+    """A parameter file back as a dict; a missing file or a garbled or repeated line fails."""
+    try:
+        return model_fit.read_params(path)
+    except model_fit.FitError as problem:
+        raise TableError(str(problem)) from None
 
 
 # the decks
