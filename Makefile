@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlists levels test signoff loop-edges model-params clean crossings logic rtl-check
+.PHONY: all venv netlists levels test signoff loop-edges model-params clean crossings logic rtl-check monitor-replay monitor-cosim layout bank-extracted
 
 all: netlists
 
@@ -55,6 +55,11 @@ model-params: netlists venv
 crossings: netlists venv
 	$(PYTHON) tools/crossings.py -j 4
 
+# moncal co-simulated with the transistor monitor at typical, outside CI; it takes many hours
+# on one core, and its codes compare with the table route's through tools/compare_codes.py
+monitor-cosim: netlists venv
+	$(PYTHON) benches/cosim/monitor_cosim.py --corner tt --dir build/monitor-cosim
+
 # the logic bench by hand: its cases around the models, and the reset test
 logic: venv
 	$(PYTHON) benches/logic.py --dir build/logic
@@ -70,3 +75,30 @@ rtl-check:
 	@mkdir -p build/rtl-check
 	TMPDIR=/tmp yosys -q -l build/rtl-check/yosys.log -p '$(RTL_CHECK)'
 	@grep -E "cells$$|Chip area" build/rtl-check/stat.txt
+
+# the bank drawn in Magic; Magic leaves EXTBlock off its rppd, so extblock.py adds it to the GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/bank.gds
+
+build/layout/bank.gds: layout/bank.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/bank_magic.gds $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bank.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/bank_magic.gds || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+	klayout -b -r layout/extblock.py -rd input=build/layout/bank_magic.gds -rd output=$@
+
+# Magic's extraction of the bank, one device a finger, with its exactly parallel fingers and
+# units merged into instances with m; the benches simulate the merged one. merged= takes the
+# configurations' own netlist away, so that signoff extract writes Magic's.
+bank-extracted: build/extracted/bank.merged.spice
+
+build/extracted/bank.merged.spice: build/layout/bank.gds build/netlist/bank.spice tools/merge_fingers.py
+	signoff extract -D merged= --to build/extracted/magic signoff/bank.toml bank
+	python3 tools/merge_fingers.py build/extracted/magic/bank.spice $@
+
+# the monitor calibrated at typical as its bench does, then every pair of EDGES through the whole
+# transistor monitor, outside CI
+EDGES ?= tests/cases/loop_edges_tt.csv
+monitor-replay: netlists venv
+	$(PYTHON) benches/monitor.py --corner tt --dir build/monitor-replay --replay $(EDGES)

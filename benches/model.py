@@ -197,12 +197,12 @@ def window_deck(ctx, order):
 def window_figures(ctx, order):
     vdd = ctx.vdd
     log = sim.run(window_deck(ctx, order), ctx.folder, "window")
-    check_temperatures(log, {TEMPS[j]: 3 if j == order[0] else 2 for j in range(3)})
+    check_temperatures(log, {TEMPS[j]: 3 if j == order[0] else 2 for j in order})
     _, windows, _ = window_points(vdd)
-    taps = {int(row[0]): row[1:] for row in log_rows(log, "taps", 3)}
+    taps = {int(row[0]): row[1:] for row in log_rows(log, "taps", len(order))}
     capacitance = log_rows(log, "window_cap", 1)[0][0]
     trips = np.zeros((3, 4))
-    for j in range(3):
+    for j in order:
         wave = sim.read_wrdata(ctx.folder / f"window_t{j}.txt", ["v(vctrl)", "v(above)", "v(below)"])
         t, v = wave["time"], wave["v(vctrl)"]
         half = vdd / 2
@@ -210,6 +210,9 @@ def window_figures(ctx, order):
                     model_fit.trip_voltage(t, v, wave["v(above)"], half, "fall", *windows["hi_second"]),
                     model_fit.trip_voltage(t, v, wave["v(below)"], half, "rise", *windows["lo_first"]),
                     model_fit.trip_voltage(t, v, wave["v(below)"], half, "fall", *windows["lo_second"])]
+    for j in range(3):
+        if j not in order:
+            taps[j], trips[j] = taps[order[0]], trips[order[0]]
     if np.any(trips[:, 0] <= trips[:, 1]) or np.any(trips[:, 2] >= trips[:, 3]):
         raise FitError("a window comparator has no hysteresis or the wrong one")
     return dict(taps=np.array([taps[j] for j in range(3)]), trips=trips, capacitance=capacitance)
@@ -273,16 +276,19 @@ def pump_deck(ctx, order):
 
 def pump_figures(ctx, order):
     log = sim.run(pump_deck(ctx, order), ctx.folder, "pump")
-    check_temperatures(log, {TEMPS[j]: 5 if j == order[0] else 3 for j in range(3)})
+    check_temperatures(log, {TEMPS[j]: 5 if j == order[0] else 3 for j in order})
     tables = {}
     levels = None
-    for j in range(3):
+    for j in order:
         for name in ("up", "dn", "idle"):
             data = sim.read_wrdata(ctx.folder / f"pump_t{j}_{name}.txt", ["i(vhold)"])
             if data["time"].size != PUMP_POINTS:
                 raise FitError(f"pump sweep {name} at {TEMPS[j]:g} C has {data['time'].size} points")
             levels = data["time"]
             tables[j, name] = data["i(vhold)"]
+    for j in range(3):
+        for name in ("up", "dn", "idle"):
+            tables.setdefault((j, name), tables[order[0], name])
     up = np.array([tables[j, "up"] for j in range(3)])
     dn = -np.array([tables[j, "dn"] for j in range(3)])
     idle = np.array([tables[j, "idle"] for j in range(3)])
@@ -599,9 +605,10 @@ def measure_blocks(ctx, log, one_temperature=False):
     order = temperature_order(ctx)
     own = order[0]
     blocks = {"order": order}
-    steps = (("window", lambda: window_figures(ctx, order)),
+    measured = [own] if one_temperature else order
+    steps = (("window", lambda: window_figures(ctx, measured)),
              ("bias", lambda: bias_figures(ctx)),
-             ("pump", lambda: pump_figures(ctx, order)),
+             ("pump", lambda: pump_figures(ctx, measured)),
              ("filter", lambda: filter_figures(ctx)),
              ("pfd", lambda: pfd_figures(ctx, blocks["window"]["taps"][own][0])))
     for name, step in steps:
@@ -610,7 +617,7 @@ def measure_blocks(ctx, log, one_temperature=False):
         log.write(f"{name}: {time.time() - started:.1f} s\n")
     vpre = blocks["window"]["taps"][own][0]
     started = time.time()
-    blocks["oscillator"] = oscillator_figures(ctx, vpre, [own] if one_temperature else order, log)
+    blocks["oscillator"] = oscillator_figures(ctx, vpre, measured, log)
     log.write(f"oscillator: {time.time() - started:.1f} s\n")
     blocks["vpre"] = vpre
     return blocks
@@ -780,10 +787,13 @@ HOLD_LIMIT = 50e-12
 PRERUN_DELAY = 1e-9
 SEARCH_CYCLES = 10
 SEARCH_OFFSET = 0.03
+# Steps of 20 ps, as in the pump bench, read the held vctrl within about 5 uV of 10 ps steps
+# in half the time.
+SEARCH_STEP = 20e-12
 SAVED = ("ref_pfd", "fb_pfd", "clk_out", "vctrl", "xpll.outp", "xpll.outn")
 
 
-def loop_deck(ctx, ref_delay, release, stop, band, name):
+def loop_circuit(ctx, ref_delay, release, band):
     vdd = ctx.vdd
     half = 0.5 / FREF
     if release is None:
@@ -792,9 +802,7 @@ def loop_deck(ctx, ref_delay, release, stop, band, name):
         fall = f"pwl(0 {vdd:.6g} {release:.6g} {vdd:.6g} {release + 50e-12:.6g} 0)"
         rise = f"pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {vdd:.6g})"
         control = f"vrst rst_src 0 {fall}\nvpen pen_src 0 {fall}\nvpenb penb_src 0 {rise}"
-    saved = " ".join(f"v({node})" for node in SAVED)
-    return f"""* loop {name}, {ctx.corner} at {ctx.temp:g} C, vdd {vdd:g} V, band {band}
-{ctx.preamble()}{pll.levels(ROOT)}
+    return f"""{ctx.preamble()}{pll.levels(ROOT)}
 vvdd vdd 0 {vdd:.6g}
 vvss vss 0 0
 vref ref_src 0 pulse(0 {vdd:.6g} {ref_delay:.6g} 150p 150p {half - 150e-12:.6g} {1 / FREF:.6g})
@@ -808,10 +816,40 @@ ren bias_en vdd 1k
 {pll.INSTANCE}
 {pll.LOADS}
 {pll.kick(vdd)}
-.options method=trap
+"""
+
+
+def loop_guesses(ctx, band):
+    """Node voltages of the loop at the start, PFD in reset, as .nodeset lines for the prerun
+    and the loop run, which start from the same operating point. From scratch it needs gmin
+    or source stepping, about 3,600 iterations each time. KLU is left out here, because with
+    it this operating point failed at ss, -40 C and 1.14 V."""
+    deck = f"""* loop operating point, {ctx.corner} at {ctx.temp:g} C, vdd {ctx.vdd:g} V, band {band}
+{loop_circuit(ctx, PRERUN_DELAY, None, band)}.control
+op
+print all > loop_op.txt
+.endc
+.end
+"""
+    sim.run(deck, ctx.folder, "loop_op")
+    return sim.nodesets(ctx.folder / "loop_op.txt", leave=pll.KICKED)
+
+
+def loop_deck(ctx, ref_delay, release, stop, band, name, guesses):
+    saved = " ".join(f"v({node})" for node in SAVED)
+    analysis = f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}"
+    if release is None:
+        # The free run pauses after the release, waits for fb to be low and ends once it has
+        # risen, because the prerun reads nothing after that edge.
+        analysis = "\n".join([f"stop when time > {RELEASE + 2e-9:.6g}", analysis,
+                               "delete all", f"stop when v(fb_pfd) < {0.3 * ctx.vdd:.6g}", "resume",
+                               "delete all", f"stop when v(fb_pfd) > {0.7 * ctx.vdd:.6g}", "resume"])
+    return f"""* loop {name}, {ctx.corner} at {ctx.temp:g} C, vdd {ctx.vdd:g} V, band {band}
+{loop_circuit(ctx, ref_delay, release, band)}{guesses}
+{pll.OPTIONS}
 .save {saved} i(vvdd)
 {control_head()}
-tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}
+{analysis}
 wrdata {name}.txt {saved} i(vvdd)
 .endc
 .end
@@ -838,7 +876,7 @@ vpen pre_en 0 {vdd:.6g}
 vpenb pre_enb 0 0
 .options method=trap
 {control_head()}
-tran 10p {stop:.6g} 0 10p
+tran 10p {stop:.6g} 0 {SEARCH_STEP:.6g}
 wrdata search.txt v(vctrl) v(vpre)
 .endc
 .end
@@ -862,8 +900,9 @@ def transistor_loop(ctx, band, log):
 
     # free-running up to just past the release, PFD held in reset: where does fb land?
     started = time.time()
+    guesses = loop_guesses(ctx, band)
     names = [f"v({node})" for node in SAVED] + ["i(vvdd)"]
-    sim.run(loop_deck(ctx, PRERUN_DELAY, None, RELEASE + 14e-9, band, "prerun"), ctx.folder, "prerun")
+    sim.run(loop_deck(ctx, PRERUN_DELAY, None, RELEASE + 14e-9, band, "prerun", guesses), ctx.folder, "prerun")
     wave = sim.read_wrdata(ctx.folder / "prerun.txt", names)
     fb = rising(wave, "fb_pfd", ctx.vdd)
     after = fb[fb > RELEASE + 2e-9]
@@ -877,7 +916,7 @@ def transistor_loop(ctx, band, log):
     log.write(f"prerun: {time.time() - started:.1f} s\n")
 
     started = time.time()
-    sim.run(loop_deck(ctx, ref_delay, RELEASE, STOP, band, "loop"), ctx.folder, "loop")
+    sim.run(loop_deck(ctx, ref_delay, RELEASE, STOP, band, "loop", guesses), ctx.folder, "loop")
     wave = sim.read_wrdata(ctx.folder / "loop.txt", names)
     log.write(f"loop: {time.time() - started:.1f} s\n")
     t = wave["time"]
@@ -1004,13 +1043,14 @@ def main():
     figures = {}
     with open(ctx.folder / "model_bench.txt", "w", buffering=1) as log:
         # The loop bench runs no temperature ramp and never enables the monitor, so it measures
-        # the oscillator at the corner's temperature alone and leaves the monitor idle.
+        # the window, pump and oscillator at the corner's temperature alone and leaves the
+        # monitor idle.
         blocks = measure_blocks(ctx, log, one_temperature=args.loop)
         values = parameters(ctx, blocks)
         title = (f"generated by {args.title} from block measurements at {ctx.process}, "
                  f"{ctx.temp:g} C, {ctx.vdd:g} V")
         if args.loop:
-            title += f", the oscillator at {ctx.temp:g} C alone"
+            title += f", the window, pump and oscillator at {ctx.temp:g} C alone"
         params = ctx.folder / "loop_params.txt"
         model_fit.write_params(params, values, title)
         if args.params:

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Monitor bench: step, untrimmed INL, thresholds, comparator offsets, the reading on the
-real input paths, and power."""
+"""Monitor bench: the transistor monitor measured in place, calibrated by moncal on its model,
+and judged on transistors with the codes that moncal found."""
 
 import argparse
+import csv
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,59 +15,882 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from diavern import measure, montables, sim, vernier  # noqa: E402
-from diavern.montables import (FB_EDGE, FINE, Q_LOAD, REF_EDGE, SOURCE_OHMS, cell_codes,  # noqa: E402
-                               dummy_inputs, monitor_ports, normal_codes)
+from diavern import inplace, measure, modelsim, montables, ngshared, sim, vernier  # noqa: E402
+from diavern.inplace import TABLE_SETTINGS  # noqa: E402
+from diavern.montables import (CELLS, CMPS, FB_EDGE, FINE, OFFSET, Q_LOAD, REF_EDGE, SOURCE_OHMS,  # noqa: E402
+                               monitor_ports, topology)
 
-PERIOD = 10e-9
-DECISION_MARGIN = 0.25
-RISE = 0.3e-9
-
-# tap run: one rising edge, fb aligned with ref at the edge buffers' outputs. Steps of 5 ps
-# move the tap skews by at most 0.12 ps against steps of 2 ps (tt).
-LINE_STEP = 5e-12
-
-# comparator deck: bisection on the input skew, one short tran a pass, q read 0.9 ns after the
-# edges; the last pass ends once every comparator has resolved
-CMP_CODES = (0, 4, 7)
-CMP_RISE = 0.05e-9
-CMP_STOP = 1.0e-9
-CMP_SPAN = 16e-12
-CMP_PASSES = 8
-RESOLVE_STOP = 3.75e-9
-RESOLVE_STEPS = 0.01
-
-# cell deck: difference on, and trims at the ends of their range
-CELL_CASES = (("fine", 0b01, 8), ("coarse", 0b01, 8), ("fine", 0, 0), ("fine", 0, 15),
-              ("coarse", 0, 0), ("coarse", 0, 15))
-CELL_STOP = 1.5e-9
-
-# real input paths: fb from a divider stage at 200 MHz, whose clock resistor stands for the
-# output of the stage ahead, and each edge buffer loaded like the PLL's other branches
-CLOCK_PERIOD = 5e-9
-CLOCK_START = 50e-12
 CLOCK_OHMS = 4000
 PATH_LOAD = "6f"
+MAX_STEP = "5p"
 PATH_CASES = (0, 10, -10)
-PATH_TOLERANCE = 0.1
+DRIFT = (-40, 125)
+EDGES = ROOT / "tests" / "cases" / "loop_edges_tt.csv"
+TYPICAL = ROOT / "model" / "monitor_params_tt.txt"
 
-# a case ends once every comparator has decided and its outputs have settled, and fails if
-# one has not by this time after the later edge, where the logic's falling-edge capture is near
+# lean delays in cell delays (about 115 ps at tt), measured on a short chain at the corner
+EARLY_LEAN, LATE_LEAN, SHORTEST_LEAN = 1.0, 2.5, 0.7
+
+# latch separation a step from the threshold, one cell delay after the later input (tt), for a
+# first estimate where the points sit too close together to give their own slope
+EARLY_SLOPE = 0.11
+
+# knob points about each threshold estimate, in steps
+SEARCH_OFFSETS = (-0.45, 0.45)
+NARROW = 1.0
+BRACKET_LIMIT = 2.5
+
+# the comparators' q must be settled within this time of the later input, where the logic's
+# falling-edge capture lies
 EVALUATION = 4.5e-9
-
-# Under mismatch the 16 comparators differ from the one measured by about 0.5 step (one
-# sigma, from 16 comparators in one sample at tt), so the bits are checked against the
-# thresholds only beyond four sigma of that.
-MISMATCH_MARGIN = 2.0
+ENERGY_PERIOD = 10e-9
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def mosfet_count(netlist):
+def crossings(data, net, vdd, edge="rise", level=0.5):
+    return measure.crossings(data["time"], data[net], level * vdd, edge)
+
+
+def pulses(rises, width, edge, vdd):
+    """Points of a PWL source with rising edges at rises, each falling width later."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + width, vdd), (rise + width + edge, 0.0)]
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def steps_of(values, switches, vdd, edge=10e-12):
+    """PWL points of a code pin that takes values[n] from switches[n - 1] on."""
+    points = [(0.0, values[0] * vdd)]
+    for value, (before, at) in zip(values[1:], zip(values, switches)):
+        if value != before:
+            points += [(at, before * vdd), (at + edge, value * vdd)]
+    points.append((1.0, values[-1] * vdd))
+    return points
+
+
+def code_bits(sel, trim):
+    return {"sel1": sel >> 1 & 1, "sel0": sel & 1, **{f"trim{k}": trim >> k & 1 for k in range(4)}}
+
+
+def read_edges(path):
+    rows = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    try:
+        table = list(csv.DictReader(rows))
+        pairs = [(float(row["ref_s"]), float(row["fb_s"])) for row in table]
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"{path}: need columns ref_s and fb_s of numbers") from None
+    if not pairs:
+        raise BenchError(f"{path}: no edge pairs")
+    return np.array(pairs)
+
+
+class Stage:
+    """Small decks of the input stage alone: its delays, a chain that times the pulses, and the
+    replay of recorded edges."""
+
+    def __init__(self, ctx, log):
+        self.ctx = ctx
+        self.vdd = ctx.vdd
+        self.log = log
+        self.preamble = ctx.preamble()
+
+    def at_temperature(self, temp):
+        """Later decks at another die temperature, with the corner's process and supply."""
+        text = Path(self.ctx.header).read_text()
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"{self.ctx.header} sets no single .temp")
+        header = self.ctx.folder / f"header_{temp:g}.spice"
+        header.write_text(text)
+        self.preamble = f".include {header}\n.include {self.ctx.netlist}\n"
+
+    def head(self, title):
+        return f"* {title}\n{self.preamble}.options method=trap klu\n" + montables.supplies(self.vdd)
+
+    def path_stage(self, ref_points, clock_points):
+        # every deck places both edge buffers and then the divider stage first, so that they
+        # draw the same mismatch as in the monitor deck
+        return (f"vref ref_s 0 pwl({pwl_text(ref_points)})\nrref ref_s ref_a {SOURCE_OHMS}\n"
+                f"vclk clk_s 0 pwl({pwl_text(clock_points)})\nrclk clk_s clk {CLOCK_OHMS}\n"
+                "xebr ref_a ref_m vdrv 0 edgebuf\nxebf fb_a fb_m vdrv 0 edgebuf\n"
+                "xdiv clk fb_a fb_b vdrv 0 tspc2\n"
+                f"cbr ref_m 0 {PATH_LOAD}\ncbf fb_m 0 {PATH_LOAD}\n"
+                "xin ref_m fb_m lo hi ir is vmon 0 moninbuf\n"
+                "xo ir is or os lo hi hi lo lo lo vmon 0 moncell_fine\n"
+                "xlr1 or vmon 0 monload\nxlr2 or vmon 0 monload\nxls1 os vmon 0 monload\nxls2 os vmon 0 monload\n")
+
+    def delays(self):
+        """Delay from each source to its edge buffer's output with the divider stage clocked at
+        200 MHz, and the delay of a fine cell in a chain at difference off."""
+        vdd = self.vdd
+        start, period = 50e-12, 5e-9
+        clock = pulses([start + k * period for k in range(4)], period / 2, FB_EDGE, vdd)
+        ref = pulses([0.3e-9], period, REF_EDGE, vdd)
+        chain = [montables.pwl("vch", "ch_s", [0.3e-9], FB_EDGE, vdd), f"rch ch_s ch0 {SOURCE_OHMS}"]
+        for n in range(1, 6):
+            chain += [f"xch{n} ch{n - 1} ch{n - 1} ch{n} chs{n} lo lo hi lo lo lo vmon 0 moncell_fine",
+                      f"xchl{n} ch{n} vmon 0 monload", f"xchm{n} chs{n} vmon 0 monload"]
+        stop = start + 3 * period + 1.5e-9
+        nets = ["ref_m", "fb_m", "ir", "is"] + [f"ch{n}" for n in range(1, 6)]
+        deck = (self.head("input stage delays and a cell chain") + self.path_stage(ref, clock) + "\n".join(chain)
+                + f"\n.ic v(xdiv.q)={vdd}\n.tran 1p {stop:.6e} 0 {MAX_STEP}\n.control\nrun\n"
+                + montables.wrdata(self.ctx.folder, "monitor_stage", nets) + ".endc\n.end\n")
+        sim.run(deck, self.ctx.folder, "monitor_stage")
+        data = sim.read_wrdata(self.ctx.folder / "monitor_stage.dat", [f"v({net})" for net in nets])
+        data = {key.strip("v()") if key != "time" else key: value for key, value in data.items()}
+        rises = crossings(data, "fb_m", vdd)
+        if rises.size != 2:
+            raise BenchError(f"the divider stage gave {rises.size} rising edges on four clock edges")
+        fb_delay = rises[1] - (start + 3 * period)
+        ref_delay = crossings(data, "ref_m", vdd)[0] - 0.3e-9
+        chain = [crossings(data, f"ch{n}", vdd)[0] for n in (2, 5)]
+        cell = (chain[1] - chain[0]) / 3
+        self.log.write(f"source to edge buffer: ref {ref_delay * 1e12:.2f} ps, fb {fb_delay * 1e12:.2f} ps "
+                       f"from the clock edge; fine cell at difference off {cell * 1e12:.2f} ps\n")
+        return ref_delay, fb_delay, cell
+
+    def replay(self, pairs, ref_delay, fb_delay):
+        """Every recorded pair through the sources and edge buffers, each pair in a slot of its
+        own so that the transient keeps a 5 ps step without simulating the quiet of each 10 ns
+        period; returns the difference at the edge buffers' outputs of each pair."""
+        vdd = self.vdd
+        slot = 1.5e-9
+        fb_times = slot + fb_delay + slot * np.arange(len(pairs))
+        ref_times = fb_times - (pairs[:, 1] - pairs[:, 0]) - ref_delay
+        clocks = []
+        for rise in fb_times - fb_delay:
+            clocks += [rise - slot / 2, rise]
+        clock_points = pulses(clocks, slot / 4, FB_EDGE, vdd)
+        ref_points = pulses(ref_times, slot / 2, REF_EDGE, vdd)
+        stop = fb_times[-1] + 1e-9
+        deck = (self.head("recorded loop edges through the input stage") + self.path_stage(ref_points, clock_points)
+                + f".ic v(xdiv.q)={vdd}\n.tran 1p {stop:.6e} 0 {MAX_STEP}\n.control\nrun\n"
+                + montables.wrdata(self.ctx.folder, "monitor_replay", ["ref_m", "fb_m"]) + ".endc\n.end\n")
+        sim.run(deck, self.ctx.folder, "monitor_replay")
+        data = sim.read_wrdata(self.ctx.folder / "monitor_replay.dat", ["v(ref_m)", "v(fb_m)"])
+        data = {"time": data["time"], "ref_m": data["v(ref_m)"], "fb_m": data["v(fb_m)"]}
+        ref, fb = crossings(data, "ref_m", vdd), crossings(data, "fb_m", vdd)
+        if ref.size != len(pairs) or fb.size != len(pairs):
+            raise BenchError(f"the replay gave {ref.size} reference and {fb.size} feedback edges "
+                             f"for {len(pairs)} pairs")
+        return fb - ref
+
+
+class Monitor:
+    """The whole transistor monitor in one ngspice session, with every code pin on a source."""
+
+    def __init__(self, ctx, log, netlist_text=None, title="monitor"):
+        self.ctx = ctx
+        self.vdd = ctx.vdd
+        self.log = log
+        text = netlist_text if netlist_text is not None else montables.MONITOR.read_text()
+        self.ports = monitor_ports(text)
+        self.cells, self.comparators, self.stage = topology(text)
+        self.monitor_file = ctx.folder / "monitor_level.spice"
+        self.monitor_file.write_text(text)
+        self.text = text
+        self.session = ngshared.Session(ctx.folder, "monitor_session.log")
+        self.session.load(self.deck(title))
+        self.transients = 0
+        self.simulated = 0.0
+
+    def deck(self, title):
+        vdd = self.vdd
+        lines = [f"* {title}", self.ctx.preamble().strip(), f".include {self.monitor_file}",
+                 ".options method=trap klu", montables.supplies(vdd).strip(),
+                 "vref ref_s 0 pwl(0 0 1 0)", f"rref ref_s ref_a {SOURCE_OHMS}",
+                 "vclk clk_s 0 pwl(0 0 1 0)", f"rclk clk_s clk {CLOCK_OHMS}",
+                 "xebr ref_a ref_m vdrv 0 edgebuf", "xebf fb_a fb_m vdrv 0 edgebuf", "xdiv clk fb_a fb_b vdrv 0 tspc2",
+                 f"cbr ref_m 0 {PATH_LOAD}", f"cbf fb_m 0 {PATH_LOAD}",
+                 f"ven en 0 pwl(0 {vdd} 1 {vdd})", "vcal cal 0 pwl(0 0 1 0)", "vgate gate 0 pwl(0 0 1 0)"]
+        nets = []
+        for port in self.ports:
+            if port in ("ref", "fb"):
+                nets.append(f"{port}_m")
+            elif port in ("cal", "en") or re.fullmatch(r"q\d+", port):
+                nets.append(port)
+            elif port == "vdd":
+                nets.append("vmon")
+            elif port == "vss":
+                nets.append("0")
+            else:
+                nets.append(f"p_{port}")
+                lines.append(f"v_{port} p_{port} 0 pwl(0 0 1 0)")
+        lines.append("xmon " + " ".join(nets) + " monitor")
+        lines += [f"cq{i} q{i} 0 {Q_LOAD}" for i in range(1, 17)]
+
+        # a source that counts the comparators holding a decision, gated by vgate
+        terms = []
+        for name in CMPS:
+            s, sb, q, qb = (f"v(xmon.x{name}.s)", f"v(xmon.x{name}.sb)", f"v(q{name[1:]})", f"v(xmon.qb{name[1:]})")
+            terms.append(f"(({s} < {sb} - {0.5 * vdd:g} && {q} > {0.9 * vdd:g} && {qb} < {0.1 * vdd:g}) || "
+                         f"({sb} < {s} - {0.5 * vdd:g} && {q} < {0.1 * vdd:g} && {qb} > {0.9 * vdd:g}) ? 1 : 0)")
+        lines.append("bdone done 0 v=v(gate) * (" + " + ".join(terms) + ")")
+
+        # the monitor at rest, so that the operating point needs no gmin stepping at cold
+        rest = []
+        for net, level in rest_levels(self.text).items():
+            rest.append(f"v({net if net in self.ports else 'xmon.' + net})={level * vdd:g}")
+        # The rest levels are held as initial conditions, not nodesets: a transient's operating
+        # point in the library session leaves every comparator latch at its metastable point
+        # with nodesets alone.
+        # with q low the divider's output is low at rest and its first clock edge raises it
+        rest.append("v(xdiv.q)=0")
+        lines.append(".ic " + " ".join(rest))
+        lines.append(".end")
+        return "\n".join(lines)
+
+    # sources
+    def set_source(self, name, points):
+        self.session.command(f"alter @{name}[pwl] = [ {pwl_text(points)} ]")
+
+    def set_codes(self, cell_codes, comparator_codes, switches=None):
+        """cell_codes: name -> list of (sel, trim), one a pulse; switches: name -> times between
+        them. comparator_codes: name -> code."""
+        for name, settings in cell_codes.items():
+            bits = [code_bits(*setting) for setting in settings]
+            for pin in bits[0]:
+                values = [entry[pin] for entry in bits]
+                times = switches[name] if switches and len(settings) > 1 else []
+                self.set_source(f"v_{name}_{pin}", steps_of(values, times, self.vdd))
+        for name, code in comparator_codes.items():
+            for bit in range(3):
+                level = (code >> bit & 1) * self.vdd
+                self.set_source(f"v_{name}_off{bit}", [(0, level), (1, level)])
+
+    def level(self, name, value):
+        self.set_source(name, [(0, value), (1, value)])
+
+    def probes(self):
+        nets = {"ref_m", "fb_m"}
+        for cell in self.cells.values():
+            nets.update(cell[key] for key in ("ref_in", "sig_in", "ref_out", "sig_out"))
+        names = {net if net in ("ref_m", "fb_m") else f"xmon.{net}" for net in nets}
+        for name in CMPS:
+            names.update({f"xmon.x{name}.s", f"xmon.x{name}.sb", f"q{name[1:]}"})
+        return sorted(names)
+
+    def run(self, name, stop, extra=(), stop_when=None, max_step=MAX_STEP):
+        probes = self.probes() + list(extra) + (["done"] if stop_when else [])
+        started = time.process_time()
+        # the library cuts long command lines, so the list goes in pieces
+        self.session.command("delete all")
+        for start in range(0, len(probes), 20):
+            self.session.command("save " + " ".join(probes[start:start + 20]))
+        self.session.tran("1p", stop, max_step, stop_when)
+        out = {"time": self.session.vector("time")}
+        for probe in probes:
+            vector = re.sub(r"^i\((\w+)\)$", r"\1#branch", probe)
+            out[probe[5:] if probe.startswith("xmon.") else probe] = self.session.vector(vector)
+        np.savez_compressed(self.ctx.folder / f"{name}.npz", **out)
+        self.transients += 1
+        self.simulated += out["time"][-1]
+        self.log.write(f"{name}: {out['time'][-1] * 1e9:.2f} ns in {time.process_time() - started:.1f} s\n")
+        self.log.flush()
+        return out
+
+
+def rest_levels(text):
+    """Logic levels of the monitor level's nets at rest, inputs low."""
+    levels = {}
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        master, nets = words[-1], words[1:-1]
+        if master.startswith("moncell"):
+            levels.update({nets[2]: 0, nets[3]: 0})
+        elif master == "moninbuf":
+            levels.update({nets[4]: 0, nets[5]: 0})
+        elif master == "moncmp":
+            levels.update({nets[2]: 0, nets[3]: 1})
+    if not levels:
+        raise BenchError("the monitor level holds no cells or comparators")
+    return levels
+
+
+class Bench:
+    def __init__(self, ctx, log, netlist_text=None, temp=None):
+        self.ctx = ctx
+        self.vdd = ctx.vdd
+        self.log = log
+        self.stage = Stage(ctx, log)
+        self.monitor = Monitor(ctx, log, netlist_text)
+        if temp is not None:
+            self.temperature(temp)
+        else:
+            self.ref_delay, self.fb_delay, self.cell = self.stage.delays()
+        self.cells = self.monitor.cells
+        self.comparators = self.monitor.comparators
+        self.typical = montables.read(TYPICAL)
+        self.thresholds = {}
+
+    def temperature(self, temp):
+        self.stage.at_temperature(temp)
+        self.monitor.session.command(f"option temp={temp:g}")
+        self.ref_delay, self.fb_delay, self.cell = self.stage.delays()
+        self.log.write(f"die temperature {temp:g} C from here on\n")
+
+    # timing
+    def predicted_arrivals(self, start):
+        """Arrival of a rising edge at every net of the line, from the typical table's shape and
+        the chain's cell delay at this corner."""
+        fine = np.mean([self.typical[f"{name}_ref"] for line in FINE for name in line])
+        scale = self.cell / fine
+        arrivals = {"ref_m": start + self.ref_delay}
+        arrivals[self.monitor.stage["ref"]] = arrivals["ref_m"] + 1.2 * self.cell
+        order = OFFSET + [f"c{j}" for j in range(1, 9)] + [name for line in FINE for name in line]
+        for name in order:
+            cell = self.cells[name]
+            arrivals[cell["ref_out"]] = arrivals[cell["ref_in"]] + self.typical[f"{name}_ref"] * scale
+        return arrivals
+
+    def rises(self, runs, net):
+        """First rising crossing of a net in each run."""
+        times = []
+        for n, data in enumerate(runs):
+            found = crossings(data, net, self.vdd)
+            if found.size != 1:
+                raise BenchError(f"{net}: {found.size} rising edges in run {n + 1}, expected 1")
+            times.append(found[0])
+        return np.array(times)
+
+    def cal_runs(self, name, cell_codes, comparator_codes, count, stop_after, until=None):
+        """One rising edge from the reference source with cal high in each run, each cell in its
+        setting of that run. The input stage takes about 3.6 ns at tt to reset after a falling
+        edge, so every edge gets a transient of its own from the operating point."""
+        vdd = self.vdd
+        start = 50e-12
+        arrivals = self.predicted_arrivals(start)
+        self.monitor.level("vcal", vdd)
+        self.monitor.set_source("vref", pulses([start], 5e-9, REF_EDGE, vdd))
+        self.monitor.level("vclk", 0.0)
+        runs = []
+        for n in range(count):
+            self.monitor.set_codes({cell: [settings[n]] for cell, settings in cell_codes.items()},
+                                   comparator_codes)
+            last = arrivals[until] if until else max(arrivals.values())
+            runs.append(self.monitor.run(f"{name}_{n + 1}", last + stop_after))
+        return runs
+
+    def step_here(self):
+        """A quarter of c1's difference at the present temperature, from two edges that stop once
+        they have left c1."""
+        cell = self.cells["c1"]
+        codes = {name: [(0b00, 8), (0b11, 8)] for name in CELLS}
+        runs = self.cal_runs("step", codes, {name: 4 for name in CMPS}, 2, 0.1e-9, cell["ref_out"])
+        sig = self.rises(runs, cell["sig_out"]) - self.rises(runs, cell["sig_in"])
+        return (sig[1] - sig[0]) / 4
+
+    def delays_by_pulse(self, runs):
+        rises = {}
+        nets = {cell[key] for cell in self.cells.values() for key in ("ref_in", "sig_in", "ref_out", "sig_out")}
+        for net in nets:
+            rises[net] = self.rises(runs, net)
+        delays = {}
+        for name, cell in self.cells.items():
+            ref = rises[cell["ref_out"]] - rises[cell["ref_in"]]
+            sig = rises[cell["sig_out"]] - rises[cell["sig_in"]]
+            delays[name] = list(zip(ref, sig))
+        return delays, rises
+
+    def taps(self, runs):
+        """Skew, crossings and latch separation (sb - s) of every comparator in each run."""
+        out = {}
+        for name, nets in self.comparators.items():
+            ref = self.rises(runs, nets["ref"])
+            sig = self.rises(runs, nets["sig"])
+            out[name] = dict(skew=sig - ref, later=np.maximum(ref, sig), first=np.minimum(ref, sig),
+                             separation=[data[f"x{name}.sb"] - data[f"x{name}.s"] for data in runs],
+                             time=[data["time"] for data in runs])
+        return out
+
+    def leans(self, tap, delay):
+        return np.array([inplace.lean_at(time, separation, later, delay) for time, separation, later in
+                         zip(tap["time"], tap["separation"], tap["later"])])
+
+    # the tables
+    def tables(self):
+        count = len(TABLE_SETTINGS)
+        codes = {name: list(TABLE_SETTINGS) for name in CELLS}
+        runs = self.cal_runs("tables", codes, {name: 4 for name in CMPS}, count, 0.1e-9)
+        delays, rises = self.delays_by_pulse(runs)
+        tables = {}
+        for name in CELLS:
+            try:
+                tables[name] = inplace.cell_table(dict(zip(TABLE_SETTINGS, delays[name])))
+            except inplace.InPlaceError as error:
+                raise BenchError(f"cell {name}: {error}") from None
+        spread = max(entry["ref_spread"] for entry in tables.values())
+        self.log.write(f"reference paths over the pulses that leave them alone: spread {spread * 1e12:.3f} ps at most\n")
+
+        # the input stage in calibration, and the comparators near their null in the first two pulses
+        ref_m = self.rises(runs, "ref_m")[0]
+        self.inbuf_cal = (rises[self.monitor.stage["ref"]][0] - ref_m, rises[self.monitor.stage["sig"]][0] - ref_m)
+        taps = self.taps(runs)
+        self.first_points = {name: (tap["skew"][:2], self.leans(tap, EARLY_LEAN * self.cell)[:2])
+                             for name, tap in taps.items()}
+        self.null_skews = {name: tap["skew"][0] for name, tap in taps.items()}
+        self.first_run = {name: points[:1] for name, points in self.points(runs[:1]).items()}
+
+        # decision time where every comparator is far from its threshold (trim 12, q rising)
+        decisions = []
+        for name, tap in taps.items():
+            # the latch's sides a half supply apart, because q may already hold a one from the
+            # operating point
+            time_axis = tap["time"][3]
+            apart = time_axis[(time_axis > tap["later"][3]) & (np.abs(tap["separation"][3]) > 0.5 * self.vdd)]
+            if apart.size:
+                decisions.append(apart[0] - tap["later"][3])
+        if len(decisions) < len(CMPS) // 2:
+            raise BenchError(f"only {len(decisions)} comparators decided within the run at trim 12")
+        self.decision = float(np.mean(decisions))
+        self.step = tables["c1"]["sig_load"] / 4
+        self.fine_step = float(np.mean([tables[name]["sig_load"] for line in FINE for name in line]))
+        self.log.write(f"step {self.step * 1e12:.4f} ps (a quarter of c1's difference), fine difference "
+                       f"{self.fine_step * 1e12:.4f} ps, decision {self.decision * 1e12:.1f} ps\n")
+        self.log.write("cell tables (ps): ref sig ref_load sig_load trim0 trim1 trim2 trim3\n")
+        for name in CELLS:
+            entry = tables[name]
+            self.log.write(f"  {name:5s} " + " ".join(f"{entry[key] * 1e12:8.3f}" for key in
+                                                      ("ref", "sig", "ref_load", "sig_load", "trim0", "trim1",
+                                                       "trim2", "trim3")) + "\n")
+        self.tables_measured = tables
+        return tables
+
+    # thresholds
+    def search(self, name, home, comparator_codes, estimates, base_skews, tables, knob_sels):
+        """One pass for all 16 comparators at once, each on its own taps: the cells f_j_1 and f_j_3
+        of each line move the skews at taps 2 and 4 to points about each estimate. base_skews are
+        the tap skews at the home codes. Returns each comparator's points."""
+        count = len(SEARCH_OFFSETS)
+        codes = {cell: [home[cell]] * count for cell in CELLS}
+        for line in range(8):
+            first, third = FINE[line][0], FINE[line][2]
+            k2, k4 = CMPS[2 * line], CMPS[2 * line + 1]
+            first_choices = inplace.knob_choices(tables[first], home[first], knob_sels)
+            third_choices = inplace.knob_choices(tables[third], home[third], knob_sels)
+            codes[first], codes[third] = [], []
+            for offset in SEARCH_OFFSETS:
+                setting, shift = inplace.nearest_choice(
+                    first_choices, estimates[k2] + offset * self.step - base_skews[k2])
+                codes[first].append(setting)
+                want = estimates[k4] + offset * self.step - base_skews[k4] - shift
+                setting, _ = inplace.nearest_choice(third_choices, want)
+                codes[third].append(setting)
+        runs = self.cal_runs(name, codes, comparator_codes, count, (LATE_LEAN + 0.3) * self.cell)
+        return self.points(runs)
+
+    def points(self, runs):
+        taps = self.taps(runs)
+        return {name: [dict(time=tap["time"][n], separation=tap["separation"][n], later=tap["later"][n],
+                            skew=tap["skew"][n]) for n in range(len(runs))] for name, tap in taps.items()}
+
+    def bracket(self, points):
+        """Threshold between the two closest points on either side, from the leans at the latest
+        delay where both still lie within half a supply of the middle."""
+        skews = np.array([point["skew"] for point in points])
+        best = None
+        for delay in np.linspace(SHORTEST_LEAN, LATE_LEAN, 10) * self.cell:
+            if any(point["later"] + delay > point["time"][-1] for point in points):
+                break
+            leans = np.array([inplace.lean_at(point["time"], point["separation"], point["later"], delay)
+                              for point in points])
+            try:
+                zero, (low, high) = inplace.lean_zero(skews, leans)
+            except inplace.InPlaceError:
+                continue
+            pair = [leans[np.argmin(np.abs(skews - low))], leans[np.argmin(np.abs(skews - high))]]
+            if best is None or max(abs(pair[0]), abs(pair[1])) < 0.5 * self.vdd:
+                best = (zero, (low, high))
+        if best is None:
+            side = np.mean([inplace.lean_at(point["time"], point["separation"], point["later"],
+                                            SHORTEST_LEAN * self.cell) for point in points])
+            raise inplace.InPlaceError("the points do not bracket the threshold", side)
+        return best
+
+    def thresholds_by_search(self, label, home, comparator_codes, estimates, base_skews, tables, knob_sels,
+                             seed=None, reach=False):
+        """Passes until every comparator is bracketed; one that is not moves past the side its
+        points lie on. With reach, a comparator that its knobs cannot bring to its threshold keeps
+        the estimate from its leans and is returned as not measured."""
+        gathered = {name: list(seed[name]) if seed else [] for name in CMPS}
+        results, brackets = {}, {}
+        for attempt in range(3):
+            points = self.search(f"{label}_{attempt + 1}", home, comparator_codes, estimates, base_skews, tables,
+                                 knob_sels)
+            missing = []
+            for name in CMPS:
+                gathered[name] += points[name]
+                try:
+                    results[name], brackets[name] = self.bracket(gathered[name])
+                    if brackets[name][1] - brackets[name][0] > NARROW * self.step:
+                        missing.append(name)
+                        estimates[name] = results[name]
+                except inplace.InPlaceError as error:
+                    missing.append(name)
+                    skews = [point["skew"] for point in gathered[name]]
+                    side = error.args[1] if len(error.args) > 1 else 0.0
+                    estimates[name] = (min(skews) - 0.8 * self.step) if side > 0 else (max(skews) + 0.8 * self.step)
+            if not missing:
+                break
+            self.log.write(f"{label}: {', '.join(missing)} not bracketed in pass {attempt + 1}\n")
+        else:
+            missing = [name for name in missing if name not in results]
+            if missing and not reach:
+                raise BenchError(f"{label}: comparators {', '.join(missing)} not bracketed on their own taps")
+            for name in missing:
+                skews = np.array([point["skew"] for point in gathered[name]])
+                leans = np.array([inplace.lean_at(point["time"], point["separation"], point["later"],
+                                                  EARLY_LEAN * self.cell) for point in gathered[name]])
+                results[name] = inplace.early_estimate(skews, leans, EARLY_SLOPE * self.vdd / self.step,
+                                                       0.3 * self.step)
+                brackets[name] = (results[name], results[name])
+                self.log.write(f"{name}: its knobs reach {skews.min() / self.step:+.2f} to {skews.max() / self.step:+.2f}"
+                               f" steps, its threshold lies beyond; estimate {results[name] / self.step:+.2f} steps "
+                               "from its early leans, not measured in place\n")
+            self.unmeasured = self.unmeasured | set(missing)
+        for name in CMPS:
+            width = (brackets[name][1] - brackets[name][0]) / self.step
+            if width > BRACKET_LIMIT:
+                raise BenchError(f"{name}: {label} threshold bracketed only within {width:.2f} steps")
+        self.log.write(f"{label} thresholds on their own taps (steps), with the bracket: "
+                       + ", ".join(f"{name} {results[name] / self.step:+.3f} [{brackets[name][0] / self.step:+.2f}, "
+                                   f"{brackets[name][1] / self.step:+.2f}]" for name in CMPS) + "\n")
+        return results
+
+    def calibration_thresholds(self, tables, codes=None):
+        """Thresholds in the calibration configuration (every cell at difference off, trim 8) at
+        each comparator's code (4 unless given)."""
+        codes = codes or {name: 4 for name in CMPS}
+        home = {name: (0b00, 8) for name in CELLS}
+        estimates = {}
+        for name in CMPS:
+            skew, lean = self.first_points[name]
+            skew, lean = skew[:1], lean[:1]
+            estimates[name] = (inplace.early_estimate(skew, lean, EARLY_SLOPE * self.vdd / self.step, 0.3 * self.step)
+                               + self.code_offset(name, codes[name]))
+        seed = self.first_run if all(code == 4 for code in codes.values()) else None
+        return self.thresholds_by_search("calibration", home, codes, estimates, self.null_skews, tables,
+                                         (0b00, 0b01, 0b10), seed, reach=True)
+
+    def code_offset(self, name, code):
+        """The typical table's shift of a threshold from code 4, scaled by the step."""
+        typical_step = np.mean([self.typical[f"{cell}_sig_load"] for line in FINE for cell in line])
+        shift = self.typical[f"{name}_code{code}"] - self.typical[f"{name}_code4"]
+        return shift * self.fine_step / typical_step
+
+    # the model and moncal
+    def parameters(self, tables, measured):
+        values = {}
+        for name in CELLS:
+            for key in ("ref", "sig", "ref_load", "sig_load", "trim0", "trim1", "trim2", "trim3"):
+                values[f"{name}_{key}"] = tables[name][key]
+        for name in CMPS:
+            for code in range(8):
+                if (name, code) in measured:
+                    values[f"{name}_code{code}"] = measured[(name, code)]
+                else:
+                    values[f"{name}_code{code}"] = measured[(name, 4)] + self.code_offset(name, code)
+            values[f"{name}_delay"] = self.decision
+        # the measuring path's values do not enter the calibration, which runs with cal high
+        values["inbuf_cal_ref"], values["inbuf_cal_sig"] = self.inbuf_cal
+        values["inbuf_ref"], values["inbuf_sig"] = self.inbuf_cal
+        return values
+
+    def moncal(self, values, round_number):
+        path = self.ctx.folder / f"monitor_params_{round_number}.txt"
+        title = (f"monitor tables measured in place by benches/monitor.py, {self.ctx.process} "
+                 f"{self.ctx.temp:g} C {self.vdd:g} V")
+        montables.write(path, values, title)
+        folder = self.ctx.folder / "moncal"
+        folder.mkdir(exist_ok=True)
+        if not hasattr(self, "moncal_command"):
+            self.moncal_command = modelsim.build(ROOT, "monitor_calibration", folder, "icarus", logic=True,
+                                                 bench=ROOT / "tests" / "cases" / "monitor_calibration.sv")
+        text = modelsim.run(self.moncal_command, {"monitor_params": path}, folder, f"moncal_{round_number}")
+        done, fail, element = modelsim.record(text, "result")
+        cycles = modelsim.record(text, "cycles")[0]
+        if fail != "0" or done != "1":
+            number = int(element)
+            named = CELLS[number] if number < len(CELLS) else CMPS[number - len(CELLS)]
+            raise BenchError(f"moncal flagged a failure on the measured tables at {named} (element {element})")
+        sel, trim, off = modelsim.record(text, "codes")
+        try:
+            cells, comparators = inplace.decode(sel, trim, off)
+        except inplace.InPlaceError as error:
+            raise BenchError(f"moncal's codes: {error}") from None
+        self.log.write(f"moncal round {round_number}: done in {cycles} cycles\n  trims "
+                       + " ".join(f"{name}={cells[name][1]}" for name in CELLS) + "\n  codes "
+                       + " ".join(f"{name}={comparators[name]}" for name in CMPS) + "\n")
+        return cells, comparators
+
+    def calibrate(self):
+        tables = self.tables()
+        self.unmeasured = set()
+        found = self.calibration_thresholds(tables)
+        measured = {(name, 4): found[name] for name in CMPS}
+        natural = inplace.tap_skews(tables, {name: (0b00, 8) for name in CELLS},
+                                    self.inbuf_cal[1] - self.inbuf_cal[0])
+        self.log.write("tap skews in calibration with every cell at difference off and trim 8 (steps): "
+                       + " ".join(f"{name} {value / self.step:+.2f}" for name, value in zip(CMPS, natural)) + "\n")
+        for round_number in range(1, 4):
+            cells, comparators = self.moncal(self.parameters(tables, measured), round_number)
+            if self.unmeasured:
+                raise BenchError("moncal ended, but the thresholds of " + ", ".join(sorted(self.unmeasured))
+                                 + " were estimated, not measured in place")
+            missing = {name: code for name, code in comparators.items() if (name, code) not in measured}
+            if not missing:
+                break
+            if round_number == 3:
+                raise BenchError("moncal loads comparator codes whose thresholds were not measured in place: "
+                                 + ", ".join(f"{name} code {code}" for name, code in missing.items()))
+            self.log.write("measuring in place the codes that moncal loaded: "
+                           + ", ".join(f"{name} code {code}" for name, code in missing.items()) + "\n")
+            codes = {name: missing.get(name, 4) for name in CMPS}
+            extra = self.calibration_thresholds(tables, codes)
+            measured.update({(name, code): extra[name] for name, code in missing.items()})
+        self.measured = measured
+        return tables, cells, comparators
+
+    # the calibrated monitor on transistors
+    def operating_thresholds(self, tables, cells, comparators):
+        """Thresholds on each comparator's own taps with the cells that drive them (f_j_2, f_j_4)
+        and the comparator in their operating codes, in the calibration configuration, with
+        f_j_1 and f_j_3 reversed so that the taps sit near their thresholds."""
+        home = {}
+        for name in CELLS:
+            if name in OFFSET or name.startswith("c"):
+                home[name] = (0b00, cells[name][1])
+            elif name.endswith(("_2", "_4")):
+                home[name] = cells[name]
+            else:
+                home[name] = (0b10, cells[name][1])
+        stage = self.inbuf_cal[1] - self.inbuf_cal[0]
+        base = dict(zip(CMPS, inplace.tap_skews(tables, home, stage)))
+        estimates = {name: self.measured[(name, comparators[name])] for name in CMPS}
+        return self.thresholds_by_search("operating", home, comparators, estimates, base, tables, (0b00, 0b10))
+
+    def operating(self, cells, comparators, targets):
+        """One edge pair a run from the reference source and the divider stage at the given
+        differences (s at the edge buffers' outputs), with the found codes and cal low."""
+        vdd = self.vdd
+        self.monitor.set_codes({name: [cells[name]] for name in CELLS}, comparators)
+        self.monitor.level("vcal", 0.0)
+        clocks = [50e-12]
+        fb_edge = clocks[0] + self.fb_delay
+        self.monitor.set_source("vclk", pulses(clocks, 2.5e-9, FB_EDGE, vdd))
+        latency = max(self.predicted_arrivals(0.0).values()) - self.ref_delay
+        cases = []
+        for n, target in enumerate(targets):
+            ref_start = fb_edge - target - self.ref_delay
+            if ref_start < 0:
+                raise BenchError("a reference edge would have to start before time 0")
+            self.monitor.set_source("vref", pulses([ref_start], 5e-9, REF_EDGE, vdd))
+            last = max(fb_edge, ref_start + self.ref_delay)
+            opens = last + latency + 0.1e-9
+            self.monitor.set_source("vgate", [(0, 0), (opens, 0), (opens + 10e-12, vdd), (1, vdd)])
+            data = self.monitor.run(f"operating_{n + 1}", last + latency + EVALUATION,
+                                    stop_when=[f"v(done) > {len(CMPS) - 0.5}"])
+            ref, fb = self.rises([data], "ref_m")[0], self.rises([data], "fb_m")[0]
+            taps = self.taps([data])
+            # The run stops where the last comparator has decided, and its q and latch may not have
+            # reached the rails in that step, so each bit comes from the side its latch leans to.
+            bits = []
+            for name in CMPS:
+                apart = data[f"x{name}.sb"][-1] - data[f"x{name}.s"][-1]
+                if abs(apart) < 0.2 * vdd:
+                    raise BenchError(f"pair {n + 1}: {name} has not decided by {data['time'][-1] * 1e9:.2f} ns")
+                bits.append(int(apart > 0))
+            try:
+                settled = vernier.resolved_at(data["time"], [data[f"q{k}"] for k in range(1, 17)], vdd, 0.4)
+            except vernier.VernierError as error:
+                raise BenchError(f"pair {n + 1}: {error}") from None
+            cases.append(dict(difference=fb - ref, bits=bits, settled=settled - max(ref, fb),
+                              offsets={name: taps[name]["skew"][0] - (fb - ref) for name in CMPS}))
+        self.monitor.level("vgate", 0.0)
+        return cases
+
+    def active_power(self):
+        """One 100 MHz period at a zero difference, from just before the rising edges: the
+        power, and the time from the falling reference edge until the last taps are low."""
+        vdd = self.vdd
+        clocks = [1.05e-9, 6.05e-9]
+        ref_start = clocks[0] + self.fb_delay - self.ref_delay
+        self.monitor.set_source("vclk", pulses(clocks, 2.5e-9, FB_EDGE, vdd))
+        self.monitor.set_source("vref", pulses([ref_start], 5e-9, REF_EDGE, vdd))
+        data = self.monitor.run("power", ref_start + ENERGY_PERIOD, extra=["i(vmon)"], max_step="100p")
+        time_axis, current = data["time"], -data["i(vmon)"]
+        begin = ref_start - 0.1e-9
+        keep = (time_axis >= begin) & (time_axis <= begin + ENERGY_PERIOD)
+        power = measure.average_power(time_axis[keep], current[keep], vdd)
+        falls = crossings(data, "ref_m", vdd, "fall")
+        if falls.size != 1:
+            raise BenchError(f"{falls.size} falling reference edges in the power period")
+        reset = []
+        for net in ("r_f8_4", "s_f8_4"):
+            low = crossings(data, net, vdd, "fall", 0.1)
+            low = low[low > falls[0]]
+            if low.size == 0:
+                raise BenchError(f"{net} is not low again within the period")
+            reset.append(low[0] - falls[0])
+        return power, max(reset)
+
+    def idle_power(self):
+        vdd = self.vdd
+        self.monitor.level("ven", 0.0)
+        self.monitor.set_source("vref", pulses([0.3e-9], 5e-9, REF_EDGE, vdd))
+        self.monitor.set_source("vclk", pulses([0.05e-9, 5.05e-9], 2.5e-9, FB_EDGE, vdd))
+        data = self.monitor.run("idle", 10.3e-9, extra=["i(vmon)"], max_step="100p")
+        self.monitor.level("ven", vdd)
+        keep = data["time"] >= 0.3e-9
+        return measure.average_power(data["time"][keep], -data["i(vmon)"][keep], vdd)
+
+    def judge(self, tables, cells, comparators, replay_pairs=None, path_cases=PATH_CASES):
+        """Thresholds of the calibrated monitor at its inputs: each comparator's threshold on its
+        own taps less the skew its path adds in operation, taken from the pair nearest it."""
+        own = self.operating_thresholds(tables, cells, comparators)
+        codes = {name: cells[name] for name in CELLS}
+        predicted_offsets = inplace.tap_skews(tables, codes)
+        predicted = np.array([own[name] for name in CMPS]) - predicted_offsets
+        targets = [case * self.step for case in path_cases]
+        check = None
+        if replay_pairs is not None:
+            differences = replay_pairs[:, 1] - replay_pairs[:, 0]
+            inside = np.abs(differences) < 15.5 * self.step
+            distance = np.min(np.abs(differences[:, None] - predicted[None, :]), axis=1)
+            candidates = np.nonzero(inside & (distance > 0.15 * self.step))[0]
+            if candidates.size:
+                check = int(candidates[np.argmin(distance[candidates])])
+                targets.append(float(differences[check]))
+        cases = self.operating(cells, comparators, targets)
+        levels = []
+        for k, name in enumerate(CMPS):
+            nearest = min(cases, key=lambda case: abs(case["difference"] - (own[name] - case["offsets"][name])))
+            levels.append(own[name] - nearest["offsets"][name])
+            spread = np.ptp([case["offsets"][name] for case in cases]) / self.step
+            self.log.write(f"{name}: skew of its path {nearest['offsets'][name] / self.step:+.3f} steps "
+                           f"(spread over the pairs {spread:.3f}), threshold {levels[-1] / self.step:+.3f} steps\n")
+        levels = np.array(levels)
+
+        # every pair's bits must agree with the thresholds wherever it is clear of them
+        for n, case in enumerate(cases):
+            for k, (level, bit) in enumerate(zip(levels, case["bits"])):
+                if abs(case["difference"] - level) > 0.1 * self.step and bit != int(case["difference"] > level):
+                    raise BenchError(f"pair {n}: k{k + 1} read {bit} at {case['difference'] / self.step:+.2f} "
+                                     f"steps against a threshold at {level / self.step:+.2f}")
+        return levels, cases, check
+
+
+def run_bench(args, ctx, log, netlist_text=None):
+    figures = {}
+    bench = Bench(ctx, log, netlist_text, DRIFT[0] if args.drift else None)
+    tables, cells, comparators = bench.calibrate()
+
+    # untrimmed: every comparator and cell in place, the codes at mid-scale
+    mid = {name: (0b10 if name in OFFSET else 0b01, 8) for name in CELLS}
+    untrimmed = np.array([bench.measured[(name, 4)] for name in CMPS]) - inplace.tap_skews(tables, mid)
+    figures["inl_untrimmed_steps"] = vernier.inl(untrimmed / bench.step)
+
+    if args.drift:
+        bench.temperature(DRIFT[1])
+        calibrated = bench.step
+        bench.step = bench.step_here()
+        log.write(f"step {calibrated * 1e12:.4f} ps at {DRIFT[0]} C, {bench.step * 1e12:.4f} ps at {DRIFT[1]} C, "
+                  "where the readings are judged\n")
+
+    if args.replay:
+        pairs = read_edges(args.replay)
+        cases = bench.operating(cells, comparators, list(pairs[:, 1] - pairs[:, 0]))
+        errors = []
+        for n, case in enumerate(cases):
+            reading = vernier.reading(case["bits"])
+            truth = float(np.clip(case["difference"] / bench.step, -16, 16))
+            errors.append(abs(reading - truth))
+            print(f"pair {n + 1}: difference {case['difference'] / bench.step:+8.3f} steps, reading {reading:+3d}, "
+                  f"error {errors[-1]:.3f} steps")
+        figures["step_ps"] = bench.step * 1e12
+        figures["replay_whole_error_steps"] = max(errors)
+        return figures
+
+    pairs = read_edges(EDGES) if not (args.drift or args.cases) else None
+    levels, cases, check = bench.judge(tables, cells, comparators, pairs,
+                                                      PATH_CASES if not (args.drift or args.cases) else (0,))
+    step = bench.step
+    figures["step_ps"] = step * 1e12
+    figures["span_error_steps"] = inplace.span_error(levels, step)
+    for k, level in enumerate(levels):
+        figures[f"threshold_k{k + 1}_steps"] = level / step
+    trim_share, offset_share = inplace.code_shares([cells[name][1] for name in CELLS],
+                                                   [comparators[name] for name in CMPS])
+    figures["code_share_trim"] = trim_share
+    figures["code_share_offset"] = offset_share
+
+    if args.cases:
+        figures.update(case_figures(levels / step))
+    elif not args.drift:
+        paths = cases[:len(PATH_CASES)]
+        for case, target in zip(paths, PATH_CASES):
+            log.write(f"path case {target:+d} steps: difference {case['difference'] / step:+.3f} steps, bits "
+                      f"{case['bits']}, reading {vernier.reading(case['bits']):+d}, decided "
+                      f"{case['settled'] * 1e9:.2f} ns after the later edge\n")
+        figures["path_reading_error_steps"] = vernier.reading_error([case["bits"] for case in paths],
+                                                                    [case["difference"] for case in paths], step)
+        differences = bench.stage.replay(pairs, bench.ref_delay, bench.fb_delay)
+        readings, errors = inplace.reading_errors(levels, differences, step)
+        log.write("replay: each recorded pair through the 50 ohm source, the divider stage and both edge "
+                  "buffers in one transient of the input stage, read against the thresholds measured above; "
+                  "a difference beyond the span counts as its error from the end it must read (+-16)\n")
+        for n, (difference, reading, error) in enumerate(zip(differences, readings, errors)):
+            log.write(f"  pair {n}: {difference / step:+8.3f} steps, reading {reading:+3d}, error {error:.3f}\n")
+        figures["replay_error_steps"] = float(np.max(errors))
+        if check is not None:
+            case = cases[-1]
+            expected = inplace.reading_errors(levels, [case["difference"]], step)[0][0]
+            got = vernier.reading(case["bits"])
+            log.write(f"replay check: pair {check} through the whole monitor at {case['difference'] / step:+.3f} "
+                      f"steps read {got:+d}, the thresholds give {expected:+d}\n")
+            if got != expected:
+                raise BenchError(f"replay pair {check} read {got:+d} on the whole monitor, {expected:+d} "
+                                 "from the thresholds")
+        power, reset = bench.active_power()
+        figures["power_active_uw"] = power * 1e6
+        figures["power_idle_uw"] = bench.idle_power() * 1e6
+        figures["line_reset_ns"] = reset * 1e9
+        figures["coarse_to_fine_ratio"] = (np.mean([tables[f"c{j}"]["sig_load"] for j in range(1, 9)])
+                                           / bench.fine_step)
+        figures["monitor_mosfets"] = mosfet_count(ctx.netlist, bench.monitor.text)
+    log.write(f"{bench.monitor.transients} transients of the whole monitor, {bench.monitor.simulated * 1e9:.1f} ns "
+              "simulated\n")
+    return figures
+
+
+def case_figures(levels):
+    """Deviations of the drawn cases' thresholds from the straight line through all 16."""
+    index = np.arange(levels.size)
+    slope, intercept = np.polyfit(index, levels, 1)
+    deviation = levels - (intercept + slope * index)
+    return {
+        "loads_span_steps": abs(deviation[3]),
+        "loads_half_span_steps": abs(deviation[2]),
+        "span_end_steps": abs(deviation[5]),
+        "span_half_steps": abs(deviation[4]),
+        "coarse_mean_steps": abs(float(np.mean(deviation[8:]))),
+        "coarse_worst_steps": float(np.max(np.abs(deviation[6:]))),
+    }
+
+
+def mosfet_count(netlist, level_text):
     """MOSFETs in one monitor, through its hierarchy."""
-    text = (Path(netlist).read_text() + "\n" + (ROOT / "spice" / "monitor.spice").read_text()).replace("\n+", " ")
+    text = (Path(netlist).read_text() + "\n" + level_text).replace("\n+", " ")
     bodies, current = {}, None
     for line in text.splitlines():
         words = line.split()
@@ -91,481 +917,34 @@ def mosfet_count(netlist):
     return count("monitor")
 
 
-def subckt_nets(netlist, name):
-    """Ports and inner nets of one subckt in a netlist."""
-    text = Path(netlist).read_text().replace("\n+", " ")
-    match = re.search(rf"^\.subckt {name} (.*)$((?:.*\n)*?)^\.ends", text, re.M | re.I)
-    if not match:
-        raise BenchError(f"no subckt {name} in {netlist}")
-    ports = match.group(1).split()
-    nets = set()
-    for line in match.group(2).splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if not words or words[0][0] in "*.":
-            continue
-        if words[0][0] in "xX":
-            nets.update(words[1:-1])
-        elif words[0][0] in "mM":
-            nets.update(words[1:5])
-        elif words[0][0] in "rRcC":
-            nets.update(words[1:3])
-    return ports, sorted(nets - set(ports) - {"0"})
-
-
-def pulse_points(rises, edge, vdd, high):
-    """Time and value pairs of a PWL source with rising edges at rises, each falling high later."""
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise, 0.0), (rise + edge, vdd), (rise + high, vdd), (rise + high + edge, 0.0)]
-    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
-
-
-def instances(text):
-    """Instance name, master and nets of every subcircuit call in the monitor level."""
-    found = []
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x"):
-            found.append((words[0][1:], words[-1], words[1:-1]))
-    return found
-
-
-def rest_levels(text):
-    """Logic levels of the monitor level's own nets at rest, inputs low: every cell output and
-    the input stage's outputs low, every comparator holding a zero."""
-    levels = {}
-    for _, master, nets in instances(text):
-        if master in ("moncell_fine", "moncell_coarse"):
-            levels.update({nets[2]: 0, nets[3]: 0})
-        elif master == "moninbuf":
-            levels.update({nets[4]: 0, nets[5]: 0})
-        elif master == "moncmp":
-            levels.update({nets[2]: 0, nets[3]: 1})
-    if not levels:
-        raise BenchError("the monitor level holds no cells or comparators")
-    return levels
-
-
-def comparator_outputs(text):
-    """Instance, q and qb nets of the comparators, in the order of their q ports q1 to q16."""
-    found = {}
-    for name, master, nets in instances(text):
-        if master == "moncmp":
-            match = re.fullmatch(r"q(\d+)", nets[2])
-            if not match:
-                raise BenchError(f"comparator {name} drives {nets[2]}, not a q port")
-            found[int(match.group(1))] = (name, nets[2], nets[3])
-    if sorted(found) != list(range(1, 17)):
-        raise BenchError(f"the monitor level drives q ports {sorted(found)}, expected q1 to q16")
-    return [found[k] for k in range(1, 17)]
-
-
-class Bench:
-    def __init__(self, ctx, log):
-        self.ctx = ctx
-        self.vdd = ctx.vdd
-        self.log = log
-        self.ports = monitor_ports()
-        self.monitor = ROOT / "spice" / "monitor.spice"
-
-    def head(self, title):
-        # KLU, because Sparse 1.3 rejects the pivots of the switched-load nodes at ss, -40 C, where
-        # they see femtoamperes, and its reordering fills the matrix: a factorisation of the whole
-        # monitor then takes a second, against a millisecond with KLU, for the same solution
-        return f"* {title}\n{self.ctx.preamble()}.include {self.monitor}\n.options method=trap klu\n"
-
-    def supplies(self):
-        return montables.supplies(self.vdd)
-
-    def pulse(self, element, node, rises, skew, edge, high=None):
-        """PWL source of rising edges at rises + skew, each falling high seconds later."""
-        return montables.pwl(element, node, [rise + skew for rise in rises], edge, self.vdd, high)
-
-    def inputs(self, rises, skew, high=None):
-        return montables.input_stage(rises, skew, self.vdd, high)
-
-    def monitor_line(self, codes):
-        try:
-            return montables.monitor_instance(self.ports, codes)
-        except montables.TableError as error:
-            raise BenchError(str(error)) from None
-
-    def crossing(self, data, net, count=1):
-        times = measure.crossings(data["time"], data[f"v({net})"], self.vdd / 2, "rise")
-        if times.size != count:
-            raise BenchError(f"{net}: {times.size} rising edges, expected {count}")
-        return times[0] if count == 1 else times
-
-    def run(self, name, deck, nets):
-        sim.run(deck, self.ctx.folder, name)
-        return sim.read_wrdata(self.ctx.folder / f"{name}.dat", [f"v({net})" for net in nets])
-
-    def wrdata(self, name, nets):
-        return montables.wrdata(self.ctx.folder, name, nets)
-
-    # cell differences and trim range, and the skew that the two input edges add
-    def cells(self):
-        lines = [self.supplies() + self.inputs([RISE], 0.0)]
-        lines.append(self.pulse("vc", "inc", [RISE], 0.0, FB_EDGE))
-        lines.append(f"rc inc ic {SOURCE_OHMS}")
-        nets = ["ref_m", "fb_m"]
-        for n, (kind, sel, trim) in enumerate(CELL_CASES):
-            codes = cell_codes("x", sel, trim)
-            bits = " ".join("hi" if codes[f"x_{b}"] else "lo" for b in
-                            ("sel1", "sel0", "trim3", "trim2", "trim1", "trim0"))
-            lines += [f"xt{n} ic ic tr{n} ts{n} {bits} vdrv 0 moncell_{kind}",
-                      f"xu{n} tr{n} ts{n} ur{n} us{n} lo lo hi lo lo lo vdrv 0 moncell_fine"]
-            lines += dummy_inputs([f"tr{n}", f"ts{n}"], "vdrv")
-            nets += [f"tr{n}", f"ts{n}"]
-
-        # the input stage with one edge on both inputs, measuring and calibrating
-        lines.append("xec ic jc vdrv 0 edgebuf")
-        for mode, cal in (("normal", "lo"), ("cal", "hi")):
-            lines += [f"xin_{mode} jc jc {cal} hi ir_{mode} is_{mode} vdrv 0 moninbuf",
-                      f"xo_{mode} ir_{mode} is_{mode} or_{mode} os_{mode} hi lo hi lo lo lo vdrv 0 moncell_fine"]
-            nets += [f"ir_{mode}", f"is_{mode}"]
-        deck = (self.head("cell differences and trim range") + "\n".join(lines)
-                + f"\n.tran 1p {CELL_STOP} 0 2p\n.control\nrun\n" + self.wrdata("monitor_cells", nets)
-                + ".endc\n.end\n")
-        data = self.run("monitor_cells", deck, nets)
-        edge_skew = self.crossing(data, "fb_m") - self.crossing(data, "ref_m")
-        differences = {case: self.crossing(data, f"ts{n}") - self.crossing(data, f"tr{n}")
-                       for n, case in enumerate(CELL_CASES)}
-        for mode in ("normal", "cal"):
-            differences[mode] = self.crossing(data, f"is_{mode}") - self.crossing(data, f"ir_{mode}")
-        return edge_skew, differences
-
-    # comparator offsets by bisection on the skew of the edges that drive them
-    def comparators(self, nominal_step):
-        vdd = self.vdd
-        lines = [self.supplies()]
-        params = []
-        for n, code in enumerate(CMP_CODES):
-            params.append(f"sk{n}=0")
-            bits = " ".join("hi" if code >> k & 1 else "lo" for k in (2, 1, 0))
-            lines += [
-                self.pulse(f"va{n}", f"ina{n}", [CMP_RISE], 0.0, FB_EDGE),
-                f"vb{n} inb{n} 0 pwl(0 0 {{{CMP_RISE}+sk{n}}} 0 {{{CMP_RISE + FB_EDGE}+sk{n}}} {vdd})",
-                f"ra{n} ina{n} ia{n} {SOURCE_OHMS}", f"rb{n} inb{n} ib{n} {SOURCE_OHMS}",
-                f"xd{n} ia{n} ib{n} a{n} b{n} lo hi hi lo lo lo vdrv 0 moncell_fine",
-                f"xk{n} a{n} b{n} q{n} qb{n} {bits} vmon 0 moncmp",
-                f"cq{n} q{n} 0 {Q_LOAD}",
-                f"br{n} resolved{n} 0 v=u(v(a{n}) - {vdd / 2:g}) * u(v(b{n}) - {vdd / 2:g}) "
-                f"* u(abs(v(xk{n}.s) - v(xk{n}.sb)) - {vdd / 2:g})",
-            ]
-            lines += dummy_inputs([f"a{n}", f"b{n}"], "vdrv")
-        nets = []
-        for n in range(len(CMP_CODES)):
-            nets += [f"a{n}", f"b{n}", f"xk{n}.s", f"xk{n}.sb"]
-        control = []
-        for n in range(len(CMP_CODES)):
-            control += [f"let lo{n} = {-CMP_SPAN}", f"let hi{n} = {CMP_SPAN}"]
-        control += ["let pass = 0", f"while pass < {CMP_PASSES}"]
-        for n in range(len(CMP_CODES)):
-            control += [f"let mid{n} = (lo{n} + hi{n}) / 2", f"alterparam sk{n}=$&mid{n}"]
-        control += ["reset", f"tran 1p {CMP_STOP} 0 2p"]
-        for n in range(len(CMP_CODES)):
-            control += [f"meas tran qv{n} find v(q{n}) at={CMP_STOP - 0.05e-9}",
-                        f"if qv{n} > {vdd / 2}", f"let hi{n} = mid{n}", "else", f"let lo{n} = mid{n}", "end"]
-        control += ["let pass = pass + 1", "end"]
-        control += [f"print lo{n} hi{n}" for n in range(len(CMP_CODES))]
-
-        # one more pass just past each flip, for the skew the driver adds and the time to resolve
-        for n in range(len(CMP_CODES)):
-            control += [f"let mid{n} = (lo{n} + hi{n}) / 2 + {RESOLVE_STEPS * nominal_step}",
-                        f"alterparam sk{n}=$&mid{n}", f"print mid{n}"]
-        control += ["stop" + "".join(f" when v(resolved{n}) > 0.5" for n in range(len(CMP_CODES))),
-                    "reset", f"tran 1p {RESOLVE_STOP} 0 2p", self.wrdata("monitor_comparators", nets).strip()]
-        deck = (self.head("comparator offsets") + "\n".join(lines) + "\n.param " + " ".join(params)
-                + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
-        text = sim.run(deck, self.ctx.folder, "monitor_comparators")
-        values = sim.meas_values(text)
-        data = sim.read_wrdata(self.ctx.folder / "monitor_comparators.dat", [f"v({net})" for net in nets])
-
-        # the offset is the input skew at the flip: the source skew there plus what the
-        # driving cell adds, measured in the last pass
-        offsets, resolve = {}, []
-        for n, code in enumerate(CMP_CODES):
-            low, high, last = (values.get(f"{key}{n}") for key in ("lo", "hi", "mid"))
-            if low is None or high is None or last is None:
-                raise BenchError(f"comparator code {code}: bisection left no bracket")
-            if min(abs(low), abs(high)) >= CMP_SPAN * 0.999:
-                raise BenchError(f"comparator code {code}: no flip within +-{CMP_SPAN * 1e12:.0f} ps")
-            t_a, t_b = self.crossing(data, f"a{n}"), self.crossing(data, f"b{n}")
-            offsets[code] = (low + high) / 2 + (t_b - t_a) - last
-            time = data["time"]
-            later = max(t_a, t_b)
-            split = np.abs(data[f"v(xk{n}.s)"] - data[f"v(xk{n}.sb)"]) > 0.5 * vdd
-            done = time[(time > later) & split]
-            if done.size == 0:
-                raise BenchError(f"comparator code {code}: not resolved by {RESOLVE_STOP * 1e9:.1f} ns")
-            resolve.append(done[0] - later)
-        return offsets, max(resolve)
-
-    def rest_lines(self):
-        """Nodesets of a monitor at rest. Without them the operating point at ss, -40 C sits in gmin
-        stepping, because a line of cells at cold has almost no gain for Newton's first guess."""
-        ports = set(self.ports)
-        lines = []
-        for net, level in rest_levels(self.monitor.read_text()).items():
-            name = net if net in ports else f"xmon.{net}"
-            lines.append(f"v({name})={level * self.vdd:g}")
-        return ".nodeset " + " ".join(lines) + "\n"
-
-    def decided(self):
-        """A source whose voltage counts the comparators that have decided, with q and qb
-        settled on the side that the latch took: q turns high when s falls below sb."""
-        terms = []
-        for name, q, qb in comparator_outputs(self.monitor.read_text()):
-            s, sb, q, qb = f"v(xmon.x{name}.s)", f"v(xmon.x{name}.sb)", f"v({q})", f"v(xmon.{qb})"
-            high, low, apart = 0.9 * self.vdd, 0.1 * self.vdd, 0.5 * self.vdd
-            terms.append(f"(({s} < {sb} - {apart:g} && {q} > {high:g} && {qb} < {low:g}) || "
-                         f"({sb} < {s} - {apart:g} && {q} < {low:g} && {qb} > {high:g}) ? 1 : 0)")
-        return "bdone done 0 v=" + " + ".join(terms) + "\n"
-
-    def path_stage(self, clock):
-        """Edge buffers with the PLL's branch load, fed by the reference source and by a divider
-        stage clocked from clock."""
-        return (f"rref ref_s ref_a {SOURCE_OHMS}\nrclk {clock} clk {CLOCK_OHMS}\n"
-                "xebr ref_a ref_m vdrv 0 edgebuf\nxebf fb_a fb_m vdrv 0 edgebuf\n"
-                "xdiv clk fb_a fb_b vdrv 0 tspc2\n"
-                f"cbr ref_m 0 {PATH_LOAD}\ncbf fb_m 0 {PATH_LOAD}\n")
-
-    def clock(self, start, cycles):
-        return self.pulse("vclk", "clk_s", [start + k * CLOCK_PERIOD for k in range(cycles)], 0.0,
-                          FB_EDGE, CLOCK_PERIOD / 2) + "\n"
-
-    # the divider stage running at 200 MHz: the delay from each source to its edge buffer's
-    # output, and the stage's state just before a rising output edge
-    def divider(self, step):
-        ports, inner = subckt_nets(self.ctx.netlist, "tspc2")
-        if ports[:3] != ["clk", "out", "outb"] or "q" not in inner:
-            raise BenchError(f"tspc2 has ports {ports} and nets {inner}; the bench expects clk out outb and q")
-        state = {f"xdiv.{net}": f"v(xdiv.{net})" for net in inner}
-        state.update({"fb_a": "v(fb_a)", "fb_b": "v(fb_b)"})
-        nets = ["clk", "ref_a", "ref_m", "fb_m"] + list(state)
-
-        # q starts high, so the first clock edge takes the output low and the second and fourth raise it
-        stop = CLOCK_START + 3 * CLOCK_PERIOD + 1.5e-9
-        deck = (self.head("divider stage into its edge buffer") + self.supplies()
-                + self.pulse("vref", "ref_s", [RISE], 0.0, REF_EDGE) + "\n"
-                + self.clock(CLOCK_START, 4) + self.path_stage("clk_s")
-                + "xin ref_m fb_m lo hi ir is vmon 0 moninbuf\nxlr ir vmon 0 monload\nxls is vmon 0 monload\n"
-                + f".ic v(xdiv.q)={self.vdd}\n.tran 1p {stop:.6e} 0 {LINE_STEP}\n.control\nrun\n"
-                + self.wrdata("monitor_divider", nets) + ".endc\n.end\n")
-        data = self.run("monitor_divider", deck, nets)
-        time = data["time"]
-        rises = measure.crossings(time, data["v(fb_m)"], self.vdd / 2, "rise")
-        falls = measure.crossings(time, data["v(fb_m)"], self.vdd / 2, "fall")
-        if rises.size != 2 or falls.size != 2:
-            raise BenchError(f"the divider stage gave {rises.size} rising and {falls.size} falling "
-                             "edges on four clock edges")
-        first, last = (rises[k] - (CLOCK_START + (2 * k + 1) * CLOCK_PERIOD) for k in (0, 1))
-        if abs(last - first) > PATH_TOLERANCE * step:
-            raise BenchError(f"the divider's rising edges differ by {(last - first) * 1e12:.2f} ps "
-                             "from one 100 MHz cycle to the next")
-        fb_delay = last
-        ref_delay = self.crossing(data, "ref_m") - RISE
-
-        # the state one CLOCK_START ahead of the last clock edge, as at time 0 of the path deck
-        snapshot = 3 * CLOCK_PERIOD
-        values = {net: float(np.interp(snapshot, time, data[vector])) for net, vector in state.items()}
-        for name, net in (("clock", "clk"), ("divider output", "fb_a"), ("reference into its buffer", "ref_a")):
-            low = measure.crossings(time, data[f"v({net})"], 0.2 * self.vdd, "rise")
-            high = measure.crossings(time, data[f"v({net})"], 0.8 * self.vdd, "rise")
-            self.log.write(f"{name}: 20-80% rise {(high[-1] - low[-1]) * 1e12:.1f} ps\n")
-        self.log.write(f"source to edge buffer output: ref {ref_delay * 1e12:.2f} ps, fb {fb_delay * 1e12:.2f} ps "
-                       f"(previous cycle {first * 1e12:.2f} ps)\n")
-        return ref_delay, fb_delay, values
-
-    # the whole monitor on the real input paths, at edge differences of 0 and +-10 steps set by
-    # the reference source
-    def paths(self, step, ref_delay, fb_delay, state):
-        """Bits and the edge difference at the monitor's inputs of each case. The divider stage
-        starts from the state it had just before a rising output edge in the divider deck, so
-        that its one edge in this short transient still carries the history of a stage running
-        at 100 MHz."""
-        starts = [CLOCK_START + fb_delay - ref_delay - target * step for target in PATH_CASES]
-        if min(starts) < 0:
-            raise BenchError("the reference edge would have to start before time 0")
-        outputs = [f"q{i}" for i in range(1, 17)]
-        nets = ["ref_m", "fb_m"] + outputs
-        vdd = self.vdd
-
-        # each case ends when every comparator has decided, or at the evaluation limit
-        control = [f"stop when v(done) > {len(outputs) - 0.5}"]
-        for n, (target, start) in enumerate(zip(PATH_CASES, starts)):
-            later = CLOCK_START + fb_delay + max(0.0, -target * step)
-            points = " ".join(f"{value:.6e}" for value in (0, 0, start, 0, start + REF_EDGE, vdd))
-            if n:
-                control.append(f"alter @vref[pwl] = [ {points} ]")
-            control += [f"tran 1p {later + EVALUATION:.6e} 0 {LINE_STEP}",
-                        self.wrdata(f"monitor_paths_{n}", nets).strip()]
-        deck = (self.head("monitor on the real input paths") + self.supplies()
-                + self.pulse("vref", "ref_s", [starts[0]], 0.0, REF_EDGE) + "\n"
-                + self.clock(CLOCK_START, 1) + self.path_stage("clk_s")
-                + f"ven en 0 {vdd}\n" + self.monitor_line(normal_codes()) + self.decided()
-                + ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in state.items()) + "\n"
-                + self.rest_lines() + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-        sim.run(deck, self.ctx.folder, "monitor_paths")
-
-        cases = []
-        for n, target in enumerate(PATH_CASES):
-            data = sim.read_wrdata(self.ctx.folder / f"monitor_paths_{n}.dat", [f"v({net})" for net in nets])
-            t_ref, t_fb = self.crossing(data, "ref_m"), self.crossing(data, "fb_m")
-            if abs(t_fb - CLOCK_START - fb_delay) > PATH_TOLERANCE * step:
-                raise BenchError(f"the divider's edge came {(t_fb - CLOCK_START - fb_delay) * 1e12:+.2f} ps "
-                                 "away from its running edge")
-            try:
-                bits = vernier.bits([data[f"v({net})"][-1] for net in outputs], vdd)
-                settled = vernier.resolved_at(data["time"], [data[f"v({net})"] for net in outputs], vdd)
-            except vernier.VernierError as error:
-                raise BenchError(f"path case {target:+d}: {error}") from None
-            cases.append(dict(target=target, bits=bits, difference=t_fb - t_ref, stop=data["time"][-1],
-                              settled=settled - max(t_ref, t_fb)))
-        self.path_log(cases, step)
-        return vernier.reading_error([case["bits"] for case in cases], [case["difference"] for case in cases], step)
-
-    def path_log(self, cases, step):
-        for case in cases:
-            self.log.write(f"path case {case['target']:+d} steps: difference {case['difference'] * 1e12:+.2f} ps "
-                           f"({vernier.in_steps(case['difference'], step):+.2f} steps), bits {case['bits']}, "
-                           f"reading {vernier.reading(case['bits']):+d}, settled {case['settled'] * 1e9:.2f} ns "
-                           f"after the later edge, stopped at {case['stop'] * 1e9:.2f} ns\n")
-
-    # One session: the tap arrival times at one input edge, then power over one 100 MHz period
-    # with en low, from rest, and one with en high; the time the line takes to reset after the
-    # falling edge, and the bits held from the falling edge, where the logic samples them,
-    # through the precharge to the next rising edge.
-    def line(self, skew):
-        """The idle period comes before the active one because the last reset of an active period
-        may take up to the half period that monitor_reset allows, and would then run on into an
-        idle period measured after it."""
-        vdd = self.vdd
-        outputs = [f"q{i}" for i in range(1, 17)]
-        taps = ["ref_m", "fb_m"]
-        for j, line in enumerate(FINE):
-            for name in (f"c{j}", line[1], line[3]):
-                taps += [f"xmon.r_{name}", f"xmon.s_{name}"]
-        rises = [RISE + 0.2e-9, RISE + 0.2e-9 + PERIOD]
-        on = rises[1] - 0.3e-9
-        stop = rises[1] + PERIOD + 0.3e-9
-        last = ["xmon.r_f8_4", "xmon.s_f8_4"]
-
-        control = [f"stop when v(done) > {len(outputs) - 0.5}",
-                   f"tran 1p {RISE + 0.5e-9 + EVALUATION:.6e} 0 {LINE_STEP}",
-                   self.wrdata("monitor_taps", taps + outputs).strip(),
-                   "delete all",
-                   f"alter @vref[pwl] = [ {pulse_points(rises, REF_EDGE, vdd, PERIOD / 2)} ]",
-                   f"alter @vfb[pwl] = [ {pulse_points([rise + skew for rise in rises], FB_EDGE, vdd, PERIOD / 2)} ]",
-                   f"alter @ven[pwl] = [ 0 0 {on:.6e} 0 {on + 50e-12:.6e} {vdd:g} ]",
-                   f"tran 5p {stop:.6e} 0 100p",
-                   f"wrdata {self.ctx.folder}/monitor_power.dat i(vmon) v(ref_m) "
-                   + " ".join(f"v({net})" for net in last + outputs)]
-        deck = (self.head("monitor tap arrival times, then power idle and active") + self.supplies()
-                + self.inputs([RISE], skew) + f"ven en 0 pwl(0 {vdd:g} 1 {vdd:g})\n"
-                + self.monitor_line(normal_codes()) + self.decided() + self.rest_lines()
-                + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-        sim.run(deck, self.ctx.folder, "monitor_line")
-
-        # the taps
-        data = sim.read_wrdata(self.ctx.folder / "monitor_taps.dat", [f"v({net})" for net in taps + outputs])
-        arrivals = {net: self.crossing(data, net) for net in taps}
-        try:
-            bits = vernier.bits([data[f"v({net})"][-1] for net in outputs], vdd)
-            settled = vernier.resolved_at(data["time"], [data[f"v({net})"] for net in outputs], vdd)
-        except vernier.VernierError as error:
-            raise BenchError(f"tap run: {error}") from None
-        self.log.write(f"bits {bits} settled {(settled - max(arrivals['ref_m'], arrivals['fb_m'])) * 1e9:.2f} ns "
-                       f"after the later input edge, stopped at {data['time'][-1] * 1e9:.2f} ns\n")
-
-        # the power
-        data = sim.read_wrdata(self.ctx.folder / "monitor_power.dat",
-                               ["i(vmon)", "v(ref_m)"] + [f"v({net})" for net in last + outputs])
-        time, current = data["time"], -data["i(vmon)"]
-        power = []
-        for start in (rises[1] - 0.2e-9, rises[0] - 0.3e-9):
-            keep = (time >= start) & (time <= start + PERIOD)
-            power.append(measure.average_power(time[keep], current[keep], vdd))
-        fall = measure.crossings(time, data["v(ref_m)"], vdd / 2, "fall")
-        fall = fall[fall > rises[1]]
-        if fall.size == 0:
-            raise BenchError("no falling reference edge after the active one in the power run")
-        reset = []
-        for net in last:
-            low = measure.crossings(time, data[f"v({net})"], 0.1 * vdd, "fall")
-            low = low[low > fall[0]]
-            if low.size == 0:
-                raise BenchError(f"{net} never falls after the reference edge")
-            reset.append(low[0] - fall[0])
-        if max(reset) > PERIOD / 2:
-            raise BenchError(f"the line takes {max(reset) * 1e9:.2f} ns to reset, over a half period")
-        sampled, held = ([int(np.interp(t, time, data[f"v({net})"]) > vdd / 2) for net in outputs]
-                         for t in (fall[0], rises[1] + PERIOD - 0.1e-9))
-        if sampled != held:
-            raise BenchError(f"bits {sampled} at the falling edge became {held} before the next edge")
-        self.log.write(f"power run: bits {sampled} at the falling edge, held to the next edge\n")
-        return arrivals, bits, power + [max(reset)]
-
-
 def main():
     parser = sim.corner_arguments(argparse.ArgumentParser())
+    parser.add_argument("--drift", action="store_true",
+                        help=f"calibrate at {DRIFT[0]} C and judge at {DRIFT[1]} C, at the corner's process and supply")
+    parser.add_argument("--cases", action="store_true", help="the drawn deviations of a copy of the monitor")
+    parser.add_argument("--replay", help="after calibration, every edge pair of this file through the whole monitor")
     args = parser.parse_args()
-
     ctx = sim.context_from(args)
-    log = open(ctx.folder / "monitor_bench.txt", "w")
-    bench = Bench(ctx, log)
-    figures = {}
-
-    # cells alone, then the comparators, then the whole line from an aligned edge
-    edge_skew, cells = bench.cells()
-    offsets, resolve = bench.comparators(cells[("fine", 0b01, 8)])
-    rises, bits, (active, idle, reset) = bench.line(-edge_skew)
-    input_skew = rises["fb_m"] - rises["ref_m"]
-    skew = {name: rises[f"xmon.s_{name}"] - rises[f"xmon.r_{name}"] for name in
-            [f"c{j}" for j in range(8)] + [line[k] for line in FINE for k in (1, 3)]}
-    step = vernier.step([skew[f"c{j}"] for j in range(8)], [skew[line[3]] for line in FINE])
-    taps = [skew[line[k]] for line in FINE for k in (1, 3)]
-    levels = vernier.thresholds(taps, [offsets[4]] * 16, input_skew) / step
-
-    # the bits must agree with the thresholds wherever the input is clear of them
-    applied = input_skew / step
-    margin = DECISION_MARGIN + (MISMATCH_MARGIN if ctx.seed else 0.0)
-    for k, (level, bit) in enumerate(zip(levels, bits)):
-        if abs(applied - level) > margin and bit != int(applied > level):
-            raise BenchError(f"comparator k{k + 1} read {bit} at {applied:+.2f} steps against a "
-                             f"threshold at {level:+.2f}")
-    log.write(f"input {applied:+.3f} steps, reading {vernier.reading(bits):+d}\n")
-
-    figures["step_ps"] = step * 1e12
-    figures["inl_untrimmed_steps"] = vernier.inl(levels)
-    for k, level in enumerate(levels):
-        figures[f"threshold_k{k + 1}_steps"] = level
-    # without mismatch the 16 comparators are one circuit, so the one measured stands for all
-    figures["cmp_offset_worst_steps"] = offsets[4] / step
-    figures["cmp_offset_code0_steps"] = offsets[0] / step
-    figures["cmp_offset_code7_steps"] = offsets[7] / step
-    figures["cmp_resolve_ns"] = resolve * 1e9
-    figures["inbuf_skew_steps"] = cells["normal"] / step
-    figures["inbuf_cal_error_steps"] = (cells["normal"] - cells["cal"]) / step
-    figures["coarse_to_fine_ratio"] = cells[("coarse", 0b01, 8)] / cells[("fine", 0b01, 8)]
-    for kind in ("fine", "coarse"):
-        for trim in (0, 15):
-            figures[f"trim_{kind}_code{trim}_steps"] = cells[(kind, 0, trim)] / step
-
-    # the same monitor on the real input paths
-    ref_delay, fb_delay, state = bench.divider(step)
-    figures["path_reading_error_steps"] = bench.paths(step, ref_delay, fb_delay, state)
-
-    figures["line_reset_ns"] = reset * 1e9
-    figures["power_active_uw"] = active * 1e6
-    figures["power_idle_uw"] = idle * 1e6
-    figures["monitor_mosfets"] = mosfet_count(ctx.netlist)
-
-    log.close()
+    started = time.process_time()
+    with open(ctx.folder / "monitor_bench.txt", "w") as log:
+        try:
+            text = None
+            if args.cases:
+                from diavern import moncases
+                text = moncases.deviated_monitor(ctx.netlist, log)
+            figures = run_bench(args, ctx, log, text)
+        except (BenchError, sim.SimError, measure.MeasureError, montables.TableError, modelsim.ModelError,
+                inplace.InPlaceError, vernier.VernierError) as error:
+            log.write(f"error: {error}\n")
+            print(f"monitor bench: {error}", file=sys.stderr)
+            sys.exit(1)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log.write(f"cpu {time.process_time() - started:.1f} s in this process (the session included), "
+                  f"{children.ru_utime + children.ru_stime:.1f} s in the batch decks and Icarus\n")
     for name, value in figures.items():
         if not np.isfinite(value):
-            raise BenchError(f"{name} is not finite")
+            print(f"monitor bench: {name} is not finite", file=sys.stderr)
+            sys.exit(1)
         print(f"{name} = {value:.4g}")
 
 

@@ -169,23 +169,18 @@ def reference_pulses(vdd, offsets, skew):
     return f"pwl({' '.join(points)})"
 
 
-def tran_deck(ctx, name, level, shift, mode, stop, reference=None):
-    """One transient from the released PFD reset and vctrl preset.
+def tran_circuit(ctx, level, shift, mode, reference=None):
+    """The blocks with the sources of a transient from the released PFD reset and vctrl preset.
 
-    mode 'hold' holds vctrl at level with a source and records its current; 'filter'
-    leaves vctrl on the loop filter, preset to level until the release. reference replaces
-    the 100 MHz reference with another waveform."""
+    mode 'hold' holds vctrl at level with a source; 'filter' leaves vctrl on the loop filter,
+    preset to level until the release. reference replaces the 100 MHz reference with another
+    waveform."""
     vdd = ctx.vdd
     hold = f"vhold vctrl 0 {level}\n" if mode == "hold" else ""
-    probe = "i(vhold)" if mode == "hold" else "v(vctrl)"
     clock_delay = FIRST_REF - 0.5 * PERIOD + shift
     if reference is None:
         reference = f"pulse(0 {vdd} {FIRST_REF} 150p 150p {0.5 * PERIOD - 150e-12} {PERIOD})"
-    return f"""* {name}
-{ctx.preamble()}
-* the default trtol left the net charge of a locked cycle 1.5 fC (3 ps of offset) off
-.options method=trap trtol=1
-{circuit(ctx)}{hold}vvpre vpre_s 0 {level}
+    return f"""{circuit(ctx)}{hold}vvpre vpre_s 0 {level}
 rvpre vpre_s vpre_in 10k
 vpre_en pre_en_s 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + EDGE} 0)
 rpre_en pre_en_s pre_en 1k
@@ -197,6 +192,33 @@ vref ref_s 0 {reference}
 rref ref_s ref_in 50
 vclk clk_s 0 pulse(0 {vdd} {clock_delay} 40p 40p {0.25 * PERIOD - 40e-12} {0.5 * PERIOD})
 rclk clk_s clk 100
+"""
+
+
+def op_guesses(ctx, level):
+    """Node voltages before the release with vctrl held at level, as .nodeset lines for every
+    transient. From scratch each operating point took about 600 iterations."""
+    deck = f"""* operating point before the release
+{ctx.preamble()}
+{tran_circuit(ctx, level, 0.0, "hold")}.control
+op
+print all > {ctx.folder}/tran_op.txt
+.endc
+.end
+"""
+    sim.run(deck, ctx.folder, "tran_op")
+    return sim.nodesets(ctx.folder / "tran_op.txt")
+
+
+def tran_deck(ctx, name, level, shift, mode, stop, reference=None, guesses=""):
+    """One transient from the released PFD reset and vctrl preset, recording the current of
+    vhold in mode 'hold' and vctrl in mode 'filter'."""
+    probe = "i(vhold)" if mode == "hold" else "v(vctrl)"
+    return f"""* {name}
+{ctx.preamble()}
+* the default trtol left the net charge of a locked cycle 1.5 fC (3 ps of offset) off
+.options method=trap trtol=1
+{tran_circuit(ctx, level, shift, mode, reference)}{guesses}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -207,7 +229,41 @@ wrdata {ctx.folder}/{name}.dat v(ref) v(fb) v(up) v(dn) v(dump) {probe} i(vdd_pu
 """
 
 
-def tank_deck(ctx, name, codes, levels):
+def tank_circuit(ctx, code, force):
+    """The pll with the PFD in reset, the band at code and vctrl forced through 10 ohm from force."""
+    vdd = ctx.vdd
+    return f"""{ctx.preamble()}{pll.levels(ROOT)}
+vvdd vdd 0 {vdd:.6g}
+vvss vss 0 0
+{pll.band_sources(vdd, code)}
+vref ref_in 0 0
+vrst pfd_rst 0 {vdd:.6g}
+vpen pre_en 0 0
+vpenb pre_enb 0 {vdd:.6g}
+ren bias_en vdd 1k
+vforce force 0 {force}
+rforce force vctrl 10
+{pll.INSTANCE}
+{pll.LOADS}
+{pll.kick(vdd)}
+"""
+
+
+def tank_guesses(ctx, code, level):
+    """Node voltages of the pll at one code and control level, as .nodeset lines for the tank
+    runs. From scratch the operating point needs gmin stepping, about 3,600 iterations."""
+    deck = f"""* tank operating point, code {code}
+{tank_circuit(ctx, code, f"dc {level:.6g}")}.control
+op
+print all > tank_op.txt
+.endc
+.end
+"""
+    sim.run(deck, ctx.folder, "tank_op")
+    return sim.nodesets(ctx.folder / "tank_op.txt", leave=pll.KICKED)
+
+
+def tank_deck(ctx, name, codes, levels, guesses):
     """The pll with the PFD in reset and vctrl forced through 10 ohm, one kicked start for each
     code, holding vctrl at each of levels for TANK_SEGMENT in turn.
 
@@ -230,20 +286,7 @@ wrdata {ctx.folder}/{name}_{k}.txt v(xpll.outp) v(xpll.outn)
 destroy all""")
     runs = "\n".join(runs)
     return f"""* tank at forced control levels, codes {' '.join(map(str, codes))}
-{ctx.preamble()}{pll.levels(ROOT)}
-vvdd vdd 0 {vdd:.6g}
-vvss vss 0 0
-{pll.band_sources(vdd, codes[0])}
-vref ref_in 0 0
-vrst pfd_rst 0 {vdd:.6g}
-vpen pre_en 0 0
-vpenb pre_enb 0 {vdd:.6g}
-ren bias_en vdd 1k
-vforce force 0 pwl({' '.join(points)})
-rforce force vctrl 10
-{pll.INSTANCE}
-{pll.LOADS}
-{pll.kick(vdd)}
+{tank_circuit(ctx, codes[0], f"pwl({' '.join(points)})")}{guesses}
 .options method=trap
 .save v(xpll.outp) v(xpll.outn)
 .control
@@ -261,9 +304,9 @@ def tank_windows(levels):
     return [(first + k * TANK_SEGMENT + TANK_SETTLE, first + (k + 1) * TANK_SEGMENT) for k in range(len(levels))]
 
 
-def tank_frequencies(ctx, name, codes, levels):
+def tank_frequencies(ctx, name, codes, levels, guesses):
     """Tank frequency for each code (rows) at each level (columns)."""
-    sim.run(tank_deck(ctx, name, codes, levels), ctx.folder, name)
+    sim.run(tank_deck(ctx, name, codes, levels, guesses), ctx.folder, name)
     rows = []
     for k in range(len(codes)):
         wave = sim.read_wrdata(ctx.folder / f"{name}_{k}.txt", ["v(xpll.outp)", "v(xpll.outn)"])
@@ -280,14 +323,15 @@ def choose_band(ctx, log):
     gain step twice over, and move until they bracket the target."""
     centre = 0.5 * ctx.vdd
     codes = list(FIRST_CODES)
-    frequencies = tank_frequencies(ctx, "band_0", codes, [centre])[:, 0]
+    guesses = tank_guesses(ctx, codes[0], centre)
+    frequencies = tank_frequencies(ctx, "band_0", codes, [centre], guesses)[:, 0]
     estimate = spur.band_estimate(codes, frequencies, TARGET)
     log.write(f"band: {codes} at {np.round(frequencies / 1e6, 1)} MHz, estimate {estimate:.2f}\n")
     low = int(np.clip(np.floor(estimate), 0, 30))
     levels = [centre - GAIN_STEP, centre + GAIN_STEP] * 2
     for index in range(BAND_TRIES):
         codes = [low, low + 1]
-        rows = tank_frequencies(ctx, f"band_{index + 1}", codes, levels)
+        rows = tank_frequencies(ctx, f"band_{index + 1}", codes, levels, guesses)
         frequencies = rows.mean(axis=1)
         gains = np.array([spur.alternating_gain(row, GAIN_STEP) for row in rows])
         log.write(f"band: {codes} at {np.round(frequencies / 1e6, 1)} MHz, gain {np.round(gains / 1e6, 1)} MHz/V\n")
@@ -310,9 +354,10 @@ class Bench:
         self.log = log
         self.parity = 0.0
         self.skew = 0.0
+        self.guesses = ""
 
     def run_tran(self, name, level, shift, mode, stop, reference=None):
-        deck = tran_deck(self.ctx, name, level, shift + self.parity, mode, stop, reference)
+        deck = tran_deck(self.ctx, name, level, shift + self.parity, mode, stop, reference, self.guesses)
         sim.run(deck, self.ctx.folder, name)
         probe = "i(vhold)" if mode == "hold" else "v(vctrl)"
         names = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(dump)", probe, "i(vdd_pump)", "i(vdd_pfd)", "i(vdd_bias)"]
@@ -489,6 +534,7 @@ def main():
 
     with open(ctx.folder / "pump_bench.txt", "w") as log:
         bench = Bench(ctx, log)
+        bench.guesses = op_guesses(ctx, 0.5 * vdd)
 
         # static phase error at the window ends and centre
         bench.align(0.5 * vdd)

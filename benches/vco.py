@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from diavern import sim, tuning  # noqa: E402
+from diavern import pll, sim, tuning  # noqa: E402
 from diavern.measure import MeasureError, crossings  # noqa: E402
 
 CODES = 32
@@ -292,23 +292,6 @@ print all > opvals.txt
 """
 
 
-def nodesets(folder):
-    """.nodeset lines from the node voltages of op_deck.
-
-    Branch currents and the resistors' thermal nodes are left out."""
-    path = Path(folder) / "opvals.txt"
-    if not path.exists():
-        raise sim.SimError(f"{path}: missing")
-    values = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match and "#" not in match.group(1) and not match.group(1).endswith(".dt"):
-            values.append(f"v({match.group(1)})={float(match.group(2)):.6g}")
-    if len(values) < 20:
-        raise sim.SimError(f"{path}: only {len(values)} node voltages")
-    return "\n".join(".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
-
-
 def static_deck(ctx, div_devices, codes, guesses):
     """Window thresholds, divider saturation, tank current at every code and the admittance sweeps."""
     vdd = ctx.vdd
@@ -356,6 +339,7 @@ def band_deck(ctx, bands, volts, guesses):
     bit_sources, control = band_sources(bands, ctx.vdd, volts)
     stop = bands[-1]["end"]
     return circuit(ctx, bit_sources, control) + f"""{guesses}
+{pll.OPTIONS}
 .save {wrdata_names(BAND_SAVED)}
 .control
 set wr_singlescale
@@ -373,6 +357,7 @@ def gain_deck(ctx, code, vstar, guesses):
     points, stop = gain_levels(ctx.vdd, vstar)
     bit_sources = [f"dc {value * ctx.vdd:.6g}" for value in bits(code)]
     return circuit(ctx, bit_sources, pwl(points)) + f"""{guesses}
+{pll.OPTIONS}
 .save {wrdata_names(GAIN_SAVED)} i(vmeas)
 .control
 set wr_singlescale
@@ -533,7 +518,7 @@ def run(ctx, codes, div_devices):
     # every later operating point starts from this one: without a guess the op of some bands
     # needs over 2000 iterations at ss, -40 C, and at one band ngspice found none
     sim.run(op_deck(ctx), folder, "op")
-    guesses = nodesets(folder)
+    guesses = sim.nodesets(folder / "opvals.txt")
     log = sim.run(static_deck(ctx, div_devices, codes, guesses), folder, "vco")
     # a control-script vector that was never made reads as false in an if, which ngspice only warns about
     missing = [line for line in log.splitlines() if line.startswith("Warning from checkvalid")]

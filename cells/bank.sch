@@ -49,18 +49,6 @@ C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R0N w=0.5e-6 l=23.08e-6 model=rppd body=
 C {lab_pin.sym} 0 970 0 0 {name=l19 lab=x0}
 C {lab_pin.sym} 0 1030 0 0 {name=l20 lab=b0n}
 T {12k, also holds the swing at code 0 within 0.5 V} 40 940 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 1200 0 0 {name=Cw0P gnd=vss value=1f m=1}
-C {lab_pin.sym} 0 1190 0 0 {name=l21 lab=b0p}
-T {plate wiring} 40 1140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 320 -200 0 0 {name=Cw0N gnd=vss value=1f m=1}
-C {lab_pin.sym} 320 -210 0 0 {name=l22 lab=b0n}
-T {plate wiring} 360 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 320 0 0 0 {name=Cw0X gnd=vss value=1f m=1}
-C {lab_pin.sym} 320 -10 0 0 {name=l23 lab=x0}
-T {plate bias} 360 -60 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 320 200 0 0 {name=Cw0B gnd=vss value=2f m=1}
-C {lab_pin.sym} 320 190 0 0 {name=l24 lab=band0}
-T {bit line} 360 140 0 0 0.2 0.2 {}
 T {band1, 2 units} 620 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 640 -200 0 0 {name=C1P w=4.85u l=4.85u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 640 -230 0 0 {name=l25 lab=outp}
@@ -96,18 +84,6 @@ C {sg13g2_pr/rppd.sym} 640 1000 0 0 {name=R1N w=0.5e-6 l=23.08e-6 model=rppd bod
 C {lab_pin.sym} 640 970 0 0 {name=l43 lab=x1}
 C {lab_pin.sym} 640 1030 0 0 {name=l44 lab=b1n}
 T {12k, also holds the swing at code 0 within 0.5 V} 680 940 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 640 1200 0 0 {name=Cw1P gnd=vss value=2f m=1}
-C {lab_pin.sym} 640 1190 0 0 {name=l45 lab=b1p}
-T {plate wiring} 680 1140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 960 -200 0 0 {name=Cw1N gnd=vss value=2f m=1}
-C {lab_pin.sym} 960 -210 0 0 {name=l46 lab=b1n}
-T {plate wiring} 1000 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 960 0 0 0 {name=Cw1X gnd=vss value=1f m=1}
-C {lab_pin.sym} 960 -10 0 0 {name=l47 lab=x1}
-T {plate bias} 1000 -60 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 960 200 0 0 {name=Cw1B gnd=vss value=2f m=1}
-C {lab_pin.sym} 960 190 0 0 {name=l48 lab=band1}
-T {bit line} 1000 140 0 0 0.2 0.2 {}
 T {band2, 4 units} 1260 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 -200 0 0 {name=C2P w=4.85u l=4.85u m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1280 -230 0 0 {name=l49 lab=outp}
@@ -143,18 +119,6 @@ C {sg13g2_pr/rppd.sym} 1280 1000 0 0 {name=R2N w=0.5e-6 l=23.08e-6 model=rppd bo
 C {lab_pin.sym} 1280 970 0 0 {name=l67 lab=x2}
 C {lab_pin.sym} 1280 1030 0 0 {name=l68 lab=b2n}
 T {12k, also holds the swing at code 0 within 0.5 V} 1320 940 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1280 1200 0 0 {name=Cw2P gnd=vss value=4f m=1}
-C {lab_pin.sym} 1280 1190 0 0 {name=l69 lab=b2p}
-T {plate wiring} 1320 1140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1600 -200 0 0 {name=Cw2N gnd=vss value=4f m=1}
-C {lab_pin.sym} 1600 -210 0 0 {name=l70 lab=b2n}
-T {plate wiring} 1640 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1600 0 0 0 {name=Cw2X gnd=vss value=1f m=1}
-C {lab_pin.sym} 1600 -10 0 0 {name=l71 lab=x2}
-T {plate bias} 1640 -60 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1600 200 0 0 {name=Cw2B gnd=vss value=3f m=1}
-C {lab_pin.sym} 1600 190 0 0 {name=l72 lab=band2}
-T {bit line} 1640 140 0 0 0.2 0.2 {}
 T {band3, group of eight} 1900 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 -200 0 0 {name=C3P w=4.85u l=4.85u m=8 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 0 {name=l73 lab=outp}
@@ -190,18 +154,6 @@ C {sg13g2_pr/rppd.sym} 1920 1000 0 0 {name=R3N w=0.5e-6 l=23.08e-6 model=rppd bo
 C {lab_pin.sym} 1920 970 0 0 {name=l91 lab=x3}
 C {lab_pin.sym} 1920 1030 0 0 {name=l92 lab=b3n}
 T {12k, also holds the swing at code 0 within 0.5 V} 1960 940 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1920 1200 0 0 {name=Cw3P gnd=vss value=8f m=1}
-C {lab_pin.sym} 1920 1190 0 0 {name=l93 lab=b3p}
-T {plate wiring} 1960 1140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2240 -200 0 0 {name=Cw3N gnd=vss value=8f m=1}
-C {lab_pin.sym} 2240 -210 0 0 {name=l94 lab=b3n}
-T {plate wiring} 2280 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2240 0 0 0 {name=Cw3X gnd=vss value=1f m=1}
-C {lab_pin.sym} 2240 -10 0 0 {name=l95 lab=x3}
-T {plate bias} 2280 -60 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2240 200 0 0 {name=Cw3B gnd=vss value=4f m=1}
-C {lab_pin.sym} 2240 190 0 0 {name=l96 lab=band3}
-T {bit line} 2280 140 0 0 0.2 0.2 {}
 T {band4, two groups of eight, switched together} 2540 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2560 -200 0 0 {name=C4P w=4.85u l=4.85u m=16 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2560 -230 0 0 {name=l97 lab=outp}
@@ -237,18 +189,6 @@ C {sg13g2_pr/rppd.sym} 2560 1000 0 0 {name=R4N w=0.5e-6 l=23.08e-6 model=rppd bo
 C {lab_pin.sym} 2560 970 0 0 {name=l115 lab=x4}
 C {lab_pin.sym} 2560 1030 0 0 {name=l116 lab=b4n}
 T {12k, also holds the swing at code 0 within 0.5 V} 2600 940 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2560 1200 0 0 {name=Cw4P gnd=vss value=16f m=1}
-C {lab_pin.sym} 2560 1190 0 0 {name=l117 lab=b4p}
-T {plate wiring} 2600 1140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2880 -200 0 0 {name=Cw4N gnd=vss value=16f m=1}
-C {lab_pin.sym} 2880 -210 0 0 {name=l118 lab=b4n}
-T {plate wiring} 2920 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2880 0 0 0 {name=Cw4X gnd=vss value=1f m=1}
-C {lab_pin.sym} 2880 -10 0 0 {name=l119 lab=x4}
-T {plate bias} 2920 -60 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2880 200 0 0 {name=Cw4B gnd=vss value=6f m=1}
-C {lab_pin.sym} 2880 190 0 0 {name=l120 lab=band4}
-T {bit line} 2920 140 0 0 0.2 0.2 {}
 T {varactors on the tank, upper half of the window} 3180 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -200 0 0 {name=MHP w=2u l=0.5u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -170 0 0 {name=l121 lab=outp}
@@ -264,13 +204,13 @@ C {lab_pin.sym} 3220 0 0 0 {name=l128 lab=outn}
 T {inversion edge near 0.7 vdd} 3240 -60 0 0 0.2 0.2 {}
 T {ac-coupled varactors, lower half of the window} 3500 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 3520 -200 0 0 {name=CLP w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 3520 -230 0 0 {name=l129 lab=vlp}
-C {lab_pin.sym} 3520 -170 0 0 {name=l130 lab=outp}
-T {2 pF, 0.9 of the tank swing on the varactor} 3560 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 -230 0 0 {name=l129 lab=outp}
+C {lab_pin.sym} 3520 -170 0 0 {name=l130 lab=vlp}
+T {2 pF, 0.9 of the tank swing on the varactor; top plate on the tank, which runs on TopMetal1} 3560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3520 0 0 0 {name=CLN w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 3520 -30 0 0 {name=l131 lab=vln}
-C {lab_pin.sym} 3520 30 0 0 {name=l132 lab=outn}
-T {2 pF, 0.9 of the tank swing on the varactor} 3560 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 -30 0 0 {name=l131 lab=outn}
+C {lab_pin.sym} 3520 30 0 0 {name=l132 lab=vln}
+T {2 pF, 0.9 of the tank swing on the varactor; top plate on the tank, which runs on TopMetal1} 3560 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3520 200 0 0 {name=MLP w=2u l=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 230 0 0 {name=l133 lab=vlp}
 C {lab_pin.sym} 3500 200 0 0 {name=l134 lab=vctrl}
@@ -311,34 +251,3 @@ C {sg13g2_pr/cap_cmim.sym} 4160 0 0 0 {name=CFB w=11u l=11u m=1 model=cap_cmim s
 C {lab_pin.sym} 4160 -30 0 0 {name=l153 lab=outn}
 C {lab_pin.sym} 4160 30 0 0 {name=l154 lab=outp}
 T {3.53 GHz at code 0 with the 384 um pair} 4200 -60 0 0 0.2 0.2 {}
-T {wire loads} 4460 -340 0 0 0.3 0.3 {}
-C {devices/parax_cap.sym} 4480 -200 0 0 {name=Cw1 gnd=vss value=10f m=1}
-C {lab_pin.sym} 4480 -210 0 0 {name=l155 lab=outp}
-T {tank rail across the array} 4520 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4480 0 0 0 {name=Cw2 gnd=vss value=10f m=1}
-C {lab_pin.sym} 4480 -10 0 0 {name=l156 lab=outn}
-T {tank rail across the array} 4520 -60 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4480 200 0 0 {name=Cw3 gnd=vss value=5f m=1}
-C {lab_pin.sym} 4480 190 0 0 {name=l157 lab=vctrl}
-T {control line} 4520 140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4480 400 0 0 {name=Cw4 gnd=vss value=12f m=1}
-C {lab_pin.sym} 4480 390 0 0 {name=l158 lab=outp}
-T {nwell of mhp to substrate} 4520 340 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4480 600 0 0 {name=Cw5 gnd=vss value=12f m=1}
-C {lab_pin.sym} 4480 590 0 0 {name=l159 lab=outn}
-T {nwell of mhn to substrate} 4520 540 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4480 800 0 0 {name=Cw6 gnd=vss value=14f m=1}
-C {lab_pin.sym} 4480 790 0 0 {name=l160 lab=outp}
-T {bottom plate of clp to substrate} 4520 740 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4480 1000 0 0 {name=Cw7 gnd=vss value=14f m=1}
-C {lab_pin.sym} 4480 990 0 0 {name=l161 lab=outn}
-T {bottom plate of cln to substrate} 4520 940 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4480 1200 0 0 {name=Cw8 gnd=vss value=12f m=1}
-C {lab_pin.sym} 4480 1190 0 0 {name=l162 lab=vlp}
-T {nwell of mlp to substrate} 4520 1140 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4800 -200 0 0 {name=Cw9 gnd=vss value=12f m=1}
-C {lab_pin.sym} 4800 -210 0 0 {name=l163 lab=vln}
-T {nwell of mln to substrate} 4840 -260 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 4800 0 0 0 {name=Cw10 gnd=vss value=3f m=1}
-C {lab_pin.sym} 4800 -10 0 0 {name=l164 lab=vbl}
-T {bias line} 4840 -60 0 0 0.2 0.2 {}

@@ -37,7 +37,12 @@ named in the README, on the schematic netlists or the models as the figure's ben
        the cell just ahead of it on its path.
      - The sequencer nulls by the trims ahead first and by the comparator's code only where they
        run out (doc/notes/moncal-code-first-accumulates.md); ``case_cal_typical`` on the model.
-       On transistors under 8 mismatch samples: pending ``monitor_calibration``.
+       On transistors, ``monitor.code_share_trim`` and ``monitor.code_share_offset`` (largest code
+       of each kind as a share of its range) at every corner and sample. Open: measured in place,
+       a cell's path mismatch is 0.7 to 0.9 step, twice the plan's figure, and in sample 1 the null
+       of k3 needs 5.4 steps against the 3.5 that its knobs hold, so moncal flags a failure there
+       (doc/notes/monitor-cell-mismatch-beyond-trim.md; pending
+       ``diavern:spec:monitor_accuracy_mismatch``).
    * - 3
      - With one edge on both inputs every selected load pushes the same way, so no comparator sees
        a fine line against its coarse cell and span matching runs out of trim on every part.
@@ -45,17 +50,22 @@ named in the README, on the schematic netlists or the models as the figure's ben
      - A cell's switched load can sit on either path (off, +d, -d); coarse differences are matched
        with the earlier cell reversed, fine spans against the coarse cell ahead, set reversed.
      - Logic bench cases ``cal_line_loads`` (one fine line's loads 25% large, span within 0.2
-       step) and ``cal_stuck`` (failure flag naming the comparator), on the model. The same case on
-       transistors: pending ``monitor_calibration``.
+       step) and ``cal_stuck`` (failure flag naming the comparator), on the model. On a copy of the
+       transistor monitor with line 2's loads drawn 25% large, ``monitor_cases.loads_span_steps``
+       and ``monitor_cases.loads_half_span_steps`` (rows monitor_case_line_loads and
+       monitor_case_line_loads_half, 0.2 step) at tt.
    * - 4
      - The monitor's error budget did not close: quantisation takes 1 step of the 1.5, and code
        residuals and uncalibrated differences take the rest.
      - high
      - Error budget of 1.00 + 0.10 + 0.15 + 0.10 + 0.10 steps; coarse comparator codes, fine cell
        trims of 0.2 step.
-     - ``case_cal_typical`` (worst threshold 0.103 step, reading within 1.103 steps on the typical
-       tables, model). ``monitor.span_error_steps`` and ``monitor.replay_error_steps`` with 8
-       samples on transistors: pending ``monitor_calibration``.
+     - ``case_cal_typical`` (worst threshold 0.064 step, reading within 1.064 steps on the typical
+       tables, model). On transistors, ``monitor.span_error_steps`` (rows monitor_accuracy and
+       monitor_accuracy_mismatch) and ``monitor.replay_error_steps`` (monitor_replay and its
+       mismatch row) at every corner and under 8 samples, after moncal has run against the tables
+       measured in place and its codes are loaded. The accuracy rows are not yet met and stand in
+       ``signoff/pending``.
    * - 5
      - ref and fb reach the PFD and the monitor with different edge rates and loads; 10 ps of edge
        mismatch moves every reading by 1.4 steps and the static phase error by as much.
@@ -63,7 +73,10 @@ named in the README, on the schematic netlists or the models as the figure's ben
      - Identical edge buffers regenerate ref and fb at the block boundary; every user takes a
        branch after them; the calibration mux sits ahead of the fb buffer with a dummy on ref.
      - Pump and monitor benches drive ref from a 50 ohm source with a 150 ps edge and take fb from
-       a TSPC stage, at every corner.
+       a TSPC stage, at every corner; ``monitor.path_reading_error_steps`` (0 and +-10 steps with
+       the calibrated codes). The divider's slow edge still left the feedback edge slower after a
+       two-inverter buffer, which moved every calibrated reading by about one step; edgebuf now
+       has four tapered inverters (doc/notes/edgebuf-slow-divider-edge.md).
    * - 6
      - The coil's centre tap holds the tank at vdd, so a DC-coupled CML divider's clock pair would
        need negative drain-source voltage and would not toggle.
@@ -77,8 +90,8 @@ named in the README, on the schematic netlists or the models as the figure's ben
        put the top band at the 3.28 GHz row, and fast parts put the bottom 10 MHz inside 3.12 GHz.
      - high
      - Tuning widened to about 2.90 to 3.52 GHz at typical with a 20 MHz LSB, wiring counted.
-     - ``vco.fmin_ghz`` and ``vco.fmax_ghz`` at every corner and both temperature ends, on the
-       schematic with estimated wire loads.
+     - ``vco.fmin_ghz`` and ``vco.fmax_ghz`` at every corner and both temperature ends, with the
+       drawn bank's extraction (signoff/bank.toml, capacitance only) in place of its schematic.
    * - 8
      - A step of 1.5 LSB against a window of 26 MHz of tuning carries vctrl across the whole window,
        and the controller then hunts every hold-off.
@@ -126,7 +139,10 @@ named in the README, on the schematic netlists or the models as the figure's ben
      - high
      - The loop deck carries only the monitor's input stage; the monitor bench measures arrival
        times and offsets in short transients; every bench sets its minutes.
-     - ``loop.wall_s`` at every corner; the wall time of the whole sign-off run in CI.
+     - ``loop.wall_s`` at every corner; the wall time of the whole sign-off run in CI. The monitor
+       bench measures everything on the whole transistor monitor in one ngspice session, which
+       costs about 14 CPU-minutes a run, so the sign-off exceeds the 180 CPU-minutes of F8 (pending
+       ``cpu_budget``).
    * - R1
      - Slow corner, start-up with the reference leading: the first DN pulse takes vctrl to ground;
        if the replica then sets UP equal to a DN with no headroom, a few mV of op-amp offset make
@@ -142,9 +158,9 @@ named in the README, on the schematic netlists or the models as the figure's ben
        1.5 steps, while per-corner benches still pass.
      - high
      - Calibration repeats periodically in run, with readings marked invalid meanwhile.
-     - Logic bench case ``cal_repeat`` (readings invalid while busy, the same codes after). The
-       monitor bench case with codes found at the other temperature end, on transistors: pending
-       ``review_r2_recalibration``.
+     - Logic bench case ``cal_repeat`` (readings invalid while busy, the same codes after).
+       ``monitor_drift.span_error_steps`` (row monitor_drift, 1.5 steps): the codes found at
+       -40 C judged at 125 C, at each corner's process and supply, on transistors.
    * - R3
      - A single cycle slip moves the count difference by 1, but loss of lock needs 2, so one slip
        in the ramp goes unflagged, and after a second slip lock is never reported again.
@@ -161,7 +177,10 @@ named in the README, on the schematic netlists or the models as the figure's ben
        cell reversed as the only reference, and load the matched codes together at the end.
      - Logic bench case ``cal_coarse`` (taps after the large cell move -0.002 step on the typical
        tables; each coarse residual is read on the fine pair ahead and carried into the line,
-       doc/notes/moncal-coarse-residual.md). The same case on transistors comes with the monitor's calibration there.
+       doc/notes/moncal-coarse-residual.md). On a copy of the transistor monitor with c3's
+       difference drawn 7.5% large, ``monitor_cases.coarse_mean_steps`` and
+       ``monitor_cases.coarse_worst_steps`` (rows monitor_case_coarse_mean, 0.1 step, and
+       monitor_case_coarse_tap, 0.2 step) at tt.
    * - R5
      - Stepping a fine line's four trims together moves its tap-4 threshold by 0.8 step a code,
        leaving up to 0.4 step against a 0.1-step allowance.
@@ -171,7 +190,9 @@ named in the README, on the schematic netlists or the models as the figure's ben
      - Logic bench cases ``cal_span`` (span 0.012 step off on the typical tables) and
        ``cal_span_range``. The fine trim bits now weigh 1, 3, 8 and 16 times bit 0 and the sequencer
        searches by position, because a single trim step of 0.18 step could not end within 0.1
-       (doc/notes/moncal-span-residual.md).
+       (doc/notes/moncal-span-residual.md). On a copy of the transistor monitor with line 3 drawn
+       0.4 step long, ``monitor_cases.span_end_steps`` and ``monitor_cases.span_half_steps`` (rows
+       monitor_case_span, 0.1 step, and monitor_case_half_span, 0.2 step) at tt.
 
 Review of the first cut
 -----------------------
@@ -239,8 +260,12 @@ the schematics in cells/ are now the sources.
        thresholds.
      - medium
      - Each comparator's threshold measured in place on its own taps, with the calibration.
-     - Pending ``monitor_calibration``: it comes with the monitor bench's calibration on
-       transistors.
+     - The monitor bench finds all 16 thresholds at once on their own taps in the monitor of its
+       corner or sample, moving each comparator's skew by the trims of the fine cells just ahead
+       of it and reading the skew from its own input crossings, first in calibration (for moncal's
+       tables) and again with the found codes in operation (to judge the calibrated monitor);
+       ``monitor.inl_untrimmed_steps`` and ``monitor.span_error_steps`` come from these, under 8
+       samples.
    * - F7
      - The loop's preset band was written into the bench per corner, and the loop and pump benches
        could not run at a crossing.
@@ -290,30 +315,41 @@ simulated on transistors yet.
      - Line 8's lead sums eleven readings, each truncated by 0 to 1 position, so its error reaches
        6 positions (0.55 step), about 0.09 step rms.
      - medium
-     - Open: one direct tap-2 reading per line with the matched codes loaded, and half a position
-       added to each reading.
-     - Pending ``review_calibration_change``.
+     - Open. No single reading shows a line's whole lead, because with the matched codes loaded
+       the tap-2 comparator of line n sees the trim changes of c2 to c(n-1) and not their match
+       errors. Each match error is now also read at the line's tap-4 comparator and averaged
+       with the tap-2 estimate, which gave no measurable gain on 16 random spreads of the tables
+       (median worst threshold 0.11 step either way). The centring of step 4 removes the part
+       common to every lead (doc/notes/moncal-match-error-chain.md).
+     - Pending ``review_calibration_change``. ``case_cal_spread`` (one random draw of c2 to c7
+       and every comparator offset, worst threshold 0.138 step against 0.15, model).
    * - C3
      - The lead moves both thresholds of a line, but only the tap-2 threshold carries the null's
        residual. With c1's residual at 2 positions, k3 improves from 0.25 to 0.07 step and k4 moves
        from 0 to -0.18 step.
      - medium
-     - Open: move the second half back by the null reading when the lead is applied.
-     - Pending ``review_calibration_change``.
+     - Each line's second half is offset by the tap-4 lead less the tap-2 lead, so only the tap-2
+       threshold takes the null's residual (doc/notes/moncal-tap4-null-residual.md).
+     - ``case_cal_null_residual`` (k3's offset 0.5 ps low): k4 from +0.163 to -0.035 step, model.
    * - C4
      - Step 3 matches each line to the raw difference of the coarse cell ahead of it, not to the
        difference that step 2 equalised. With c2 0.2 step long, k6 ends 0.25 step off.
      - medium, high above about 3% rms coarse spread
-     - Open: match lines 2 to 8 against c1 reversed, and offset line 1 by o5's reading against c1.
-     - Pending ``review_calibration_change``.
+     - Lines 2 to 8 are spanned against c1 reversed. Line 1 is spanned against o5 and offset by
+       o5's difference against c1's, read in step 2 at k3 and k4 and shared between its halves
+       (doc/notes/moncal-span-reference.md).
+     - ``case_cal_span_reference`` (c2's loads and o5's reference load 5% long): k6 from -0.175 to
+       +0.004 step and k2 from -0.324 to -0.111 step against the other lines, model.
    * - C5
      - Both centring searches stop on the lowest setting that reads high, so their residuals
        average instead of cancelling (a 0.16 step shift of every reading with 0.17 and 0.15 step
        residuals).
      - medium
-     - Open: search k8 for the highest setting that reads low, or read the centre's residual on
-       the f5 pair.
-     - Pending ``review_calibration_change``.
+     - After the coarse centring the remaining error is read at k9 on the f5 pair and at k8 on the
+       f4 pair, and every line's first half moves by the mean of the two readings
+       (doc/notes/moncal-centre-residual.md).
+     - ``case_cal_centre``: the centre from -0.157 to +0.007 step with o2's reference load 0.55 ps
+       long, and from -0.064 to +0.009 step on the typical tables, model.
    * - C6
      - The calibrated pitch is half of c1's difference (1.975 steps at tt). A reading scaled by the
        untrimmed fine step puts the end thresholds at +-14.81 steps and errs by 1.15 steps at
@@ -335,6 +371,8 @@ simulated on transistors yet.
      - ``case_cal_stuck`` (codes back to mid-scale, failure flag).
    * - C9
      - The 690 cycles are a best case, and a calibration with mismatch may take 950 to 1100.
+       (The sequence now takes 800 cycles on the typical tables and 810 to 996 on the calibration
+       cases with mismatch.)
      - low
      - None. busy and the readings' valid flag follow the calibration whatever its length; the
        datasheet gives the measured count on the typical model.

@@ -34,7 +34,7 @@ module moncal #(
     localparam logic [3:0] TRIM_MID = 4'd8;
     localparam logic [2:0] CODE_MID = 3'd4;
     localparam logic [1:0] SEL_OFF = 2'b00, SEL_SIG = 2'b01, SEL_REF = 2'b10;
-    localparam int O1 = 0, F5_1 = 29;
+    localparam int O1 = 0, O5 = 4, C1 = 5, F5_1 = 29;
 
     // Each line's first pair sits six positions up (both cells at code 10) from the start of
     // step 1, and residuals are read downward from there. A pair's step is larger where bits 3
@@ -43,19 +43,23 @@ module moncal #(
     localparam logic signed [7:0] LEAD_BASE = 8'sd6;
     localparam logic [3:0] BASE_CODE = 4'd10;
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         IDLE,
         ENTRY,         // busy on the run codes, so that readings stop before any code moves
         NULL,          // step 1: the trim of the cell or cells ahead, then the comparator's code
         NULL_LEAD,     // step 1: what the coarse null left, read on the line's first fine pair
         MATCH,         // step 2: coarse difference against c1 reversed
         MATCH_LEAD,    // step 2: what the coarse match left, read on the same pair
+        MATCH_TAP4,    // step 2: the matched difference alone, read at tap 4 on the second pair
         SPAN_COARSE,   // step 3: a bit-2 step in each half of the line at a time
         SPAN_FINE,     // step 3: halving the bracket down to one bit-0 step
-        SPAN_LEAD,     // step 3: the line's first half offset by its lead
+        SPAN_LEAD,     // step 3: both halves of the line offset by their leads
         CENTRE_LOW,    // step 4: the -1 threshold one step nearer, f5_1 off
         CENTRE_HIGH,   // step 4: the +1 threshold one step nearer, o1 off
         CENTRE_MOVE,   // step 4: to the mean of the two
+        CENTRE_READ_LOW,   // step 4: what the centre left at k9, read on the f5 pair
+        CENTRE_READ_HIGH,  // step 4: the same at k8, read on the f4 pair
+        CENTRE_SHIFT,  // step 4: every line's first half moved by the mean of the two
         FINISH
     } phase_t;
 
@@ -66,7 +70,8 @@ module moncal #(
     logic [3:0] trim_code [CELLS];
     logic [2:0] off_code [COMPARATORS];
     logic [3:0] match_code [6];
-    logic signed [7:0] position, low_mark, target, drift;
+    logic signed [7:0] position, low_mark, target, origin, match_reading, centre_reading, centre_shift;
+    logic signed [9:0] drift;
     logic started, rising, relieved, relieved_up, in_cal;
     logic [3:0] timer;
     logic [2:0] ones;
@@ -107,36 +112,52 @@ module moncal #(
 
     // position of each line's second half after step 1
     logic signed [7:0] pair_start [8];
-    logic pair, lead_search;
-    assign lead_search = phase == NULL_LEAD || phase == MATCH_LEAD;
+    logic pair, lead_search, second_pair;
+    assign lead_search = phase == NULL_LEAD || phase == MATCH_LEAD || phase == MATCH_TAP4
+                         || phase == CENTRE_READ_LOW || phase == CENTRE_READ_HIGH;
+    assign second_pair = (phase == NULL && index % 2 == 1) || phase == MATCH_TAP4;
     assign pair = (phase == NULL && index % 2 == 1) || lead_search;
 
     // A coarse null or match stops on the first code that reads high, up to one coarse step
-    // (0.17 to 0.27 step) past its flip, and a matched difference carries the null's residual
-    // as well as its own into every later line. Both residuals are read in fine bit-0 units on
-    // the line's first pair, and each line's first half ends offset by the residual of the
-    // path ahead of it (lead), so that a threshold keeps at most one bit 0 of it. drift is the
-    // sum of the matched differences' errors so far.
+    // (0.17 to 0.27 step) past its flip, and a matched difference runs long by its error in
+    // every later line. The residuals are read in fine bit-0 units, and each line ends with
+    // its first half offset by the tap-2 lead and its second half by the difference between
+    // the tap-4 and tap-2 leads. The tap-2 comparator carries its own null residual and the
+    // errors of the matches ahead, the tap-4 comparator, nulled and spanned on its own pair,
+    // only those errors. drift is the sum of the errors so far, in half positions, because
+    // each error is the mean of its reading at tap 2 less the null reading and its reading
+    // at tap 4. After step 3 lead holds each line's first-half position.
     logic signed [7:0] lead [8];
+    logic signed [7:0] second_lead [8];
 
     // knob of the present search: up to four cells stepped in turn (slot) or a fine pair moved
     // together, and the comparator watched
     logic [CELLS-1:0] in_group, up_hit, down_hit;
     logic [1:0] slot [CELLS];
     logic [1:0] up_slot, down_slot;
-    logic [3:0] watch, line;
+    logic [3:0] watch, line, pair_line;
     logic [2:0] group;
 
     always_comb begin
         line = index >> 1;
         watch = index;
         group = 3'd1;
+        pair_line = index;
         case (phase)
+            NULL, NULL_LEAD: pair_line = line;
             MATCH, MATCH_LEAD: watch = 4'(index << 1);
-            SPAN_COARSE, SPAN_FINE: watch = 4'((index << 1) + 1);
+            MATCH_TAP4, SPAN_COARSE, SPAN_FINE: watch = 4'((index << 1) + 1);
             CENTRE_LOW, CENTRE_HIGH, CENTRE_MOVE: begin
                 group = 3'd4;
                 watch = (phase == CENTRE_LOW) ? 4'd8 : 4'd7;
+            end
+            CENTRE_READ_LOW: begin
+                watch = 4'd8;
+                pair_line = 4'd4;
+            end
+            CENTRE_READ_HIGH: begin
+                watch = 4'd7;
+                pair_line = 4'd3;
             end
             default: ;
         endcase
@@ -152,10 +173,10 @@ module moncal #(
                         in_group[i] = i >= 4 && i < 12 && 4'(i - 4) == line;
                     else
                         in_group[i] = i >= 13 && 4'((i - 13) / 4) == line && (i - 13) % 4 >= 2;
-                NULL_LEAD:
-                    in_group[i] = i >= 13 && 4'((i - 13) / 4) == line && (i - 13) % 4 < 2;
-                MATCH_LEAD:
-                    in_group[i] = i >= 13 && 4'((i - 13) / 4) == index && (i - 13) % 4 < 2;
+                NULL_LEAD, MATCH_LEAD, CENTRE_READ_LOW, CENTRE_READ_HIGH, CENTRE_SHIFT:
+                    in_group[i] = i >= 13 && 4'((i - 13) / 4) == pair_line && (i - 13) % 4 < 2;
+                MATCH_TAP4:
+                    in_group[i] = i >= 13 && 4'((i - 13) / 4) == index && (i - 13) % 4 >= 2;
                 SPAN_COARSE, SPAN_FINE, SPAN_LEAD:
                     in_group[i] = i >= 13 && 4'((i - 13) / 4) == index;
                 CENTRE_LOW, CENTRE_HIGH, CENTRE_MOVE:
@@ -232,15 +253,13 @@ module moncal #(
 
     always_comb begin
         logic [4:0] first, second;
-        logic [3:0] pair_line;
-        pair_line = (phase == MATCH_LEAD) ? index : line;
         blocked = 1'b0;
         blocked_member = up_member;
         first = (move == GO_UP) ? pair_up[0] : pair_down[0];
         second = (move == GO_UP) ? pair_up[1] : pair_down[1];
         if (pair) begin
             blocked = (move == GO_UP || move == GO_DOWN) && (first > 5'd15 || second > 5'd15);
-            blocked_member = 6'(13 + 4 * pair_line + (lead_search ? 0 : 2) + (first > 5'd15 ? 0 : 1));
+            blocked_member = 6'(13 + 4 * pair_line + (second_pair ? 2 : 0) + (first > 5'd15 ? 0 : 1));
         end else if (move == GO_UP && up_code == 4'd15) begin
             blocked = 1'b1;
         end else if (move == GO_DOWN && down_code == 4'd0) begin
@@ -322,22 +341,37 @@ module moncal #(
             span_codes[n] = line_code(n, span_next, second_half);
     end
 
-    // the first half of a found line with its lead, from the registered position
-    logic [4:0] lead_codes [2];
-    logic lead_out;
-    logic [5:0] lead_member;
+    // Codes placed in one cycle from registered positions: a found line with its leads, a
+    // first half moved by the centre's residual, or a pair back at its origin after a reading.
+    logic signed [7:0] first_place, second_place;
+    logic [4:0] place_codes [4];
+    logic place_out;
+    logic [5:0] place_member;
 
     always_comb begin
-        lead_out = 1'b0;
-        lead_member = 6'(13 + 4 * index);
-        for (int n = 1; n >= 0; n--) begin
-            lead_codes[n] = pair_code(n == 1, LEAD_BASE + position - (position >>> 1) + lead[3'(index)]);
-            if (lead_codes[n] > 5'd15) begin
-                lead_out = 1'b1;
-                lead_member = 6'(13 + 4 * index + n);
+        case (phase)
+            SPAN_LEAD: first_place = LEAD_BASE + position - (position >>> 1) + lead[3'(index)];
+            CENTRE_SHIFT: first_place = lead[3'(index)] + centre_shift;
+            default: first_place = origin;
+        endcase
+        second_place = pair_start[3'(index)] + (position >>> 1) + second_lead[3'(index)];
+        place_out = 1'b0;
+        place_member = 6'(13 + 4 * index);
+        for (int n = 3; n >= 0; n--) begin
+            place_codes[n] = pair_code(n % 2 == 1, (n < 2) ? first_place : second_place);
+            if (place_codes[n] > 5'd15 && (n < 2 || phase == SPAN_LEAD)) begin
+                place_out = 1'b1;
+                place_member = 6'(13 + 4 * index + n);
             end
         end
     end
+
+    // errors in half positions: the reading at tap 2 less the null reading, plus the reading
+    // at tap 4, each taken as how far the pair moved
+    logic signed [9:0] error, drift_rounded, drift_next_rounded;
+    assign error = 10'(lead[3'(index)]) - 10'(match_reading) - 10'(final_position - origin);
+    assign drift_rounded = (drift + 10'sd1) >>> 1;
+    assign drift_next_rounded = (drift + error + 10'sd1) >>> 1;
 
     // Trims move through step_up, step_down, to_mid and commit, so that each cell has one
     // incrementer whatever the branch that moves it. Fine cells searched as a pair or a line
@@ -345,6 +379,7 @@ module moncal #(
     always_ff @(posedge clk or negedge rst_n) begin : update
         logic [CELLS-1:0] step_up, step_down;
         logic to_mid, to_base, commit, span_load, lead_back, lead_load;
+        logic signed [7:0] reading;
 
         if (!rst_n) begin
             phase <= IDLE;
@@ -363,7 +398,12 @@ module moncal #(
             for (int j = 0; j < 8; j++) begin
                 pair_start[j] <= '0;
                 lead[j] <= '0;
+                second_lead[j] <= '0;
             end
+            origin <= '0;
+            match_reading <= '0;
+            centre_reading <= '0;
+            centre_shift <= '0;
             drift <= '0;
             started <= 1'b0;
             rising <= 1'b0;
@@ -385,6 +425,7 @@ module moncal #(
             lead_back = 1'b0;
             lead_load = 1'b0;
             to_base = 1'b0;
+            reading = final_position - origin;
 
             if (!busy) begin
                 if (start) begin
@@ -427,17 +468,16 @@ module moncal #(
                     step_up = up_hit;
                     position <= position + 8'sd1;
                 end else begin
-                    phase <= FINISH;
-                    in_cal <= 1'b0;
-                    timer <= 4'(HOLD);
+                    phase <= CENTRE_READ_LOW;
+                    position <= lead[4];
+                    origin <= lead[4];
+                    started <= 1'b0;
+                    timer <= 4'(TRIAL);
                 end
-            end else if (phase == SPAN_LEAD) begin
-                timer <= 4'(TRIAL);
-                started <= 1'b0;
-                position <= '0;
-                if (lead_out) begin
+            end else if (phase == CENTRE_SHIFT) begin
+                if (place_out) begin
                     fail <= 1'b1;
-                    fail_elem <= lead_member;
+                    fail_elem <= place_member;
                     to_mid = 1'b1;
                     for (int k = 0; k < COMPARATORS; k++)
                         off_code[k] <= CODE_MID;
@@ -446,6 +486,29 @@ module moncal #(
                     timer <= 4'(HOLD);
                 end else begin
                     lead_load = 1'b1;
+                    index <= index + 4'd1;
+                    if (index == 4'd7) begin
+                        phase <= FINISH;
+                        in_cal <= 1'b0;
+                        timer <= 4'(HOLD);
+                    end
+                end
+            end else if (phase == SPAN_LEAD) begin
+                timer <= 4'(TRIAL);
+                started <= 1'b0;
+                position <= '0;
+                if (place_out) begin
+                    fail <= 1'b1;
+                    fail_elem <= place_member;
+                    to_mid = 1'b1;
+                    for (int k = 0; k < COMPARATORS; k++)
+                        off_code[k] <= CODE_MID;
+                    phase <= FINISH;
+                    in_cal <= 1'b0;
+                    timer <= 4'(HOLD);
+                end else begin
+                    lead_load = 1'b1;
+                    lead[3'(index)] <= first_place;
                     if (index == 4'd7) begin
                         // matched coarse codes go in together, once nothing else is matched
                         commit = 1'b1;
@@ -536,7 +599,7 @@ module moncal #(
                     started <= 1'b0;
                     relieved <= 1'b0;
                     position <= (phase == CENTRE_LOW || phase == CENTRE_HIGH) ? final_position : 8'sd0;
-                    // a residual is only read, and the pair goes back to its base for the next search
+                    // a residual is only read, and the pair goes back to where the reading started
                     lead_back = lead_search;
 
                     if (phase == NULL && pair)
@@ -547,29 +610,49 @@ module moncal #(
                             if (index % 2 == 0) begin
                                 phase <= NULL_LEAD;
                                 position <= LEAD_BASE;
+                                origin <= LEAD_BASE;
                             end else if (index == 4'd15) begin
-                                phase <= MATCH;
-                                index <= 4'd2;
+                                // c1 is not matched, and its readings against o5 give line 1's offset
+                                phase <= MATCH_LEAD;
+                                index <= 4'd1;
+                                position <= LEAD_BASE;
+                                origin <= LEAD_BASE;
                                 for (int m = 0; m < 6; m++)
                                     match_code[m] <= trim_code[6 + m];
                             end else begin
                                 index <= index + 4'd1;
                             end
                         NULL_LEAD: begin
-                            lead[3'(line)] <= final_position - LEAD_BASE;
+                            lead[3'(line)] <= reading;
                             phase <= NULL;
                             index <= index + 4'd1;
                         end
                         MATCH: begin
                             phase <= MATCH_LEAD;
                             position <= LEAD_BASE;
+                            origin <= LEAD_BASE;
                         end
-                        // The match's error is its reading less the null's. The line takes its
-                        // own reading plus the errors of the matches before it, whose negative
-                        // sum drift holds.
                         MATCH_LEAD: begin
-                            lead[3'(index)] <= final_position - LEAD_BASE - drift;
-                            drift <= drift + lead[3'(index)] - (final_position - LEAD_BASE);
+                            match_reading <= reading;
+                            phase <= MATCH_TAP4;
+                            position <= pair_start[3'(index)];
+                            origin <= pair_start[3'(index)];
+                        end
+                        // Line 1 (after o5) is spanned against o5, and o5's difference against
+                        // c1's is shared between its halves, so that the line spans as c1 does
+                        // and ends one c1 difference ahead of line 2. Every later line takes the
+                        // errors of the matches ahead of it at both taps, and its match reading,
+                        // which holds its own null residual, at tap 2 alone.
+                        MATCH_TAP4: begin
+                            if (index == 4'd1) begin
+                                lead[0] <= lead[0] + 8'((error + 10'sd2) >>> 2);
+                                second_lead[0] <= 8'((error + 10'sd1) >>> 1) - 8'((error + 10'sd2) >>> 2) - lead[0];
+                                second_lead[1] <= -lead[1];
+                            end else begin
+                                lead[3'(index)] <= 8'(10'(match_reading) - drift_rounded);
+                                second_lead[3'(index)] <= 8'(drift_rounded - drift_next_rounded - 10'(match_reading));
+                                drift <= drift + error;
+                            end
                             if (index == 4'd7) begin
                                 phase <= SPAN_COARSE;
                                 index <= 4'd0;
@@ -586,6 +669,19 @@ module moncal #(
                             target <= (final_position + low_mark) >>> 1;
                             phase <= CENTRE_MOVE;
                         end
+                        CENTRE_READ_LOW: begin
+                            centre_reading <= reading;
+                            phase <= CENTRE_READ_HIGH;
+                            position <= lead[3];
+                            origin <= lead[3];
+                        end
+                        // Every first half moves by the mean of the two readings, so that both
+                        // thresholds end symmetric about zero to within half a position.
+                        CENTRE_READ_HIGH: begin
+                            centre_shift <= 8'((9'(centre_reading) + 9'(reading)) >>> 1);
+                            phase <= CENTRE_SHIFT;
+                            index <= 4'd0;
+                        end
                         default: ;
                     endcase
                 end
@@ -599,9 +695,9 @@ module moncal #(
                 else if (commit && i >= 6 && i < 12)
                     trim_code[i] <= match_code[i - 6];
                 else if (lead_back && in_group[i])
-                    trim_code[i] <= BASE_CODE;
-                else if (lead_load && in_group[i] && (i - 13) % 4 < 2)
-                    trim_code[i] <= 4'(lead_codes[(i - 13) % 2]);
+                    trim_code[i] <= 4'(place_codes[(i - 13) % 2]);
+                else if (lead_load && in_group[i])
+                    trim_code[i] <= 4'(place_codes[(i - 13) % 4]);
                 else if (span_load && in_group[i])
                     trim_code[i] <= 4'(span_codes[(i - 13) % 4]);
                 else if (step_up[i])
@@ -611,31 +707,37 @@ module moncal #(
         end
     end
 
-    // codes applied to the monitor; the branch cell is c_index in step 2, the cell ahead of
-    // line index in step 3
+    // Codes applied to the monitor. The branch cell is c_index in step 2 (c1 against o5 at
+    // index 1). Every line from the second on is spanned against c1 reversed, the reference of
+    // step 2, because a reversed cell keeps its trim on the signal path and so its raw
+    // difference. The first line branches ahead of c1 and is spanned against o5.
     logic [CELLS-1:0] branch;
+    int reference;
 
     always_comb begin
+        reference = (phase == MATCH || phase == MATCH_LEAD || phase == MATCH_TAP4) ? ((index == 4'd1) ? O5 : C1)
+                                                                                  : ((index == 4'd0) ? O5 : C1);
         for (int i = 0; i < CELLS; i++) begin
             branch[i] = i >= 4 && i < 12 && 4'(i - 4) == index;
             case (phase)
                 NULL, NULL_LEAD:
                     sel[2*i +: 2] = SEL_OFF;
-                MATCH, MATCH_LEAD:
-                    sel[2*i +: 2] = (i == 5) ? SEL_REF : branch[i] ? SEL_SIG : SEL_OFF;
+                MATCH, MATCH_LEAD, MATCH_TAP4:
+                    sel[2*i +: 2] = (i == reference) ? SEL_REF : branch[i] ? SEL_SIG : SEL_OFF;
                 SPAN_COARSE, SPAN_FINE, SPAN_LEAD:
-                    sel[2*i +: 2] = branch[i] ? SEL_REF : in_group[i] ? SEL_SIG : SEL_OFF;
+                    sel[2*i +: 2] = (i == reference) ? SEL_REF : in_group[i] ? SEL_SIG : SEL_OFF;
                 // Each centring search moves one threshold by one fine difference toward zero, so
                 // that both flip at the centre itself. A mean of the two flip codes would not do,
                 // because the trim codes' steps differ by up to 1.7 times (7 to 8 against 8 to 9).
-                CENTRE_LOW:
+                CENTRE_LOW, CENTRE_READ_LOW:
                     sel[2*i +: 2] = (i == F5_1) ? SEL_OFF : (i < 5) ? SEL_REF : SEL_SIG;
-                CENTRE_HIGH:
+                CENTRE_HIGH, CENTRE_READ_HIGH:
                     sel[2*i +: 2] = (i == O1) ? SEL_OFF : (i < 5) ? SEL_REF : SEL_SIG;
                 default:
                     sel[2*i +: 2] = (i < 5) ? SEL_REF : SEL_SIG;
             endcase
-            trim[4*i +: 4] = ((phase == MATCH || phase == MATCH_LEAD) && branch[i]) ? match_code[i - 6] : trim_code[i];
+            trim[4*i +: 4] = ((phase == MATCH || phase == MATCH_LEAD || phase == MATCH_TAP4) && branch[i] && i >= 6)
+                             ? match_code[i - 6] : trim_code[i];
         end
         for (int k = 0; k < COMPARATORS; k++)
             off[3*k +: 3] = off_code[k];

@@ -75,3 +75,28 @@ def test_unknown_passive_corner_fails(tmp_path, monkeypatch):
         monkeypatch.delenv(name)
     with pytest.raises(sim.SimError):
         sim.Context("tt", folder=tmp_path, res="nokit")
+
+
+def test_nodesets_from_printed_op(tmp_path):
+    names = [f"n{k}" for k in range(24)]
+    lines = [f"{name} = {0.05 * k:.4f}" for k, name in enumerate(names)]
+    lines += ["vvdd#branch = -3.2e-03", "xr1.dt = 0.0", "outp = 1.25", "xdiv.q = 1.2e-08"]
+    path = tmp_path / "op.txt"
+    path.write_text("\n".join(lines) + "\n")
+    text = sim.nodesets(path, leave=["OUTP"])
+    assert all(line.startswith(".nodeset ") for line in text.splitlines())
+    assert "v(n3)=0.15 " in text + " " and "v(xdiv.q)=1.2e-08" in text
+    assert "branch" not in text and ".dt" not in text and "outp" not in text
+    assert text.count("=") == 25
+
+
+def test_nodesets_missing_short_or_garbled_fails(tmp_path):
+    with pytest.raises(sim.SimError):
+        sim.nodesets(tmp_path / "absent.txt")
+    path = tmp_path / "op.txt"
+    path.write_text("a = 1.0\nb = 0.5\n")
+    with pytest.raises(sim.SimError):
+        sim.nodesets(path)
+    path.write_text("".join(f"n{k} = 0.{k}\n" for k in range(30)) + "bad = 1.2.3\n")
+    with pytest.raises(sim.SimError):
+        sim.nodesets(path)

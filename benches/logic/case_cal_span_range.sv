@@ -1,15 +1,15 @@
 `timescale 1ps/1fs
 
-// A coarse difference that no fine span can match (c2's reversed difference, which line 3 is matched
-// to, 2.5 times its size): calibration must run line 3's trims to the end of their range and end in
-// the failure flag naming one of its cells.
+// A fine line that no span can match to c1 (line 3's differences 3 times their size): calibration
+// must run line 3's trims to the end of their range and end in the failure flag naming one of its
+// cells.
 module case_cal_span_range;
 
     localparam real PERIOD = 10000.0;
     localparam real LEAD = 1000.0;
     localparam int CAL_CYCLES = 20000;
     localparam int LINE = 3;
-    localparam real SCALE = 2.5;
+    localparam real SCALE = 3.0;
 
     logic source = 1'b0, ref_edge = 1'b0;
     logic rst_n = 1'b0, start = 1'b0;
@@ -37,7 +37,10 @@ module case_cal_span_range;
                         .done(done), .fail(fail), .fail_elem(fail_elem), .sel(sel), .trim(trim), .off(off));
 
     function automatic real changed(input string name, input real value);
-        return (name == $sformatf("c%0d_ref_load", LINE - 1)) ? SCALE * value : value;
+        for (int n = 1; n <= 4; n++)
+            if (name == $sformatf("f%0d_%0d_sig_load", LINE, n))
+                return SCALE * value;
+        return value;
     endfunction
 
     `include "calibration.svh"
@@ -47,7 +50,7 @@ module case_cal_span_range;
         int cycles, first, ended;
 
         #1 derive("case_cal_span_range.params",
-                  $sformatf("c%0d's reversed difference %.1f times its size", LINE - 1, SCALE));
+                  $sformatf("line %0d's differences %.1f times their size", LINE, SCALE));
         monitor.load("case_cal_span_range.params");
         repeat (4) @(posedge ref_edge);
         rst_n = 1'b1;

@@ -111,7 +111,7 @@ def topology(text=None):
         if not words or not words[0].lower().startswith("x"):
             continue
         name, master = words[0][1:], words[-1]
-        if master in ("moncell_fine", "moncell_coarse"):
+        if master.startswith(("moncell_fine", "moncell_coarse")):
             cells[name] = dict(kind=master.split("_")[1], ref_in=words[1], sig_in=words[2], ref_out=words[3],
                                sig_out=words[4])
         elif master == "moncmp":

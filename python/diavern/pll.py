@@ -7,6 +7,12 @@ from . import measure, sim
 FREF = 100e6
 RATIO = 32
 STEP = 6.25e-12
+
+# Decks of the whole loop or oscillator factor and solve their matrix with KLU, in about half the
+# time of the default solver and to within a femtosecond of its edges. With KLU, .noise reads
+# wrong and a transient after a reset stops with "out of memory", so decks with either must not
+# take these options.
+OPTIONS = ".options method=trap klu"
 LEVELS = ("spice/divider.spice", "spice/pll.spice")
 
 INSTANCE = """xpll ref_in clk_out ref_pfd fb_pfd vctrl band4 band3 band2 band1 band0 pfd_rst pre_en pre_enb
@@ -58,6 +64,10 @@ def band_sources(vdd, band):
         level = vdd if (band >> bit) & 1 else 0
         lines.append(f"vb{bit} b{bit}_src 0 {level:.6g}\nrb{bit} b{bit}_src band{bit} 1k")
     return "\n".join(lines)
+
+
+# the tank nodes that kick sets, which a .nodeset must leave alone
+KICKED = ("xpll.outp", "xpll.outn")
 
 
 def kick(vdd):

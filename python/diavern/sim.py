@@ -136,6 +136,32 @@ def run(deck, folder, name, timeout=None):
     return text
 
 
+def nodesets(path, leave=()):
+    """.nodeset lines from the node voltages that 'print all' wrote after an op.
+
+    Branch currents, the resistors' thermal nodes and the nodes in leave (those an .ic sets)
+    are left out."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{path}: missing")
+    leave = {name.lower() for name in leave}
+    values = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        node = match.group(1)
+        if "#" in node or node.endswith(".dt") or node.lower() in leave:
+            continue
+        try:
+            values.append(f"v({node})={float(match.group(2)):.6g}")
+        except ValueError:
+            raise SimError(f"{path}: garbled value for {node}")
+    if len(values) < 20:
+        raise SimError(f"{path}: only {len(values)} node voltages")
+    return "\n".join(".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
+
+
 def read_wrdata(path, names):
     """Read a file that 'wrdata' wrote with wr_singlescale and wr_vecnames set.
 

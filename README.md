@@ -13,7 +13,7 @@ ref_in ─► edgebuf ─┬─► PFD ─► pump ─► filter ─► vctrl �
 
 The loop has a bandwidth of 4 MHz. The pump current (500 µA) and the oscillator tail come from a V/R branch of the bias block, so that Icp·R follows only the supply. The filter is R = 19.5 kΩ and C1 = 8.0 pF with the control node's own 0.55 pF as C2; these were sized from the oscillator gain, pump current and node capacitance measured by the loop bench at typical (doc/datasheet.md). The monitor's step is set by the delay difference of its fine lines, 2.9 ps at typical in the run below.
 
-Every analog block is a transistor schematic, and the closed loop locks on transistors at tt, ss and ff from the band that the model's search chose at the same corner. The logic (startup, band controller, lock detector, registers and the monitor's calibration sequencer) is synthesisable SystemVerilog in rtl/, described in doc/logic.md. Real-number models of every block in model/ are fitted to block measurements at each corner and close the loop around the same RTL, through a cold start and a temperature ramp from -40 to 125 °C and back. The jitter budget, the monitor's calibration on transistors, the bank's layout and the logic's place and route are not built yet, and stand in signoff/pending.
+Every analog block is a transistor schematic, and the closed loop locks on transistors at tt, ss and ff from the band that the model's search chose at the same corner. The capacitor bank is drawn in Magic (layout/bank.tcl), passes the kit's KLayout DRC deck and an LVS match by netgen in its own configuration (signoff/bank.toml), and every bench that holds it simulates its capacitance-only extraction. The logic (startup, band controller, lock detector, registers and the monitor's calibration sequencer) is synthesisable SystemVerilog in rtl/, described in doc/logic.md. Real-number models of every block in model/ are fitted to block measurements at each corner and close the loop around the same RTL, through a cold start and a temperature ramp from -40 to 125 °C and back. The monitor bench measures the monitor's delay and threshold tables in place on its transistors, runs the calibration sequencer against them and judges the calibrated transistor monitor. The jitter budget and the logic's place and route are not built yet, and stand in signoff/pending.
 
 ## Results
 
@@ -99,8 +99,14 @@ On a machine with ngspice, xschem, the IHP SG13G2 PDK under $PDK_ROOT and `signo
 | `make model-params` | fits the models at tt and writes model/params_tt.txt and model/monitor_params_tt.txt, which the logic bench reads |
 | `make loop-edges` | reruns the typical transistor loop and writes its edge times to tests/cases/loop_edges_tt.csv |
 | `make crossings` | runs each block's shortest bench at the crossings, outside the sign-off (doc/crossings.md) |
+| `make layout` | draws the bank with Magic from layout/bank.tcl into build/layout/bank.gds |
+| `make bank-extracted` | extracts the drawn bank (capacitance only) and merges its parallel fingers into build/extracted/bank.merged.spice, which both configurations simulate |
+| `make monitor-replay EDGES=file.csv` | calibrates the transistor monitor at tt as its bench does, then sends every edge pair of the file through the whole transistor monitor |
+| `make monitor-cosim` | runs the calibration sequencer co-simulated with the transistor monitor through ngspice's d_cosim at tt |
 
 `bash .ci/run` installs what it needs, runs the tests and every sign-off configuration, and prints the wall time and the CPU-minutes of the benches.
+
+`make monitor-replay EDGES=file.csv` takes a file with columns ref_s and fb_s (rising edge times in seconds at the edge buffers' outputs, one pair a row, as in tests/cases/loop_edges_tt.csv). It measures the monitor's tables in place at tt, runs moncal against them, loads the codes it finds, and then sends every pair through the whole transistor monitor, one transient a pair, with the reference from its 50 Ω source and the feedback from a tspc2 stage. It prints each pair's difference, reading and error in steps, and a difference beyond the span counts against the end it must read. It runs outside CI, takes about 35 CPU-minutes for the 52 pairs of tests/cases/loop_edges_tt.csv, and writes to build/monitor-replay. `make monitor-cosim` takes about two minutes of CPU for each reference cycle, so a whole calibration of about 800 cycles runs for about a day.
 
 ## Layout of the project
 
@@ -110,7 +116,9 @@ On a machine with ngspice, xschem, the IHP SG13G2 PDK under $PDK_ROOT and `signo
 | model | real-number SystemVerilog models of the blocks, and their typical parameters |
 | cells | xschem schematics of the leaf cells, the sources, with the reason for each size beside its device |
 | spice | the coil and the SPICE levels above the leaves (divider, monitor, pll, diavern) |
-| benches | vco, pump, monitor, divider, model (and loop) and logic benches, each printing `name = value` |
+| layout | the Magic script that draws the bank, and the GDS fix-up for rppd's EXTBlock layer |
+| benches | vco, pump, monitor (with its drift and case runs), divider, model (and loop), logic and bank benches, each printing `name = value`, and the co-simulation of moncal with the transistor monitor |
 | python/diavern | measurement code used by the benches |
-| tests | unit tests of the measurement code, and test inputs in tests/cases |
+| tests | unit tests of the measurement code, test inputs in tests/cases, and the planted faults in tests/faults |
 | doc | datasheet, design review, logic, and one note for each design failure met |
+| tools | results table, plots, CPU-minutes, the bank's finger merge and plot, the codes comparison |

@@ -2,7 +2,7 @@
 
 DIAVERN multiplies a 100 MHz reference to 3.2 GHz with a charge-pump PLL built around an LC oscillator in IHP SG13G2 (sg13_lv devices, 1.14 to 1.26 V, -40 to 125 °C). A 5-bit capacitor bank sets the band. After a band search at start-up, a band controller steps the bank whenever the control voltage leaves a window that tracks the supply, so that the loop stays locked as the die warms or cools. A hierarchical Vernier monitor beside the loop compares the reference and feedback edges at the PFD inputs and reports their difference as a 16-bit thermometer code, and a calibration sequencer trims it at start-up and again at intervals in run.
 
-Every analog block is a transistor schematic with estimated wire loads, and no block has an extracted layout yet. The logic is synthesisable SystemVerilog. Real-number models of every block are fitted to block measurements at each corner and run the cold start, the calibration and the temperature ramp around the same logic. Each figure below names the run that made it and whether it comes from the schematic or the model. "The sign-off run" is the run that `bash .ci/run` made on a clean clone of commit 5290f10 (SIGNOFF OPEN), whose figures are also in the README's table of results.
+Every analog block is a transistor schematic with estimated wire loads, apart from the capacitor bank, which is drawn and simulated from its extraction. The logic is synthesisable SystemVerilog. Real-number models of every block are fitted to block measurements at each corner and run the cold start, the calibration and the temperature ramp around the same logic. Each figure below names the run that made it and whether it comes from the schematic or the model. "The sign-off run" is the run that `bash .ci/run` made on a clean clone of commit 5290f10 (SIGNOFF OPEN), whose figures are also in the README's table of results.
 
 ## Pins
 
@@ -30,7 +30,7 @@ After reset the logic enables the bias, holds the PFD in reset with vctrl preset
 | vctrl preset | 512 | 5.12 µs |
 | band search, seven trials of 64 + 1024 cycles | 7616 | 76.16 µs |
 | lock, at least 64 windows of 32 cycles | 2048 or more | 20.48 µs or more |
-| monitor calibration | about 690 (typical model) | 6.9 µs |
+| monitor calibration | about 800 (typical model) | 8.0 µs |
 | calibration interval in run | 65536 | 655.36 µs |
 | lock time-out, back to preset | 16384 | 163.84 µs |
 

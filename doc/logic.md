@@ -64,7 +64,7 @@ A restart command takes every state but bias back to preset, with the PFD in res
 | band search, seven trials of 64 + 1024 | 7616 | 76.16 µs |
 | lock, at least 64 windows of 32 | 2048 | 20.48 µs |
 | lock time-out | 16384 | 163.84 µs |
-| calibration | moncal's own, about 690 on the typical model | 6.9 µs |
+| calibration | moncal's own, 800 on the typical model | 8 µs |
 | calibration interval in run | 65536 | 655.36 µs |
 | tracking hold-off | 300 | 3 µs |
 
@@ -134,14 +134,22 @@ The cell and comparator codes are those that moncal applies at the moment of the
 
 ## Monitor calibration
 
-Calibration drives both monitor paths with the reference edge (cal high in moninbuf) and walks from the input, so that a code set once is not disturbed by a later one. Every trial waits two cycles after its codes change, because the evaluation on the edge where they change is spoiled, votes on three captured bits, and decides one cycle after its last sample on the registered count alone. A search stops on the lowest setting that reads high. Fine cells are searched by position in units of their trim bit 0: the fine trim bits are drawn to weigh 1, 3, 8 and 16 times bit 0, so two fine cells together step evenly by one bit 0 (about 0.09 step). On the tables measured at tt since the tap pull-ups were lengthened they weigh 1, 2.82, 7.68 and 15.7 times bit 0, so a pair steps by 0.233 to 0.283 ps and by 0.39 ps where bits 3 and 2 change. A coarse trim step is 0.17 to 0.27 step, too coarse for the 0.1 step that the error budget gives a trim residual, so every coarse null and match is followed by a reading of its residual on the first fine pair ahead of the watched tap-2 comparator (fn_1 and fn_2 for line n). The pair sits six positions above mid-scale (both cells at code 10) from the start of step 1, steps down to the lowest position that reads high, and returns there. Position 6 keeps these readings clear of the larger pair step where bits 3 and 2 change.
+Calibration drives both monitor paths with the reference edge (cal high in moninbuf) and walks from the input, so that a code set once is not disturbed by a later one. Every trial waits two cycles after its codes change, because the evaluation on the edge where they change is spoiled, votes on three captured bits, and decides one cycle after its last sample on the registered count alone. A search stops on the lowest setting that reads high. Fine cells are searched by position in units of their trim bit 0: the fine trim bits are drawn to weigh 1, 3, 8 and 16 times bit 0, so two fine cells together step evenly by one bit 0 (about 0.09 step). On the tables measured at tt they weigh 1, 2.82, 7.68 and 15.7 times bit 0, so a pair steps by 0.233 to 0.283 ps and by 0.39 ps where bits 3 and 2 change. A coarse trim step is 0.17 to 0.27 step, too coarse for the 0.1 step that the error budget gives a trim residual, so every coarse null and match is followed by a reading of its residual on the first fine pair ahead of the watched tap-2 comparator (fn_1 and fn_2 for line n). The pair sits six positions above mid-scale (both cells at code 10) from the start of step 1. A reading steps a pair down to the lowest position that reads high (up where it starts low) and returns it to where it started. Position 6 keeps these readings clear of the larger pair step where bits 3 and 2 change.
 
-1. With every difference off, each comparator is nulled in turn, first by the trim of the cell or cells just ahead of it on its path (the coarse cell before the line for a tap-2 comparator, the pair of the line's last two fine cells moved together for a tap-4 comparator), and by its own 3-bit code only where those trims run out or would move more than four code steps (eight positions for a fine pair) from mid-scale. The trims then carry the latency of the path, and a later comparator inherits at most the cells and the offset of the null before it. Each tap-2 null is followed by the reading of its residual.
-2. Each coarse difference is matched to the first coarse cell's, with the first coarse cell reversed (-d) as the only reference, at the first comparator downstream of both. Every cell not being matched keeps its step-1 code. Each match is followed by the reading of its residual on the same pair, and the match reading less the null reading is the error of the matched difference in bit-0 units. The matched codes are kept aside through step 3, which also needs the step-1 codes on the coarse cells, and are loaded together before step 4.
-3. Each fine line's span is matched to the coarse cell ahead of its branch, set reversed, at the line's tap-4 comparator. The search starts from the positions that step 1 left and shares every position evenly between the line's halves, so that the half span takes half the correction. The line moves by a bit-2 step in each half until the comparator flips, and the bracket is then halved to the lowest position that reads high in four trials. A step that would leave the range is cut to the largest power of two that stays in it. Once the span is found, the line's first half is offset by the line's lead, which moves both its thresholds by the residual of the path ahead of them. The lead of lines 1 and 2 (after o5 and c1) is their null reading. The lead of every later line is its match reading plus the errors of the matches before it, because a matched difference that runs long by its error moves every later line by as much. A lead that takes the first half out of range is a calibration failure.
-4. With every difference on, the fixed offset's trim centres the zero reading. k9 is searched with f5_1 off and k8 with o1 off, so that both flip at the centre itself, and the offset cells take the mean of the two positions.
+1. With every difference off, each comparator is nulled in turn, first by the trim of the cell or cells just ahead of it on its path (the coarse cell before the line for a tap-2 comparator, the pair of the line's last two fine cells moved together for a tap-4 comparator), and by its own 3-bit code only where those trims run out or would move more than four code steps (eight positions for a fine pair) from mid-scale. The trims then carry the latency of the path, and a later comparator inherits at most the cells and the offset of the null before it. Each tap-2 null is followed by the reading of its residual (the null reading).
+2. Each coarse difference from c2 on is matched to c1's, with c1 reversed (-d) as the only reference, at the tap-2 comparator of the line after it. Every cell not being matched keeps its step-1 code. Each match is followed by two readings of what it left, at tap 2 on the line's first pair (the match reading) and at tap 4 on the line's second pair, which starts from where its step-1 null left it and holds no coarse residual. The error of the matched difference is the mean of the match reading less the null reading and the tap-4 reading, kept in half positions. c1 itself is not matched, and the same two readings taken with o5 reversed and c1 on give o5's difference against c1's. The matched codes are kept aside through step 3, which also needs the step-1 codes on the coarse cells, and are loaded together before step 4.
+3. Each fine line's span is matched at its tap-4 comparator to c1 reversed, and the first line, which branches ahead of c1, to o5 reversed. The reference is c1 because a reversed cell keeps its trim on the signal path, so it shows its raw difference, and c1 is the difference that step 2 made every coarse cell equal to. The search starts from the positions that step 1 left and shares every position evenly between the line's halves, so that the half span takes half the correction. The line moves by a bit-2 step in each half until the comparator flips, and the bracket is then halved to the lowest position that reads high in four trials. A step that would leave the range is cut to the largest power of two that stays in it. Once the span is found, both halves are offset by the line's leads, in the table below. A lead that takes a half out of range is a calibration failure.
+4. With every difference on, the fixed offset's trims centre the zero reading. k9 is searched with f5_1 off and k8 with o1 off, so that both flip at the centre itself, and the offset cells take the mean of the two positions. What that leaves is then read at k9 on the f5 pair and at k8 on the f4 pair, in the same two settings, and the first half of every line is moved by the mean of the two readings, so that both thresholds end symmetric about zero to within half a position.
 
-A code at either end of its range without a flip is a calibration failure. The failure flag is set, the failing element is reported (cell i as i, comparator k as 45 + k), and the run codes return to mid-scale. busy rises three cycles before any code moves and falls three cycles after the run codes return, so that no reading straddles a change of codes. A calibration takes about 690 reference cycles (6.9 µs) on the typical model. In run, startup repeats the calibration at a fixed interval, with the readings marked invalid while it runs, so that comparator offsets and trims that drift as the die warms are followed.
+| Line | First half | Second half |
+|---|---|---|
+| 1 (after o5) | null reading plus half of o5's error against c1 | the rest of o5's error less the null reading |
+| 2 (after c1) | null reading | less the null reading |
+| 3 to 8 | match reading less the errors of the matches ahead of the line | the match reading less the line's own match error |
+
+The tap-2 threshold of a line thus takes its own null residual and the errors of every match ahead of it, and the tap-4 threshold, which was nulled and spanned on its own pair, only those errors. All offsets are in positions (bit-0 units), from readings taken as how far the pair moved down to the lowest position that reads high, and a sum of errors is rounded to whole positions where it is applied.
+
+A code at either end of its range without a flip is a calibration failure. The failure flag is set, the failing element is reported (cell i as i, comparator k as 45 + k), and the run codes return to mid-scale. busy rises three cycles before any code moves and falls three cycles after the run codes return, so that no reading straddles a change of codes. A calibration takes 800 reference cycles (8 µs) on the typical model, and about 1000 with mismatch. In run, startup repeats the calibration at a fixed interval, with the readings marked invalid while it runs, so that comparator offsets and trims that drift as the die warms are followed.
 
 ## Verification
 
@@ -165,8 +173,12 @@ The bench also runs the monitor's calibration cases:
 | cal_typical | calibration on the typical tables ends with every threshold within 0.25 step of ideal and the reading within 1.25 steps |
 | cal_coarse | one coarse difference 7.5% large: the taps after it move by 0.1 step at most on average and 0.2 step each, and the reading errs by 1.45 steps at most |
 | cal_span | one fine line's span 0.4 step long: the span ends within 0.1 step and the half span within 0.2 step |
-| cal_span_range | a reversed coarse difference 2.5 times its size, which no span can match: failure naming a cell of the line with a code at an end |
+| cal_span_range | line 3's fine differences 3 times their size, which no span can match to c1: failure naming a cell of the line with a code at an end |
 | cal_line_loads | one fine line's loads drawn 25% large: span and half span within 0.2 step |
+| cal_null_residual | comparator k3's offset 0.5 ps low, so that the null of c1 leaves about two positions: k3 and k4 each within 0.1 step of the typical calibration |
+| cal_span_reference | c2's difference and o5's reversed difference 5% long: every threshold of lines 1 and 3 within 0.12 step of the mean move of the other lines |
+| cal_centre | on the typical tables and with o2's reversed difference 0.55 ps long: k8 and k9 symmetric about zero within 0.05 step, after the input stage's difference between calibration and run |
+| cal_spread | c2 to c7 spread by up to 4.4% and every comparator offset by up to 1.9 ps: every threshold within 0.15 step of ideal and the reading within 1.25 steps |
 | cal_stuck | a comparator that never flips: failure flag with that comparator named, codes back to mid-scale |
 | cal_repeat | calibration repeated in run: readings invalid while busy, valid again after, the same codes |
  In the reset test (benches/logic/reset_test.sv) every input of diavern_logic is unknown until reset, and clk_fb, above, below and mon_q stay unknown through reset and 20 cycles after it, as they are before the bias is up. Every output bit must be known at the end of reset and 20 cycles after its release. `make rtl-check` synthesises rtl/ with Yosys onto sg13g2_stdcell and fails on any latch.
