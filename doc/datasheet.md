@@ -2,7 +2,7 @@
 
 DIAVERN multiplies a 100 MHz reference to 3.2 GHz with a charge-pump PLL built around an LC oscillator in IHP SG13G2 (sg13_lv devices, 1.14 to 1.26 V, -40 to 125 °C). A 5-bit capacitor bank sets the band. After a band search at start-up, a band controller steps the bank whenever the control voltage leaves a window that tracks the supply, so that the loop stays locked as the die warms or cools. A hierarchical Vernier monitor beside the loop compares the reference and feedback edges at the PFD inputs and reports their difference as a 16-bit thermometer code, and a calibration sequencer trims it at start-up and again at intervals in run.
 
-Every analog block is a transistor schematic with estimated wire loads, apart from the capacitor bank, which is drawn and simulated from its extraction. The logic is synthesisable SystemVerilog. Real-number models of every block are fitted to block measurements at each corner and run the cold start, the calibration and the temperature ramp around the same logic. Each figure below names the run that made it and whether it comes from the schematic or the model. "The sign-off run" is the run that `bash .ci/run` made on a clean clone of commit 5290f10 (SIGNOFF OPEN), whose figures are also in the README's table of results.
+Every analog block is a transistor schematic with estimated wire loads, apart from the capacitor bank, which is drawn and simulated from its extraction. The logic is synthesisable SystemVerilog. Real-number models of every block are fitted to block measurements at each corner and run the cold start, the calibration and the temperature ramp around the same logic. Each figure below names the run that made it and whether it comes from the schematic or the model. "The sign-off run" is the run that `bash .ci/run` made on a clean clone of commit f8cc9d4, whose figures are also in the README's table of results. It ended SIGNOFF FAIL, because the model bench stopped at ss in an operating point and model_agreement was missed at tt, both now on the pending list; the bank's own configuration ended SIGNOFF PASS in the same run.
 
 ## Pins
 
@@ -34,7 +34,7 @@ After reset the logic enables the bias, holds the PFD in reset with vctrl preset
 | calibration interval in run | 65536 | 655.36 µs |
 | lock time-out, back to preset | 16384 | 163.84 µs |
 
-On the model at tt (model bench in the sign-off run), the cold start from reset reached run after 149.0 µs, the search chose band 13, the same code as the nearest band of the fitted tuning curves, and vctrl was released 229 mV inside the window. The state diagrams, the band controller's rules and the lock detector are in doc/logic.md.
+On the model at tt (model bench in the sign-off run), the cold start from reset reached run after 150.1 µs, the search chose band 10, the same code as the nearest band of the fitted tuning curves, and vctrl was released 213 mV inside the window. The state diagrams, the band controller's rules and the lock detector are in doc/logic.md.
 
 ## Registers
 
@@ -46,28 +46,38 @@ The filter was sized from the oscillator gain, pump current and control-node cap
 
 | Corner | Band | Kvco (MHz/V) | Icp (µA) | Node (fF) | fc (MHz) | Margin | Lock time | Held cycles | Power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 27 °C, 1.2 V | 13 | 94.6 | 496 | 559 | 4.20 | 53.8° | 257 ns | 26 | 8.53 mW |
-| ss, 125 °C, 1.14 V | 11 | 105.1 | 417 | 553 | 4.33 | 54.3° | 248 ns | 27 | 6.66 mW |
-| ff, -40 °C, 1.26 V | 13 | 80.5 | 633 | 567 | 4.13 | 52.1° | 67 ns | 45 | 10.96 mW |
+| tt, 27 °C, 1.2 V | 10 | 82.1 | 492 | 526 | 3.70 | 55.3° | 277 ns | 24 | 8.44 mW |
+| ss, 125 °C, 1.14 V | 8 | 97.7 | 420 | 538 | 4.10 | 55.3° | 198 ns | 32 | 6.61 mW |
+| ff, -40 °C, 1.26 V | 10 | 73.2 | 629 | 531 | 3.80 | 53.1° | 67 ns | 45 | 10.83 mW |
 
-The filter is R = 19.5 kΩ (rppd) and C1 = 8.0 pF (cap_cmim), with the control node's own capacitance as C2. The margin includes the PFD's sampling lag. The loop starts from the band that the model's search chose at the same corner in the same run, from a 200 ps reference lead, and the held cycles are the reference cycles at the end of the run in which every feedback edge has the right count and lies within 50 ps of its reference edge. Lock time runs from the release to the first of them. Power is the whole supply current of the transistor loop deck with the monitor idle, averaged over the locked cycles. At the crossings (ss at -40 °C and 1.14 V, ff at 125 °C and 1.14 V) the loop locked as well, with 41 and 44 held cycles (`make crossings`, doc/crossings.md).
+The filter is R = 19.5 kΩ (rppd) and C1 = 8.0 pF (cap_cmim), with the control node's own capacitance as C2. The margin includes the PFD's sampling lag. The loop starts from the band that the model's search chose at the same corner in the same run, from a 200 ps reference lead, and the held cycles are the reference cycles at the end of the run in which every feedback edge has the right count and lies within 50 ps of its reference edge. Lock time runs from the release to the first of them. Power is the whole supply current of the transistor loop deck with the monitor idle, averaged over the locked cycles. At the crossings (ss at -40 °C and 1.14 V, ff at 125 °C and 1.14 V) the loop locked as well in the earlier crossings run, with 41 and 44 held cycles (`make crossings`, doc/crossings.md, before the edge buffer and bank changes).
 
-The model agrees with the transistors on the response to the same phase step: step_error_pct, the largest difference between the two phase-error trajectories as a share of the initial error, was 16.9%, 17.1% and 15.4% (limit 20%) at tt, ss and ff.
+The model agrees with the transistors on the response to the same phase step: step_error_pct, the largest difference between the two phase-error trajectories as a share of the initial error, was 21.7%, 18.9% and 19.1% (limit 20%) at tt, ss and ff, so the row is missed at tt since the edge buffer gained two inverters and the bank became its extraction (pending model_agreement).
 
 ## Oscillator and bank
 
 The oscillator is a cross-coupled NMOS pair (384 µm) with an NMOS tail from the V/R branch, on a 2 nH differential coil modelled as a pi network. The tail follows the band code in five binary segments, so that the low bands, where the tank's loss is highest, get more current while the swing of the high bands stays under 0.5 V. The bank has 31 steps of 10 to 27 MHz: binary cap_cmim units for the three low bits and groups of eight units for the two top bits. PMOS varactors in two groups give a gain of 60 to 150 MHz/V over the whole window. doc/plots/tuning.png shows the tuning curves.
 
-| Figure (vco bench, sign-off run, schematic) | tt | ss | ff | Limit |
+| Figure (vco bench, sign-off run, schematic with the extracted bank) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lowest frequency, -40 / 125 °C (GHz) | 2.875 / 2.874 | 2.822 / 2.809 | 2.893 / 2.909 | at most 3.12 |
-| highest frequency, -40 / 125 °C (GHz) | 3.521 / 3.534 | 3.515 / 3.516 | 3.497 / 3.521 | at least 3.28 |
-| smallest band overlap (MHz) | 23.3 | 25.5 | 20.1 | at least 0 |
-| band step, smallest to largest (MHz) | 14.4 to 26.1 | 15.1 to 27.3 | 10.1 to 25.4 | |
-| single-ended swing, smallest to largest (V) | 0.283 to 0.416 | 0.215 to 0.358 | 0.341 to 0.478 | 0.1 to 0.5 |
-| start-up margin at code 31, -40 / 125 °C | 3.92 / 2.67 | 3.39 / 2.28 | 4.73 / 3.20 | at least 2 |
-| tail current, code 0 to code 31 (mA) | 1.87 to 2.70 | 1.56 to 2.23 | 2.24 to 3.32 | |
+| lowest frequency, -40 / 125 °C (GHz) | 2.872 / 2.871 | 2.818 / 2.805 | 2.891 / 2.907 | at most 3.12 |
+| highest frequency, -40 / 125 °C (GHz) | 3.425 / 3.435 | 3.413 / 3.411 | 3.407 / 3.429 | at least 3.28 |
+| smallest band overlap (MHz) | 22.8 | 24.3 | 19.8 | at least 0 |
+| largest single-ended swing, -40 / 125 °C (V) | 0.404 / 0.309 | 0.344 / 0.263 | 0.469 / 0.361 | at most 0.5 |
+| start-up margin, -40 / 125 °C | 3.89 / 2.64 | 3.36 / 2.26 | 4.69 / 3.16 | at least 2 |
 | bands that do not divide by 32 | 0 | 0 | 0 | at most 0 |
+
+### Bank layout
+
+The bank is drawn in Magic by layout/bank.tcl (`make layout`) and signed off as a drawn block in signoff/bank.toml: zero errors in the kit's KLayout DRC deck, an LVS match by netgen, and capacitance-only extraction. Its 31 unit cap_cmim cells per side each carry their own switch. The bits are nested about the bit-0 unit at the centre of the array (bit 1 beside it, then bits 2, 3 and the two interleaved groups of bit 4), with a dummy at each end, so that each bit's centroid sits at the centre. The varactors and fixed capacitors sit at one end and the bias string at the other. The benches simulate Magic's extraction with its parallel fingers merged into single instances (`make bank-extracted`), which leaves every vco figure unchanged to six digits and halves the vco bench's run time. doc/plots/bank_layout.png is drawn from the built GDS by tools/bank_plot.py.
+
+| Figure (signoff/bank.toml in the sign-off run, extracted) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| largest step departure from the mean step, -40 / 125 °C (LSB) | 0.279 / 0.278 | 0.258 / 0.257 | 0.304 / 0.303 | at most 0.5 |
+| area (µm²) | 37,863 | | | |
+| extracted wiring capacitance (fF) | 818 | | | |
+
+Against the schematic with its estimated wire loads, the extraction raises the bank's differential capacitance at code 0 from 541 to 602 fF and at code 31 from 1022 to 1028 fF at tt, so the LSB falls from 15.5 to 13.7 fF and the top of the range falls by about 100 MHz (vco bench in the sign-off run: 3.425 against 3.521 GHz at tt and -40 °C).
 
 ## Divider
 
@@ -89,37 +99,47 @@ The pump steers its currents, and a replica branch with an op-amp sets UP equal 
 |---|---|---|---|---|
 | UP / DN current at mid-window (µA) | 511.9 / 510.7 | 424.1 / 423.2 | 629.1 / 627.4 | |
 | UP and DN difference over the window (%) | 0.78 | 0.88 | 0.76 | at most 2 |
-| charge difference of 4 ns UP and DN pulses (%) | 0.68 | 0.94 | 0.80 | at most 2 |
-| UP at start-up, vctrl at 0 V (% of nominal) | 80.9 | 87.0 | 81.3 | at least 80 |
-| static phase error (ps) | -6.66 | -6.12 | -7.13 | -20 to 20 |
-| reference spur (dBc) | -56.4 | -57.9 | -55.9 | at most -42 |
+| charge difference of 4 ns UP and DN pulses (%) | 0.46 | 0.57 | 0.70 | at most 2 |
+| UP at start-up, vctrl at 0 V (% of nominal) | 81.0 | 87.3 | 81.3 | at least 80 |
+| static phase error (ps) | 5.86 | 9.92 | -4.22 | -20 to 20 |
+| reference spur (dBc) | -56.9 | -58.6 | -56.2 | at most -42 |
 | PFD reset pulse (ps) | 216 | 299 | 152 | |
 
 ## Band control over temperature
 
-The model bench ramps the die from -40 to 125 °C and back, 2 ms each way, with the band controller active, after a cold start at -40 °C. In the sign-off run no loss-of-lock flag was raised at any corner:
+The model bench ramps the die from -40 to 125 °C and back, 2 ms each way, with the band controller active, after a cold start at -40 °C. In the sign-off run no loss-of-lock flag was raised at tt or ff (ramp_lol_flags 0 in the model bench's logs). At ss the model bench stopped in its oscillator session before the ramp, so the ramp has no ss figure in this run (pending temperature_ramp); the earlier run of commit 5290f10, on the schematic bank and the two-inverter edge buffer, raised none at ss either.
 
-| Corner | Loss-of-lock flags | Band steps | Largest phase error (ps) |
-|---|---|---|---|
-| tt | 0 | 0 | 4.75 |
-| ss | 0 | 0 | 6.53 |
-| ff | 0 | 0 | 6.73 |
-
-The window held the drift of each ramp at its first band, so no band step was needed. A band step lands vctrl at least 256 mV inside the window at every corner and temperature end (band_landing, vco bench). A trip of either window comparator gives exactly one band step of the sign that brings vctrl back (model_trip_above and model_trip_below).
+A band step lands vctrl inside the window with margin at every corner and temperature end (band_landing, vco bench). A trip of either window comparator gives exactly one band step of the sign that brings vctrl back (model_trip_above and model_trip_below, at tt and ff in this run).
 
 ## Monitor
 
-The monitor's input stage gates both paths off when idle and in calibration drives both from the reference edge. Coarse cells add a difference of about four steps and the fine lines one step, and 16 self-precharged comparators read the result. The step is set by the fine cells' difference.
+The monitor's input stage gates both paths off when idle and in calibration drives both from the reference edge. Coarse cells add a difference of about four steps and the fine lines one step, and 16 self-precharged comparators read the result. The step is a quarter of the first coarse cell's difference after calibration.
+
+The monitor bench measures the tables of the transistor monitor of its own corner or mismatch sample in place (every cell's delays with its difference off, +d, -d and each trim bit, and every comparator's threshold on its own taps), runs moncal against the monitor model built from them, loads the codes it finds into the transistor monitor and measures the thresholds again in operation. The span error is the largest reading error over the whole span from these thresholds. The replay sends the edges of tests/cases/loop_edges_tt.csv (recorded from the typical transistor loop) through the transistor input stage, from a 50 Ω source and a tspc2 stage, and reads them against the calibrated thresholds; `make monitor-replay` sends every pair through the whole transistor monitor instead.
 
 | Figure (monitor bench, sign-off run, schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| step (ps) | 2.889 | 2.905 | 2.670 | 2 to 6 |
-| untrimmed INL (steps) | 0.061 | 0.061 | 0.070 | |
-| line reset after the falling edge (ns) | 2.19 | 3.04 | 1.55 | at most 5 |
-| active power (µW) | 1009 | 893 | 1144 | |
-| idle power (µW) | 0.55 | 0.73 | 0.68 | at most 10 |
+| step (ps) | 2.970 | 3.059 | 2.702 | 2 to 6 |
+| reading error over the span after calibration (steps) | 1.507 | 1.254 | 1.499 | at most 1.5 |
+| reading error on the replayed loop edges (steps) | 1.187 | 0.905 | 1.253 | at most 1.5 |
+| INL before trim (steps) | 0.016 | 0.025 | 0.036 | |
+| reading error on the real paths at 0 and ±10 steps (steps) | 0.147 | 0.314 | 0.525 | |
+| largest cell trim as a share of its range | 0.43 | 0.57 | 0.43 | |
+| largest comparator code as a share of its range | 0 | 0 | 0 | |
+| line reset after the falling edge (ns) | 2.13 | 2.96 | 1.51 | at most 5 |
+| active power (µW) | 1017 | 890 | 1146 | |
+| idle power (µW) | 0.56 | 0.73 | 0.68 | at most 10 |
+| codes found at -40 °C, judged at 125 °C (steps, monitor_drift) | 1.219 | 1.456 | 1.416 | at most 1.5 |
 
-The calibration sequencer (moncal) nulls each comparator, matches the coarse differences and the fine spans, reads each coarse residual on the fine pair ahead, and centres the zero reading. On the typical tables measured from the transistor monitor, it ends with every threshold within 0.103 step of ideal and the reading within 1.103 steps (logic bench, case cal_typical, model). The calibrated accuracy on transistors, the replay of the loop's edges and the monitor's mismatch rows are not measured yet.
+Under the 8 fixed-seed mismatch samples at tt, the calibration fails in six (moncal flags k1, k3, k9, k11 or k13, whose nulls need more than the 3.5 steps of trim and code they hold), the bench stops in a seventh because moncal loaded codes whose thresholds were not measured in place, and sample 2 reads within 1.599 steps over the span and 1.296 steps on the replayed edges. Measured in place, a cell's path mismatch spreads by 0.7 to 0.9 step, twice what the cells were sized for (doc/notes/monitor-cell-mismatch-beyond-trim.md), so the mismatch rows are not met.
+
+At tt the calibrated thresholds lie within 0.35 step of their ideal places except k16, 0.51 step high at -14.49, which sets the span error. Before the edge buffer was given four inverters, the feedback edge reached the monitor slower than the reference edge, which calibration cannot see, and every threshold sat about one step low (2.147 steps at tt, doc/notes/monitor-fb-edge-slew.md).
+
+On a copy of the transistor monitor with three deviations drawn into it and one calibration (monitor_cases, tt), fine line 2 with its loads 25% large ends within 0.199 and 0.076 step at its two thresholds, fine line 3 drawn 0.4 step long within 0.067 and 0.070 step, and c3 drawn 7.5% large moves k9 to k16 by 0.009 step on average and at most 0.179 step. The copy's reading error is 1.507 steps against the 1.45 of its row.
+
+The monitor holds 1870 MOSFETs. It is not drawn, so its area is an estimate from its devices, not a measurement: their diffusion and gate fingers cover about 7,100 µm² (33 fine and 12 coarse cells, 16 comparators, 56 dummy loads and the input stage, from the schematic sizes), and with the usual factor of about three for wells, taps and wiring the monitor would take about 0.02 mm².
+
+The calibration sequencer takes about 800 reference cycles on the typical model. `make monitor-cosim` co-simulates it with the transistor monitor at tt through d_cosim. It costs about 118 CPU-seconds a reference cycle, so a whole calibration takes about a day; the run started here reached about 100 cycles, following the same schedule of codes as on the model, and gave no final codes to compare with the table route.
 
 ## Power by block
 
@@ -132,17 +152,17 @@ All at tt from the sign-off run (schematic). The output and edge buffers and the
 | charge pump with its op-amps | 1.76 | pump bench |
 | bias | 0.08 | pump bench |
 | PFD | 0.11 | pump bench |
-| monitor, active / idle | 1.01 / 0.0006 | monitor bench |
+| monitor, active / idle | 1.02 / 0.0006 | monitor bench |
 | whole loop deck, monitor idle | 8.53 | loop bench, row power (at most 36) |
 
 ## Logic
 
-The logic synthesises with Yosys onto sg13g2_stdcell into 7,567 cells and 103,300 µm² with no latch (`make rtl-check`, typical library). The logic bench passes its 16 cases and the reset test leaves no unknown output (sign-off run). It has not been placed and routed, so its timing and power are not given.
+The logic synthesises with Yosys onto sg13g2_stdcell into 8,526 cells and about 118,400 µm² with no latch (`make rtl-check`, typical library), of which the calibration sequencer takes 6,806 cells. The logic bench passes its 20 cases and the reset test leaves no unknown output (sign-off run). It has not been placed and routed, so its timing and power are not given.
 
 ## Plots
 
-tools/plots.py writes doc/plots/tuning.png from the vco bench's run folders (ss at 125 °C, tt and ff at -40 °C) and doc/plots/lock.png from the loop bench's run folder at tt. Both are from the sign-off run, on the schematic netlists.
+tools/plots.py writes doc/plots/tuning.png from the vco bench's run folders (ss at 125 °C, tt and ff at -40 °C) and doc/plots/lock.png from the loop bench's run folder at tt, both from the sign-off run with the extracted bank. tools/bank_plot.py draws doc/plots/bank_layout.png from the GDS that `make layout` builds.
 
 ## Not met or not yet characterised
 
-The items below stand in signoff/pending with their reasons: the jitter budget, the monitor's accuracy and replay on transistors with their mismatch rows, the logic's place and route with its timing rows, the bank's layout, three of the four planted faults, and findings C2 to C6 of the review of the calibration change.
+The items below stand in signoff/pending with their reasons. The monitor's span error misses its 1.5 steps at tt by 0.007 step, and its calibration fails in mismatch sample 1 because a cell's path mismatch (0.7 to 0.9 step) is twice what the cells were sized for, so the mismatch rows are not met; the copy with drawn deviations misses its 1.45 steps in the same way. The jitter budget and the logic's place and route with its timing rows are not built, two of the four planted faults are not written, finding C2 of the review of the calibration change is open, and the sign-off spends more than the 180 CPU-minutes of the plan.
