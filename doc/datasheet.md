@@ -139,7 +139,7 @@ On a copy of the transistor monitor with three deviations drawn into it and one 
 
 The monitor holds 1870 MOSFETs. It is not drawn, so its area is an estimate from its devices, not a measurement: their diffusion and gate fingers cover about 7,100 µm² (33 fine and 12 coarse cells, 16 comparators, 56 dummy loads and the input stage, from the schematic sizes), and with the usual factor of about three for wells, taps and wiring the monitor would take about 0.02 mm².
 
-The calibration sequencer takes about 800 reference cycles on the typical model. `make monitor-cosim` co-simulates it with the transistor monitor at tt through d_cosim. It costs about 118 CPU-seconds a reference cycle, so a whole calibration takes about a day; the run started here reached about 100 cycles, following the same schedule of codes as on the model, and gave no final codes to compare with the table route.
+The calibration sequencer takes about 800 reference cycles on the typical model. `make monitor-cosim` co-simulates it with the transistor monitor at tt through d_cosim. It costs about 118 CPU-seconds a reference cycle, so a whole calibration takes about a day; the run started here had passed 110 cycles when this datasheet was written, following the same schedule of codes as on the model, and gave no final codes to compare with the table route.
 
 ## Power by block
 
