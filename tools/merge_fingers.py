@@ -235,13 +235,14 @@ def merge(text):
                 lines.append(item.merged(group) if len(group) > 1 else item.line)
     merged = "\n".join(lines) + "\n"
 
-    before, after = totals(items), totals(parse(merged))
+    reread = parse(merged)
+    before, after = totals(items), totals(reread)
     for name, value in before.items():
         if abs(after[name] - value) > 1e-6 * abs(value):
             raise NetlistError(f"{name}: {value:g} before merging, {after[name]:g} after")
     kinds = (("transistors", Transistor), ("kit capacitors", KitCapacitor), ("wiring capacitors", Capacitor))
     counts = {name: (sum(isinstance(item, kind) for item in items),
-                     sum(isinstance(item, kind) for item in parse(merged))) for name, kind in kinds}
+                     sum(isinstance(item, kind) for item in reread)) for name, kind in kinds}
     return merged, counts
 
 
