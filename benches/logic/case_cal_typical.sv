@@ -10,28 +10,8 @@ module case_cal_typical;
     localparam real THRESHOLD_LIMIT = 0.25;
     localparam real READING_LIMIT = 1.25;
 
-    logic source = 1'b0, ref_edge = 1'b0, fb_edge = 1'b0;
-    real skew = 0.0;
-    logic rst_n = 1'b0, start = 1'b0;
-    logic [15:0] q, captured;
-    wire cal, busy, done, fail;
-    wire [5:0] fail_elem;
-    wire [89:0] sel;
-    wire [179:0] trim;
-    wire [47:0] off;
-    int failures = 0;
+    `include "monitor_top.svh"
     real errors [16];
-
-    always #(PERIOD / 2.0) source = !source;
-    always @(source) ref_edge <= #(LEAD) source;
-    always @(source) fb_edge <= #(LEAD + skew) source;
-    always @(negedge ref_edge) captured <= q;
-
-    monitor_model monitor (.ref_edge(ref_edge), .fb_edge(fb_edge), .en(1'b1), .cal(cal), .sel(sel), .trim(trim),
-                           .off(off), .q(q));
-
-    moncal calibration (.clk(ref_edge), .rst_n(rst_n), .start(start), .q(captured), .cal(cal), .busy(busy),
-                        .done(done), .fail(fail), .fail_elem(fail_elem), .sel(sel), .trim(trim), .off(off));
 
     `include "calibration.svh"
 
