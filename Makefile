@@ -29,7 +29,7 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists venv
+test: netlists venv bank-extracted
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists venv
@@ -43,21 +43,21 @@ levels: venv
 	$(PYTHON) tools/levels.py spice
 
 # reference and feedback edges of the typical transistor loop run, for the monitor's replay bench
-loop-edges: netlists venv
+loop-edges: netlists venv bank-extracted
 	$(PYTHON) benches/model.py --loop --corner tt --dir build/loop-edges --edges tests/cases/loop_edges_tt.csv
 
 # the loop and monitor models' parameters at typical, fitted to block measurements, for the logic bench
-model-params: netlists venv
+model-params: netlists venv bank-extracted
 	$(PYTHON) benches/model.py --fit-only --corner tt --dir build/model-params --title "benches/model.py (make model-params)" \
 	  --params model/params_tt.txt --monitor-params model/monitor_params_tt.txt
 
 # each block's shortest bench at the crossings, outside CI; results in build/crossings
-crossings: netlists venv
-	$(PYTHON) tools/crossings.py -j 4
+crossings: netlists venv bank-extracted
+	$(PYTHON) tools/crossings.py -j 2
 
 # moncal co-simulated with the transistor monitor at typical, outside CI; it takes many hours
 # on one core, and its codes compare with the table route's through tools/compare_codes.py
-monitor-cosim: netlists venv
+monitor-cosim: netlists venv bank-extracted
 	$(PYTHON) benches/cosim/monitor_cosim.py --corner tt --dir build/monitor-cosim
 
 # the logic bench by hand: its cases around the models, and the reset test
@@ -100,5 +100,5 @@ build/extracted/bank.merged.spice: build/layout/bank.gds build/netlist/bank.spic
 # the monitor calibrated at typical as its bench does, then every pair of EDGES through the whole
 # transistor monitor, outside CI
 EDGES ?= tests/cases/loop_edges_tt.csv
-monitor-replay: netlists venv
+monitor-replay: netlists venv bank-extracted
 	$(PYTHON) benches/monitor.py --corner tt --dir build/monitor-replay --replay $(EDGES)

@@ -3,6 +3,7 @@
 around the logic, and with --loop the transistor loop against the model on a phase step."""
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -46,6 +47,14 @@ START = 1.25e-9
 FIRST_START = 2.5e-9
 HELD_SHARE = 0.5
 
+# The start of the tank lifts the tail device's gate, behind its RC filter, by about 1.7 mV,
+# which creeps back over 100 ns, and the frequency read 1.25 ns after the kick stood 0.9 MHz
+# under the settled one at tt. Each run therefore starts the gate under its operating point,
+# by the offset that left the run before within its window, so that the window sees the
+# settled tail.
+TAIL_GATE = "xvco.tailg"
+TAIL_LIMIT = 0.02
+
 # pump, window and bias decks
 PUMP_POINTS = 16
 WINDOW_SPAN = 0.06
@@ -66,6 +75,7 @@ PFD_SLIP = 100e-12
 PFD_CYCLES = 6
 PFD_STOP = PFD_FIRST_REF + (PFD_CYCLES + 0.2) / FREF
 PFD_STEP = 10e-12
+PFD_BAND = 16
 
 # the filter's admittance sweep
 FILTER_START = 1e5
@@ -346,42 +356,56 @@ def pfd_deck(ctx, vpre):
     vdd = ctx.vdd
     period = 1 / FREF
     clock = 0.5 * (period - PFD_SLIP)
+    release = f"pwl(0 {vdd:.6g} {PFD_RELEASE:.6g} {vdd:.6g} {PFD_RELEASE + 50e-12:.6g} 0)"
+    blocks = pll.instances(ROOT, ["xbias", "xvr", "xebr", "xebf", "xpfd", "xcp", "xrep", "xdump", "xlf", "xwin",
+                                  "xcoil", "xbank"])
+    blocks, count = re.subn(r"^(xcp up upb dn dnb) vctrl ", r"\1 pump_out ", blocks, flags=re.M)
+    if count != 1:
+        raise sim.SimError("the pump's instance in spice/pll.spice does not start with its switch and vctrl pins")
     return f"""* phase detector, pump and edge buffers, {ctx.corner} at {ctx.temp:g} C, vdd {vdd:g} V
 {ctx.preamble()}{supplies(vdd)}
-{pll.instances(ROOT, ["xbias", "xvr", "xebr", "xebf", "xpfd", "xcp", "xrep", "xdump", "xlf"])}
-{unused_bias("icp", "ibias_rep", "ibias_dump")}
+{blocks}
+{unused_bias("icp", "ibias_rep", "ibias_dump", "ibias_win")}
 {PFD_LOADS}
-vhold vctrl 0 {vpre:.6g}
+* vctrl on the filter, the window comparators and the bank, whose tank rests without its
+* oscillator; the pump's current through vpump
+vpump pump_out vctrl 0
+xla above vss cap_cmim w=1.83u l=1.83u m=1
+xlb below vss cap_cmim w=1.83u l=1.83u m=1
+{pll.band_sources(vdd, PFD_BAND)}
 * reference from a 50 ohm source, feedback from the divider's last stage
 vref ref_src 0 pulse(0 {vdd:.6g} {PFD_FIRST_REF:.6g} 150p 150p {0.5 * period - 150e-12:.6g} {period:.6g})
 rref ref_src ref_in 50
 vclk clk_src 0 pulse(0 {vdd:.6g} {PFD_CLOCK:.6g} 40p 40p {0.5 * clock - 40e-12:.6g} {clock:.6g})
 rclk clk_src clk16 100
 xt4 clk16 fb fbb vdd vss tspc2
-vrst rst_src 0 pwl(0 {vdd:.6g} {PFD_RELEASE:.6g} {vdd:.6g} {PFD_RELEASE + 50e-12:.6g} 0)
+vrst rst_src 0 {release}
 rrst rst_src pfd_rst 1k
-vpen pre_en 0 0
-vpenb pre_enb 0 {vdd:.6g}
+* the preset holds vctrl at vpre until the PFD leaves reset
+vpen pen_src 0 {release}
+vpenb penb_src 0 pwl(0 0 {PFD_RELEASE:.6g} 0 {PFD_RELEASE + 50e-12:.6g} {vdd:.6g})
+rpen pen_src pre_en 1k
+rpenb penb_src pre_enb 1k
 .options method=trap
 {control_head()}
 tran {PFD_STEP:.6g} {PFD_STOP:.6g} 0 {PFD_STEP:.6g}
-wrdata pfd.txt v(ref_in) v(ref_pfd) v(fb) v(fb_pfd) v(up) v(dn) i(vhold)
+wrdata pfd.txt v(ref_in) v(ref_pfd) v(fb) v(fb_pfd) v(up) v(dn) v(vctrl) i(vpump)
 .endc
 .end
 """
 
 
-def pfd_figures(ctx, vpre):
-    """Delays of the edge buffers and the PFD, and the pump's charge per cycle against the
-    phase offset at the PFD inputs, with vctrl held at vpre."""
+def pfd_figures(ctx, vpre, pump, own):
+    """Delays of the edge buffers and the PFD, the pump's charge per cycle against the phase
+    offset at the PFD inputs, and the pump's switched loads, with vctrl free on the filter."""
     sim.run(pfd_deck(ctx, vpre), ctx.folder, "pfd")
-    names = ["v(ref_in)", "v(ref_pfd)", "v(fb)", "v(fb_pfd)", "v(up)", "v(dn)", "i(vhold)"]
+    names = ["v(ref_in)", "v(ref_pfd)", "v(fb)", "v(fb_pfd)", "v(up)", "v(dn)", "v(vctrl)", "i(vpump)"]
     wave = sim.read_wrdata(ctx.folder / "pfd.txt", names)
     t = wave["time"]
     half = ctx.vdd / 2
     window = 1e-9
     edges = {name: {edge: measure.crossings(t, wave[name], half, edge) for edge in ("rise", "fall")}
-             for name in names[:-1]}
+             for name in names[:6]}
     for name in ("v(ref_in)", "v(fb)"):
         for edge, times in edges[name].items():
             edges[name][edge] = times[times < PFD_STOP - window]
@@ -402,8 +426,25 @@ def pfd_figures(ctx, vpre):
     _, offsets = measure.pair_edges(cycles, fb_rise, 0.5 / FREF)
     if offsets.size != cycles.size:
         raise FitError("a reference edge has no feedback edge beside it")
-    charges = model_fit.cycle_charges(t, wave["i(vhold)"], cycles - 0.2 / FREF, cycles + 0.8 / FREF)
+    starts, stops = cycles - 0.2 / FREF, cycles + 0.8 / FREF
+    current = wave["i(vpump)"]
+    charges = model_fit.cycle_charges(t, current, starts, stops)
     zero, gain = model_fit.charge_zero(offsets, charges)
+
+    # the static tables at the corner's temperature, switched by the PFD's outputs
+    vctrl = wave["v(vctrl)"]
+    up_on = wave["v(up)"] > half
+    dn_on = wave["v(dn)"] > half
+    static = (up_on * np.interp(vctrl, pump["levels"], pump["up"][own])
+              - dn_on * np.interp(vctrl, pump["levels"], pump["dn"][own])
+              + np.interp(vctrl, pump["levels"], pump["idle"][own]))
+
+    # The loads are fitted over the offsets that the loop's step covers. The deck's larger
+    # offsets move vctrl by up to 200 mV a pulse and gave a dn load up to 20% larger.
+    step = np.abs(offsets) <= PHASE_ERROR
+    switched_up, switched_dn = model_fit.switched_loads(
+        t, current, static, vctrl, [(edges["v(up)"]["rise"], edges["v(up)"]["fall"]),
+                                    (edges["v(dn)"]["rise"], edges["v(dn)"]["fall"])], starts[step], stops[step])
     return dict(
         ref_rise=model_fit.edge_delay(edges["v(ref_in)"]["rise"], edges["v(ref_pfd)"]["rise"], window),
         ref_fall=model_fit.edge_delay(edges["v(ref_in)"]["fall"], edges["v(ref_pfd)"]["fall"], window),
@@ -413,7 +454,7 @@ def pfd_figures(ctx, vpre):
         dn=model_fit.edge_delay(fb_rise[fb_rise < PFD_STOP - window], dn_rise, window),
         up_reset=model_fit.edge_delay(later, edges["v(up)"]["fall"], window),
         dn_reset=model_fit.edge_delay(later, edges["v(dn)"]["fall"], window),
-        zero=zero, gain=gain, offsets=offsets)
+        zero=zero, gain=gain, offsets=offsets, switched_up=switched_up, switched_dn=switched_dn)
 
 
 # oscillator: the five bands at the three temperatures, and the sweep at the corner's
@@ -481,13 +522,13 @@ def oscillator_circuit(ctx, vpre):
     return lines
 
 
-def oscillator_op(ctx, vpre, temp):
+def oscillator_op(ctx, vpre, temp, name="oscillator_op"):
     """Node voltages at code 0 and vpre. From them every run's operating point converges in a
     few iterations, where it took gmin stepping and about 2,000 iterations from scratch."""
     lines = [f"* oscillator operating point, {ctx.corner} at {temp:g} C, vdd {ctx.vdd:g} V",
              *oscillator_circuit(ctx, vpre), control_head(), f"option temp = {temp:g}", "op", "print all",
              ".endc", ".end", ""]
-    log = sim.run("\n".join(lines), ctx.folder, "oscillator_op")
+    log = sim.run("\n".join(lines), ctx.folder, name)
     check_temperatures(log, {temp: 1})
     nodes = {}
     for line in log.splitlines():
@@ -504,15 +545,20 @@ def oscillator_op(ctx, vpre, temp):
 
 def oscillator_deck(ctx, vpre, runs, nodes):
     vdd = ctx.vdd
-    names = [name for name in nodes if name not in ("outp", "outn")]
+    if TAIL_GATE not in nodes:
+        raise sim.SimError(f"the oscillator's operating point has no node {TAIL_GATE}")
+    gate = nodes[TAIL_GATE]
+    names = [name for name in nodes if name not in ("outp", "outn", TAIL_GATE)]
     lines = [f"* oscillator bands and code sweep, {ctx.corner}, vdd {vdd:g} V", *oscillator_circuit(ctx, vpre)]
     for first in range(0, len(names), 8):
         lines.append((".nodeset " if first == 0 else "+ ") +
                      " ".join(f"v({name})={nodes[name]:.6g}" for name in names[first:first + 8]))
-    lines += [f".ic v(outp)={{{vdd:.6g}+kick}} v(outn)={{{vdd:.6g}-kick}}",
+    lines += [".param tail=0",
+              f".ic v(outp)={{{vdd:.6g}+kick}} v(outn)={{{vdd:.6g}-kick}} v({TAIL_GATE})={{{gate:.6g}+tail}}",
               ".options method=trap",
               control_head(),
               f"let kick = {KICK:.6g}",
+              "let tail = 0",
               "let low = 1"]
     floor, ceiling = (KICK * limit for limit in KICK_LIMITS)
     saved = "v(outp) v(outn) v(fb) v(vctrl) i(vmeas)"
@@ -525,19 +571,24 @@ def oscillator_deck(ctx, vpre, runs, nodes):
         windows = dict(run_windows(start, band is not None)[0])
         here = 0 if band is not None else middle
         after = 0 if n + 1 < len(runs) and runs[n + 1][2] is not None else middle
-        lines += ["alterparam kick = $&kick", f"alterparam start = {start:.6g}", "reset",
-                  f"option temp = {TEMPS[j]:g}"]
+        lines += ["alterparam kick = $&kick", "alterparam tail = $&tail", f"alterparam start = {start:.6g}",
+                  "reset", f"option temp = {TEMPS[j]:g}"]
         lines += [f"alter vb{bit} dc = {vdd * (((code or 0) >> bit) & 1):.6g}" for bit in range(5)]
         lines += [f"alter elevels gain = {0 if band is None else 1}",
                   f"alter vdc dc = {vpre if band is None else 0:.6g}",
-                  f"echo \"kick {j} {-1 if code is None else code} $&kick\"",
+                  f"echo \"kick {j} {-1 if code is None else code} $&kick $&tail\"",
                   f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}"]
         if code is not None:
             lines.append(f"wrdata osc_t{j}_c{code:02d}.txt {saved}")
         lines += ["let swing = v(outp) - v(outn)",
                   f"meas tran kicked pp swing from=0 to={KICK_SWING:.6g}",
                   f"meas tran reached pp swing from={windows[here][0]:.6g} to={windows[here][1]:.6g}",
-                  "let kick = kick * (reached / kicked) * (reached / kicked)"]
+                  "let kick = kick * (reached / kicked) * (reached / kicked)",
+                  f"meas tran tail_gate avg v({TAIL_GATE}) from={windows[here][0]:.6g} to={windows[here][1]:.6g}",
+                  f"echo \"gate {j} {-1 if code is None else code} $&tail_gate\"",
+                  f"let tail = tail - (tail_gate - {gate:.6g})",
+                  f"let tail = tail * (abs(tail) le {TAIL_LIMIT:.6g}) + {TAIL_LIMIT:.6g} * (tail gt {TAIL_LIMIT:.6g})"
+                  f" - {TAIL_LIMIT:.6g} * (tail lt -{TAIL_LIMIT:.6g})"]
         if code is not None and band is not None:
             lines += [f"meas tran held pp swing from={windows[middle][0]:.6g} to={windows[middle][1]:.6g}",
                       "let low = reached / held"]
@@ -554,13 +605,25 @@ def oscillator_figures(ctx, vpre, order, log=None):
     """Band curves and the sweep. With order holding the corner's temperature alone, its
     curves stand for all three."""
     own = order[0]
-    nodes = oscillator_op(ctx, vpre, TEMPS[own])
     runs = oscillator_runs(order)
-    text = sim.run(oscillator_deck(ctx, vpre, runs, nodes), ctx.folder, "oscillator")
-    check_temperatures(text, {TEMPS[j]: sum(1 for run in runs if run[0] == j) for j in order})
-    kicks = [row[2] for row in log_rows(text, "kick", len(runs))]
+    kicks, gates = [], []
+
+    # Each temperature runs in a session of its own from the nodesets of its own operating
+    # point. At ss the -40 C operating point failed gmin and source stepping from the
+    # nodesets of 125 C.
+    for j in order:
+        nodes = oscillator_op(ctx, vpre, TEMPS[j], f"oscillator_op_t{j}")
+        here = [run for run in runs if run[0] == j]
+        text = sim.run(oscillator_deck(ctx, vpre, here, nodes), ctx.folder, f"oscillator_t{j}")
+        check_temperatures(text, {TEMPS[j]: len(here)})
+        rows = log_rows(text, "kick", len(here))
+        kicks += [row[2] for row in rows]
+        if j == own:
+            starts = {int(row[1]): (row[2], row[3]) for row in rows if row[1] >= 0}
+        gates += [abs(row[2] - nodes[TAIL_GATE]) for row in log_rows(text, "gate", len(here)) if row[1] >= 0]
     if log is not None:
-        log.write(f"oscillator kicks {min(kicks):.4g} to {max(kicks):.4g} V\n")
+        log.write(f"oscillator kicks {min(kicks):.4g} to {max(kicks):.4g} V, tail gate within "
+                  f"{1e3 * max(gates):.3g} mV of its operating point\n")
     names = ["v(outp)", "v(outn)", "v(fb)", "v(vctrl)", "i(vmeas)"]
     curves = np.zeros((3, len(BANDS), len(LEVELS)))
     volts = np.zeros(len(LEVELS))
@@ -596,7 +659,8 @@ def oscillator_figures(ctx, vpre, order, log=None):
     for j in range(3):
         if j not in order:
             curves[j] = curves[own]
-    return dict(curves=curves, volts=volts, sweep=sweep, ratio=ratio, delay=delay, capacitance=capacitance)
+    return dict(curves=curves, volts=volts, sweep=sweep, ratio=ratio, delay=delay, capacitance=capacitance,
+                kicks=starts)
 
 
 # the fit
@@ -610,7 +674,7 @@ def measure_blocks(ctx, log, one_temperature=False):
              ("bias", lambda: bias_figures(ctx)),
              ("pump", lambda: pump_figures(ctx, measured)),
              ("filter", lambda: filter_figures(ctx)),
-             ("pfd", lambda: pfd_figures(ctx, blocks["window"]["taps"][own][0])))
+             ("pfd", lambda: pfd_figures(ctx, blocks["window"]["taps"][own][0], blocks["pump"], own)))
     for name, step in steps:
         started = time.time()
         blocks[name] = step()
@@ -656,6 +720,9 @@ def parameters(ctx, blocks):
             values[f"pump_up_t{j}_{i}"] = pump["up"][j][i]
             values[f"pump_dn_t{j}_{i}"] = pump["dn"][j][i]
             values[f"pump_idle_t{j}_{i}"] = pump["idle"][j][i]
+
+    values["pump_switched_up_f"] = pfd["switched_up"]
+    values["pump_switched_dn_f"] = pfd["switched_dn"]
 
     filt = blocks["filter"]
     values["filter_r_ohm"] = filt["r"]
@@ -785,15 +852,19 @@ STOP = 0.54e-6
 PHASE_ERROR = 200e-12
 HOLD_LIMIT = 50e-12
 PRERUN_DELAY = 1e-9
+RELEASE_MEAN = 2e-9
 SEARCH_CYCLES = 10
 SEARCH_OFFSET = 0.03
 # Steps of 20 ps, as in the pump bench, read the held vctrl within about 5 uV of 10 ps steps
 # in half the time.
 SEARCH_STEP = 20e-12
 SAVED = ("ref_pfd", "fb_pfd", "clk_out", "vctrl", "xpll.outp", "xpll.outn")
+LOOP_TAIL_GATE = "xpll." + TAIL_GATE
 
 
-def loop_circuit(ctx, ref_delay, release, band):
+def loop_circuit(ctx, ref_delay, release, band, start=None):
+    """The whole loop; start holds the tank's kick and the tail gate's voltage at the start of
+    a transient, and an operating point takes none."""
     vdd = ctx.vdd
     half = 0.5 / FREF
     if release is None:
@@ -815,8 +886,15 @@ rpenb penb_src pre_enb 1k
 ren bias_en vdd 1k
 {pll.INSTANCE}
 {pll.LOADS}
-{pll.kick(vdd)}
+{"" if start is None else loop_kick(vdd, *start)}
 """
+
+
+def loop_kick(vdd, kick, gate):
+    """The tank kicked and the tail gate set as the oscillator session found them for the
+    band at vpre, so that the loop starts from the swing and tail it settles to."""
+    return (f".ic v({pll.KICKED[0]})={vdd + kick:.6g} v({pll.KICKED[1]})={vdd - kick:.6g} "
+            f"v({LOOP_TAIL_GATE})={gate:.6g}")
 
 
 def loop_guesses(ctx, band):
@@ -832,10 +910,15 @@ print all > loop_op.txt
 .end
 """
     sim.run(deck, ctx.folder, "loop_op")
-    return sim.nodesets(ctx.folder / "loop_op.txt", leave=pll.KICKED)
+    path = ctx.folder / "loop_op.txt"
+    gate = [line.split("=")[1] for line in path.read_text().splitlines()
+            if line.split("=")[0].strip() == LOOP_TAIL_GATE]
+    if len(gate) != 1:
+        raise sim.SimError(f"{path}: no single voltage of {LOOP_TAIL_GATE}")
+    return sim.nodesets(path, leave=pll.KICKED + (LOOP_TAIL_GATE,)), float(gate[0])
 
 
-def loop_deck(ctx, ref_delay, release, stop, band, name, guesses):
+def loop_deck(ctx, ref_delay, release, stop, band, name, guesses, start):
     saved = " ".join(f"v({node})" for node in SAVED)
     analysis = f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}"
     if release is None:
@@ -845,7 +928,7 @@ def loop_deck(ctx, ref_delay, release, stop, band, name, guesses):
                                "delete all", f"stop when v(fb_pfd) < {0.3 * ctx.vdd:.6g}", "resume",
                                "delete all", f"stop when v(fb_pfd) > {0.7 * ctx.vdd:.6g}", "resume"])
     return f"""* loop {name}, {ctx.corner} at {ctx.temp:g} C, vdd {ctx.vdd:g} V, band {band}
-{loop_circuit(ctx, ref_delay, release, band)}{guesses}
+{loop_circuit(ctx, ref_delay, release, band, start)}{guesses}
 {pll.OPTIONS}
 .save {saved} i(vvdd)
 {control_head()}
@@ -887,9 +970,10 @@ def rising(wave, node, vdd):
     return measure.crossings(wave["time"], wave[f"v({node})"], vdd / 2, "rise")
 
 
-def transistor_loop(ctx, band, log):
+def transistor_loop(ctx, band, log, kick):
     """Search hold, then the loop released from the preset with the reference PHASE_ERROR
-    ahead of the feedback edge. Returns the figures and the run's waveform."""
+    ahead of the feedback edge, the tank started by kick (its .ic and the tail gate's offset).
+    Returns the figures and the run's waveform."""
     figures = {}
     started = time.time()
     sim.run(search_deck(ctx, (SEARCH_CYCLES + 2) / FREF), ctx.folder, "search")
@@ -900,9 +984,11 @@ def transistor_loop(ctx, band, log):
 
     # free-running up to just past the release, PFD held in reset: where does fb land?
     started = time.time()
-    guesses = loop_guesses(ctx, band)
+    guesses, gate = loop_guesses(ctx, band)
+    start = (kick[0], gate + kick[1])
     names = [f"v({node})" for node in SAVED] + ["i(vvdd)"]
-    sim.run(loop_deck(ctx, PRERUN_DELAY, None, RELEASE + 14e-9, band, "prerun", guesses), ctx.folder, "prerun")
+    sim.run(loop_deck(ctx, PRERUN_DELAY, None, RELEASE + 14e-9, band, "prerun", guesses, start), ctx.folder,
+            "prerun")
     wave = sim.read_wrdata(ctx.folder / "prerun.txt", names)
     fb = rising(wave, "fb_pfd", ctx.vdd)
     after = fb[fb > RELEASE + 2e-9]
@@ -916,7 +1002,7 @@ def transistor_loop(ctx, band, log):
     log.write(f"prerun: {time.time() - started:.1f} s\n")
 
     started = time.time()
-    sim.run(loop_deck(ctx, ref_delay, RELEASE, STOP, band, "loop", guesses), ctx.folder, "loop")
+    sim.run(loop_deck(ctx, ref_delay, RELEASE, STOP, band, "loop", guesses, start), ctx.folder, "loop")
     wave = sim.read_wrdata(ctx.folder / "loop.txt", names)
     log.write(f"loop: {time.time() - started:.1f} s\n")
     t = wave["time"]
@@ -940,8 +1026,10 @@ def transistor_loop(ctx, band, log):
     figures["power_mw"] = 1e3 * measure.average_power(t[locked], -wave["i(vvdd)"][locked], ctx.vdd)
     figures["vctrl_locked_v"] = float(np.mean(wave["v(vctrl)"][locked]))
     # vctrl held by the preset just before the release: the gate's charge injection at the
-    # release is left out, because C1 holds nearly all the charge
-    figures["vctrl_release_v"] = float(np.interp(RELEASE - 1e-9, t, wave["v(vctrl)"]))
+    # release is left out, because C1 holds nearly all the charge. It is averaged over whole
+    # tank periods, because the tank's ripple on vctrl is tens of mV (a single sample at ff
+    # read 33 mV under the mean).
+    figures["vctrl_release_v"] = model_fit.period_mean(t, wave["v(vctrl)"], tank, RELEASE - RELEASE_MEAN, RELEASE)
     figures["band_code"] = band
     return figures, paired, error
 
@@ -1080,7 +1168,7 @@ def main():
                 figures.update(ramp_run(ctx, command, params, monitor))
                 log.write(f"model ramp: {time.time() - step_started:.1f} s\n")
             else:
-                loop, paired, error = transistor_loop(ctx, chosen, log)
+                loop, paired, error = transistor_loop(ctx, chosen, log, blocks["oscillator"]["kicks"][chosen])
                 figures.update(loop)
                 figures.update(loop_margin(ctx, values, chosen, loop["vctrl_locked_v"]))
                 model_error = model_step(ctx, values, params, monitor, chosen, loop["vctrl_release_v"],

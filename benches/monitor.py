@@ -44,6 +44,7 @@ BRACKET_LIMIT = 2.5
 # falling-edge capture lies
 EVALUATION = 4.5e-9
 ENERGY_PERIOD = 10e-9
+RESET_TAIL = 1.5e-9
 
 
 class BenchError(RuntimeError):
@@ -202,10 +203,21 @@ class Monitor:
         self.transients = 0
         self.simulated = 0.0
 
+        # Every source and option as last set, so that a transient asked for again with nothing
+        # changed is taken from the earlier run. A search pass whose knobs cannot move repeats
+        # the codes of the pass before it exactly.
+        self.sources = {}
+        self.options = {}
+        self.done = {}
+        self.reused = 0
+        self.iterations = 0
+
     def deck(self, title):
         vdd = self.vdd
+        # Each transient's operating point fails its plain Newton iterations (100 of them, a
+        # twentieth of the run) and then converges by gmin stepping, so noopiter goes there first.
         lines = [f"* {title}", self.ctx.preamble().strip(), f".include {self.monitor_file}",
-                 ".options method=trap klu", montables.supplies(vdd).strip(),
+                 ".options method=trap klu noopiter", montables.supplies(vdd).strip(),
                  "vref ref_s 0 pwl(0 0 1 0)", f"rref ref_s ref_a {SOURCE_OHMS}",
                  "vclk clk_s 0 pwl(0 0 1 0)", f"rclk clk_s clk {CLOCK_OHMS}",
                  "xebr ref_a ref_m vdrv 0 edgebuf", "xebf fb_a fb_m vdrv 0 edgebuf", "xdiv clk fb_a fb_b vdrv 0 tspc2",
@@ -227,13 +239,15 @@ class Monitor:
         lines.append("xmon " + " ".join(nets) + " monitor")
         lines += [f"cq{i} q{i} 0 {Q_LOAD}" for i in range(1, 17)]
 
-        # a source that counts the comparators holding a decision, gated by vgate
-        terms = []
+        # A source that counts the comparators holding a decision, gated by vgate. Each comparator
+        # gets a source of its own: one expression over all 64 nets cost about a tenth of every
+        # transient's load time in its derivatives.
         for name in CMPS:
             s, sb, q, qb = (f"v(xmon.x{name}.s)", f"v(xmon.x{name}.sb)", f"v(q{name[1:]})", f"v(xmon.qb{name[1:]})")
-            terms.append(f"(({s} < {sb} - {0.5 * vdd:g} && {q} > {0.9 * vdd:g} && {qb} < {0.1 * vdd:g}) || "
+            lines.append(f"bdone_{name} done_{name} 0 v=v(gate) * ("
+                         f"({s} < {sb} - {0.5 * vdd:g} && {q} > {0.9 * vdd:g} && {qb} < {0.1 * vdd:g}) || "
                          f"({sb} < {s} - {0.5 * vdd:g} && {q} < {0.1 * vdd:g} && {qb} > {0.9 * vdd:g}) ? 1 : 0)")
-        lines.append("bdone done 0 v=v(gate) * (" + " + ".join(terms) + ")")
+        lines.append("bdone done 0 v=" + " + ".join(f"v(done_{name})" for name in CMPS))
 
         # the monitor at rest, so that the operating point needs no gmin stepping at cold
         rest = []
@@ -250,7 +264,14 @@ class Monitor:
 
     # sources
     def set_source(self, name, points):
-        self.session.command(f"alter @{name}[pwl] = [ {pwl_text(points)} ]")
+        text = pwl_text(points)
+        if self.sources.get(name) != text:
+            self.session.command(f"alter @{name}[pwl] = [ {text} ]")
+            self.sources[name] = text
+
+    def option(self, name, value):
+        self.session.command(f"option {name}={value}")
+        self.options[name] = value
 
     def set_codes(self, cell_codes, comparator_codes, switches=None):
         """cell_codes: name -> list of (sel, trim), one a pulse; switches: name -> times between
@@ -280,6 +301,13 @@ class Monitor:
 
     def run(self, name, stop, extra=(), stop_when=None, max_step=MAX_STEP):
         probes = self.probes() + list(extra) + (["done"] if stop_when else [])
+        key = (f"{stop:.6e}", max_step, tuple(probes), tuple(stop_when or ()), tuple(sorted(self.sources.items())),
+               tuple(sorted(self.options.items())))
+        if key in self.done:
+            earlier, out = self.done[key]
+            self.reused += 1
+            self.log.write(f"{name}: every source as in {earlier}, its result reused\n")
+            return out
         started = time.process_time()
         # the library cuts long command lines, so the list goes in pieces
         self.session.command("delete all")
@@ -291,9 +319,13 @@ class Monitor:
             vector = re.sub(r"^i\((\w+)\)$", r"\1#branch", probe)
             out[probe[5:] if probe.startswith("xmon.") else probe] = self.session.vector(vector)
         np.savez_compressed(self.ctx.folder / f"{name}.npz", **out)
+        self.done[key] = (name, out)
         self.transients += 1
         self.simulated += out["time"][-1]
-        self.log.write(f"{name}: {out['time'][-1] * 1e9:.2f} ns in {time.process_time() - started:.1f} s\n")
+        iterations = self.session.iterations()
+        self.log.write(f"{name}: {out['time'][-1] * 1e9:.2f} ns in {time.process_time() - started:.1f} s, "
+                       f"{out['time'].size} points, {iterations - self.iterations} iterations\n")
+        self.iterations = iterations
         self.log.flush()
         return out
 
@@ -335,7 +367,7 @@ class Bench:
 
     def temperature(self, temp):
         self.stage.at_temperature(temp)
-        self.monitor.session.command(f"option temp={temp:g}")
+        self.monitor.option("temp", f"{temp:g}")
         self.ref_delay, self.fb_delay, self.cell = self.stage.delays()
         self.log.write(f"die temperature {temp:g} C from here on\n")
 
@@ -363,10 +395,11 @@ class Bench:
             times.append(found[0])
         return np.array(times)
 
-    def cal_runs(self, name, cell_codes, comparator_codes, count, stop_after, until=None):
+    def cal_runs(self, name, cell_codes, comparator_codes, count, stop_after, until=None, early=()):
         """One rising edge from the reference source with cal high in each run, each cell in its
         setting of that run. The input stage takes about 3.6 ns at tt to reset after a falling
-        edge, so every edge gets a transient of its own from the operating point."""
+        edge, so every edge gets a transient of its own from the operating point. The runs
+        numbered in early (from 0) end once the line ends have risen."""
         vdd = self.vdd
         start = 50e-12
         arrivals = self.predicted_arrivals(start)
@@ -378,8 +411,31 @@ class Bench:
             self.monitor.set_codes({cell: [settings[n]] for cell, settings in cell_codes.items()},
                                    comparator_codes)
             last = arrivals[until] if until else max(arrivals.values())
-            runs.append(self.monitor.run(f"{name}_{n + 1}", last + stop_after))
+            if n not in early:
+                runs.append(self.monitor.run(f"{name}_{n + 1}", last + stop_after))
+                continue
+
+            # The run stops at the first point where the latest line ends are high, which leaves
+            # the points before it as in the whole run. Where some other net has not risen by
+            # then, the run is repeated to its end.
+            conditions = [f"v(xmon.{net}) > {0.6 * vdd:g}" for net in self.latest_ends(arrivals)]
+            data = self.monitor.run(f"{name}_{n + 1}", last + stop_after, stop_when=conditions)
+            if not self.all_risen(data):
+                self.log.write(f"{name}_{n + 1}: a net had not risen where the line ends had, run again in full\n")
+                data = self.monitor.run(f"{name}_{n + 1}", last + stop_after)
+            runs.append(data)
         return runs
+
+    def latest_ends(self, arrivals, count=2):
+        """Both outputs of the count line-end cells whose reference outputs arrive last."""
+        inputs = {cell[key] for cell in self.cells.values() for key in ("ref_in", "sig_in")}
+        ends = sorted((cell for cell in self.cells.values() if cell["ref_out"] not in inputs),
+                      key=lambda cell: arrivals[cell["ref_out"]])
+        return [cell[key] for cell in ends[-count:] for key in ("ref_out", "sig_out")]
+
+    def all_risen(self, data):
+        nets = {cell[key] for cell in self.cells.values() for key in ("ref_in", "sig_in", "ref_out", "sig_out")}
+        return all(crossings(data, net, self.vdd).size for net in nets)
 
     def step_here(self):
         """A quarter of c1's difference at the present temperature, from two edges that stop once
@@ -421,7 +477,9 @@ class Bench:
     def tables(self):
         count = len(TABLE_SETTINGS)
         codes = {name: list(TABLE_SETTINGS) for name in CELLS}
-        runs = self.cal_runs("tables", codes, {name: 4 for name in CMPS}, count, 0.1e-9)
+        # the first pulse seeds the threshold search, the second gives early leans and the fourth
+        # the decision time, so only the others may end with the edge
+        runs = self.cal_runs("tables", codes, {name: 4 for name in CMPS}, count, 0.1e-9, early=(2, 4, 5))
         delays, rises = self.delays_by_pulse(runs)
         tables = {}
         for name in CELLS:
@@ -697,7 +755,8 @@ class Bench:
             self.monitor.set_source("vref", pulses([ref_start], 5e-9, REF_EDGE, vdd))
             last = max(fb_edge, ref_start + self.ref_delay)
             opens = last + latency + 0.1e-9
-            self.monitor.set_source("vgate", [(0, 0), (opens, 0), (opens + 10e-12, vdd), (1, vdd)])
+            # the gate is a unit weight, so that done counts comparators at any supply
+            self.monitor.set_source("vgate", [(0, 0), (opens, 0), (opens + 10e-12, 1.0), (1, 1.0)])
             data = self.monitor.run(f"operating_{n + 1}", last + latency + EVALUATION,
                                     stop_when=[f"v(done) > {len(CMPS) - 0.5}"])
             ref, fb = self.rises([data], "ref_m")[0], self.rises([data], "fb_m")[0]
@@ -727,7 +786,10 @@ class Bench:
         ref_start = clocks[0] + self.fb_delay - self.ref_delay
         self.monitor.set_source("vclk", pulses(clocks, 2.5e-9, FB_EDGE, vdd))
         self.monitor.set_source("vref", pulses([ref_start], 5e-9, REF_EDGE, vdd))
-        data = self.monitor.run("power", ref_start + ENERGY_PERIOD, extra=["i(vmon)"], max_step="100p")
+        # the run goes on past the period, so that a reset up to the row's 5 ns after the falling
+        # reference edge is still seen
+        data = self.monitor.run("power", ref_start + ENERGY_PERIOD + RESET_TAIL, extra=["i(vmon)"],
+                                max_step="100p")
         time_axis, current = data["time"], -data["i(vmon)"]
         begin = ref_start - 0.1e-9
         keep = (time_axis >= begin) & (time_axis <= begin + ENERGY_PERIOD)
@@ -869,7 +931,7 @@ def run_bench(args, ctx, log, netlist_text=None):
                                            / bench.fine_step)
         figures["monitor_mosfets"] = mosfet_count(ctx.netlist, bench.monitor.text)
     log.write(f"{bench.monitor.transients} transients of the whole monitor, {bench.monitor.simulated * 1e9:.1f} ns "
-              "simulated\n")
+              f"simulated, {bench.monitor.reused} more taken from identical earlier ones\n")
     return figures
 
 
@@ -917,6 +979,12 @@ def mosfet_count(netlist, level_text):
     return count("monitor")
 
 
+def cpu_used(started):
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (f"cpu {time.process_time() - started:.1f} s in this process (the session included), "
+            f"{children.ru_utime + children.ru_stime:.1f} s in the batch decks and Icarus\n")
+
+
 def main():
     parser = sim.corner_arguments(argparse.ArgumentParser())
     parser.add_argument("--drift", action="store_true",
@@ -935,12 +1003,10 @@ def main():
             figures = run_bench(args, ctx, log, text)
         except (BenchError, sim.SimError, measure.MeasureError, montables.TableError, modelsim.ModelError,
                 inplace.InPlaceError, vernier.VernierError) as error:
-            log.write(f"error: {error}\n")
+            log.write(f"error: {error}\n" + cpu_used(started))
             print(f"monitor bench: {error}", file=sys.stderr)
             sys.exit(1)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log.write(f"cpu {time.process_time() - started:.1f} s in this process (the session included), "
-                  f"{children.ru_utime + children.ru_stime:.1f} s in the batch decks and Icarus\n")
+        log.write(cpu_used(started))
     for name, value in figures.items():
         if not np.isfinite(value):
             print(f"monitor bench: {name} is not finite", file=sys.stderr)

@@ -263,36 +263,28 @@ print all > tank_op.txt
     return sim.nodesets(ctx.folder / "tank_op.txt", leave=pll.KICKED)
 
 
-def tank_deck(ctx, name, codes, levels, guesses):
-    """The pll with the PFD in reset and vctrl forced through 10 ohm, one kicked start for each
+def tank_deck(ctx, name, code, levels, guesses):
+    """The pll with the PFD in reset and vctrl forced through 10 ohm, started by its kick at one
     code, holding vctrl at each of levels for TANK_SEGMENT in turn.
 
-    Every code gets its own run, reset first, because the bank's switched nodes settle for
-    tens of nanoseconds when a code changes within a run."""
-    vdd = ctx.vdd
+    Every code gets a deck of its own, because the bank's switched nodes settle for tens of
+    nanoseconds when a code changes within a run. A deck apiece also lets KLU factor the matrix,
+    which stops with "out of memory" in a transient after a reset."""
     windows = tank_windows(levels)
     points = []
     for k, (level, (begin, end)) in enumerate(zip(levels, windows)):
         start = begin - TANK_SETTLE + (TANK_RAMP if k else 0)
         points.append(f"{start:.6g} {level:.6g} {end:.6g} {level:.6g}")
     stop = windows[-1][1]
-    runs = []
-    for k, code in enumerate(codes):
-        bits = "\n".join(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0:.6g}" for bit in range(5))
-        runs.append(f"""reset
-{bits}
-tran {pll.STEP:.6g} {stop:.6g} 0 {pll.STEP:.6g}
-wrdata {ctx.folder}/{name}_{k}.txt v(xpll.outp) v(xpll.outn)
-destroy all""")
-    runs = "\n".join(runs)
-    return f"""* tank at forced control levels, codes {' '.join(map(str, codes))}
-{tank_circuit(ctx, codes[0], f"pwl({' '.join(points)})")}{guesses}
-.options method=trap
+    return f"""* tank at forced control levels, code {code}
+{tank_circuit(ctx, code, f"pwl({' '.join(points)})")}{guesses}
+{pll.OPTIONS}
 .save v(xpll.outp) v(xpll.outn)
 .control
 set wr_singlescale
 set wr_vecnames
-{runs}
+tran {pll.STEP:.6g} {stop:.6g} 0 {pll.STEP:.6g}
+wrdata {ctx.folder}/{name}.txt v(xpll.outp) v(xpll.outn)
 .endc
 .end
 """
@@ -306,9 +298,9 @@ def tank_windows(levels):
 
 def tank_frequencies(ctx, name, codes, levels, guesses):
     """Tank frequency for each code (rows) at each level (columns)."""
-    sim.run(tank_deck(ctx, name, codes, levels, guesses), ctx.folder, name)
     rows = []
-    for k in range(len(codes)):
+    for k, code in enumerate(codes):
+        sim.run(tank_deck(ctx, f"{name}_{k}", code, levels, guesses), ctx.folder, f"{name}_{k}")
         wave = sim.read_wrdata(ctx.folder / f"{name}_{k}.txt", ["v(xpll.outp)", "v(xpll.outn)"])
         edges = measure.differential(wave["time"], wave["v(xpll.outp)"], wave["v(xpll.outn)"], "rise")
         rows.append(spur.window_frequencies(edges, tank_windows(levels)))

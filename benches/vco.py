@@ -42,9 +42,12 @@ COUNT_FROM = START
 # (2.7 MHz after seven steps at ff, -40 C) and each step up under 0.1 MHz.
 BAND_SETTLE = {0: 3.0e-9, 1: 5.0e-9, 2: 9.0e-9}
 
-# wait after a control step, then a window of at least three periods of the slowest corner
+# wait after a control step, then a window of at least two periods of the slowest corner, which
+# holds one whole cycle or two. Three periods took a tenth more of each band run and read every
+# band within 0.5 MHz of this.
 SETTLE = 0.6e-9
-WINDOW_PERIODS = 3.1
+WINDOW_PERIODS = 2.1
+WINDOW_CYCLES = 1
 
 # every band holds at least this many slow periods, so that a feedback edge of one direction
 # or the other falls inside it and closes a whole period over it
@@ -71,6 +74,11 @@ AC_LOW = 2.4e9
 AC_HIGH = 4.0e9
 
 DIVIDER = "xdiv outp outn vcm fb ibias_div ibias_c2c vdd vss divider"
+DIVIDER_LEVEL = ROOT / "spice" / "divider.spice"
+
+# the gain run keeps the divider up to its second tspc2 stage, the first one's load, because
+# the later stages and the edge buffer cannot reach the tank
+FRONT_STAGES = 2
 BAND_SAVED = ("outp", "outn", "xdiv.divp", "xdiv.divn", "fb_pfd")
 GAIN_SAVED = ("outp", "outn", "vctrl", "clk_out")
 
@@ -157,22 +165,76 @@ xdicp icp icp vss vss sg13_lv_nmos w=36u l=0.8u ng=9 m=1
 """
 
 
-def feedback_lines(vdd):
-    """The divider, the feedback edge buffer and what it drives in the IP during the band search."""
+def feedback_lines():
+    """The divider on the tank and the feedback edge buffer with the load of its branches."""
     return f"""* divider on the tank, then the feedback edge buffer
 {DIVIDER}
 xebf fb fb_pfd vdd vss edgebuf
-* pfd held in reset as in the band search, with its reference input low
-vrst rst_src 0 {vdd:.6g}
-rrst rst_src pfd_rst 1k
-rref ref_pfd vss 1k
-xpfd ref_pfd fb_pfd pfd_rst up upb dn dnb vdd vss pfd
-* monitor input stage, idle, and the logic's clock branch
-xmib ref_pfd fb_pfd mcal men mref msig vdd vss moninbuf
-rmcal mcal vss 1k
-rmen men vss 1k
+* the fb inputs of the pfd, held in reset, and of the idle monitor input stage take 15 fF over
+* a whole edge at tt, as this cap_cmim does. As transistors they cost a fifth of each band run.
+xfbload fb_pfd vss cap_cmim w=3.1u l=3.1u m=1
+* logic clock branch
 cclkf fb_pfd vss 6f
 """
+
+
+def divider_front(level=DIVIDER_LEVEL, stages=FRONT_STAGES):
+    """The divider level cut after its first stages tspc2 stages, as subckt divider_front.
+
+    Returns the subckt text, the instance line that places it where DIVIDER places the whole
+    divider, and the node names under xdiv that the cut leaves out."""
+    ports, kept, dropped, inside, count = None, [], [], False, 0
+    for line in Path(level).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1].lower() == "divider":
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            (kept if count < stages else dropped).append(words)
+            count += words[-1].lower() == "tspc2"
+    if ports is None or count < stages or not dropped:
+        raise sim.SimError(f"{level}: no divider with more than {stages} tspc2 stages")
+    used = {node for words in kept for node in words[1:-1]}
+    nets = dict(zip(ports, DIVIDER.split()[1:-1]))
+    front = [port for port in ports if port in used]
+    lines = [f".subckt divider_front {' '.join(front)}"] + [" ".join(words) for words in kept] + [".ends divider_front"]
+    instance = f"xdiv {' '.join(nets[port] for port in front)} divider_front"
+    left = [f"xdiv.{words[0].lower()}." for words in dropped]
+    left += [f"xdiv.{node.lower()}" for words in dropped for node in words[1:-1] if node not in used and node not in ports]
+    return "\n".join(lines) + "\n", instance, sorted(set(left))
+
+
+def front_feedback():
+    """The gain run's divider front in place of feedback_lines(), and the names and name
+    prefixes of the operating point's nodes that it leaves out."""
+    subckt, instance, left = divider_front()
+    kept = set(instance.split()[1:-1])
+    for line in feedback_lines().splitlines():
+        words = line.split()
+        if not words or words[0].lower() in ("*", "xdiv"):
+            continue
+        if words[0][0].lower() == "x":
+            left.append(f"{words[0].lower()}.")
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+        else:
+            nodes = words[1:3]
+        left += [node.lower() for node in nodes if node not in kept]
+    return f"* divider up to its second tspc2 stage\n{subckt}{instance}\n", sorted(set(left))
+
+
+def guesses_without(path, left):
+    """.nodeset lines from an operating point, leaving out the nodes named in left, where a
+    name ending in a dot stands for every node under that instance."""
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimError(f"{path}: missing")
+    names = [line.split("=")[0].strip() for line in path.read_text().splitlines() if "=" in line]
+    prefixes = tuple(name for name in left if name.endswith("."))
+    gone = [name for name in names if name.lower() in left or name.lower().startswith(prefixes)]
+    return sim.nodesets(path, leave=gone)
 
 
 def gain_levels(vdd, vstar):
@@ -233,12 +295,14 @@ def wrdata_names(names):
     return " ".join(f"v({name})" for name in names)
 
 
-def circuit(ctx, bit_sources, control):
-    """The bench's netlist with the given band bit and control sources, without output or analysis lines."""
+def circuit(ctx, bit_sources, control, feedback=None):
+    """The bench's netlist with the given band bit and control sources, without output or analysis lines.
+
+    feedback replaces the divider and what follows it, by default feedback_lines()."""
     vdd = ctx.vdd
     kick = f"pulse(0 {KICK:.4g} 0 20p 20p {KICK_WIDTH:.4g} 1)"
     lines = [f"* vco bench, {ctx.corner} at {ctx.temp:g} C, vdd {vdd:g} V", ctx.preamble(),
-             f".include {ROOT / 'spice' / 'divider.spice'}"]
+             f".include {DIVIDER_LEVEL}"]
     lines.append(f"""
 vvdd vdd 0 {vdd:.6g}
 vvss vss 0 0
@@ -271,7 +335,7 @@ xvco corep coren itail band4 band3 band2 band1 band0 vdd vss vco
 xbank outp outn vctrl band4 band3 band2 band1 band0 vdd vss bank
 xout outp outn vcm clk_out ibias_out vdd vss outbuf
 xlout clk_out vss cap_cmim w=8.1u l=8.1u m=1
-{feedback_lines(vdd)}
+{feedback_lines() if feedback is None else feedback}
 .options method=trap
 """)
     return "\n".join(lines)
@@ -353,10 +417,11 @@ wrdata band_{bands[0]['code']:02d}.txt {wrdata_names(BAND_SAVED)}
 
 
 def gain_deck(ctx, code, vstar, guesses):
-    """The gain run on one band, started from its own kick."""
+    """The gain run on one band, started from its own kick, with the divider's front alone."""
     points, stop = gain_levels(ctx.vdd, vstar)
     bit_sources = [f"dc {value * ctx.vdd:.6g}" for value in bits(code)]
-    return circuit(ctx, bit_sources, pwl(points)) + f"""{guesses}
+    front, _ = front_feedback()
+    return circuit(ctx, bit_sources, pwl(points), front) + f"""{guesses}
 {pll.OPTIONS}
 .save {wrdata_names(GAIN_SAVED)} i(vmeas)
 .control
@@ -419,11 +484,11 @@ def measure_bands(folder, vdd, codes, currents):
         for k, band in enumerate(bands):
             windows = band["windows"]
             if k == 0:
-                live = all(tuning.oscillates(t, p, n, KICK_SPAN, window) for window in windows)
+                live = tuning.oscillates(t, p, n, KICK_SPAN, (windows[0][0], band["end"]))
             else:
                 live = tuning.sustains(t, p, n, windows[0][0], band["end"], floor)
             sides = [swing for window in windows for swing in tuning.tank_swings(t, p, n, *window)]
-            freqs = [tuning.frequency(t, p, n, *window) if live else np.nan for window in windows]
+            freqs = [tuning.frequency(t, p, n, *window, WINDOW_CYCLES) if live else np.nan for window in windows]
             toggle = 0
             if band["code"] == 0 and live:
                 f_tank = tuning.frequency(t, p, n, *windows[2])
@@ -535,7 +600,8 @@ def run(ctx, codes, div_devices):
     if dead:
         return figures, dead
     band, vstar = tuning.nearest_band(volts, table[:, 0], table[:, 1], table[:, 2], TARGET)
-    sim.run(gain_deck(ctx, codes[band], vstar, guesses), folder, "kvco")
+    _, left = front_feedback()
+    sim.run(gain_deck(ctx, codes[band], vstar, guesses_without(folder / "opvals.txt", left)), folder, "kvco")
     gains, dead = gain_figures(folder, vdd, volts, table, band, codes[band])
     figures.update(gains)
     return figures, dead

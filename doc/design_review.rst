@@ -8,7 +8,8 @@ plan and the specification, also without simulation, added five cases (R1 to R5 
 the failing case, its severity, the fix taken into the plan, and the bench figure or run that covers
 it. High means the IP would miss a binding row or not work. Rows whose covering part is not built
 yet stand in ``signoff/pending`` until it is. Every figure named here comes from the sign-off run
-named in the README, on the schematic netlists or the models as the figure's bench says.
+named in the README, on the schematic netlists (the bank on its extraction) or the models as the
+figure's bench says.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ module diavern_model (
   output real          vctrl
 );
 
-  real share, vpre, current, target, reach, frequency;
+  real share, vpre, current, switched, target, reach, frequency;
   logic [447:0] trajectory;
   logic up, dn, fb, preset;
 
@@ -35,10 +35,12 @@ module diavern_model (
 
   pfd_model pfd (.ref_clk(ref_pfd), .fb_clk(fb_pfd), .rst(pfd_rst), .up(up), .dn(dn));
 
-  pump_model pump (.up(up), .dn(dn), .vctrl(vctrl), .temp_c(temp_c), .share(share), .current(current));
+  pump_model pump (
+    .up(up), .dn(dn), .vctrl(vctrl), .temp_c(temp_c), .share(share), .current(current), .switched(switched)
+  );
 
   filter_model filter (
-    .current(current), .preset(preset), .vpre(vpre), .vctrl(vctrl), .trajectory(trajectory)
+    .current(current), .load(switched), .preset(preset), .vpre(vpre), .vctrl(vctrl), .trajectory(trajectory)
   );
 
   vco_model oscillator (

@@ -1,13 +1,15 @@
 `timescale 1ps/1fs
 
 // Loop filter: R in series with C1, and C2 (the whole control node, varactor gates
-// included), from vctrl to ground, and the preset gate of resistance r_gate from vpre.
-// The pump current is held over each interval, so both nodes follow the exact solution
-// of the network, which goes out packed in one vector for the oscillator:
+// included) plus the pump's switched load, from vctrl to ground, and the preset gate of
+// resistance r_gate from vpre. The pump current is held over each interval, so both nodes
+// follow the exact solution of the network, which goes out packed in one vector for the
+// oscillator:
 //   vctrl(t) = level + slope*s + first*exp(first_rate*s) + second*exp(second_rate*s),
 // with s = (t - origin) in seconds, until the next change.
 module filter_model (
   input  real          current,
+  input  real          load,
   input  logic         preset,
   input  real          vpre,
   output real          vctrl,
@@ -17,7 +19,7 @@ module filter_model (
 
   real r, c1, c2, r_gate;
   real busy_current, busy_pace, idle_pace;
-  real drive, hold;
+  real drive, hold, added, c2_now;
   logic closed;
   real z_level, z_slope, z_first, z_second;
   real v, vz, start;
@@ -26,9 +28,10 @@ module filter_model (
   // node voltages at origin, and the trajectory that follows from them
   task automatic plan();
     real total, rate, d0, d_end, g, a11, a12, a22, v_end, trace, det, disc, l1, l2, span, mixed, k1, k2;
+    c2_now = c2 + added;
     if (!closed) begin
-      total = c1 + c2;
-      rate = -(1.0 / (r * c2) + 1.0 / (r * c1));
+      total = c1 + c2_now;
+      rate = -(1.0 / (r * c2_now) + 1.0 / (r * c1));
       d0 = v - vz;
       d_end = drive * r * c1 / total;
       slope = drive / total;
@@ -40,11 +43,11 @@ module filter_model (
       z_level = level - d_end;
       z_slope = slope;
       z_first = 0.0;
-      z_second = -c2 / total * (d0 - d_end);
+      z_second = -c2_now / total * (d0 - d_end);
     end else begin
       g = 1.0 / r_gate;
-      a11 = -(1.0 / r + g) / c2;
-      a12 = 1.0 / (r * c2);
+      a11 = -(1.0 / r + g) / c2_now;
+      a12 = 1.0 / (r * c2_now);
       a22 = -1.0 / (r * c1);
       v_end = hold + drive / g;
       trace = a11 + a22;
@@ -80,6 +83,7 @@ module filter_model (
       vz = path_voltage(s, z_level, z_slope, z_first, first_rate, z_second, second_rate);
     end
     drive = current;
+    added = load;
     closed = preset;
     hold = vpre;
     origin = $realtime;
@@ -102,6 +106,7 @@ module filter_model (
       v = start;
     vz = v;
     drive = 0.0;
+    added = 0.0;
     hold = 0.0;
     closed = 1'b0;
     origin = 0.0;
@@ -115,10 +120,10 @@ module filter_model (
   // moved while no wait was pending is taken at once.
   always begin
     #0;
-    if (current == drive && preset == closed && vpre == hold) begin
+    if (current == drive && load == added && preset == closed && vpre == hold) begin
       fork
         #((drive > busy_current || drive < -busy_current) ? busy_pace : idle_pace);
-        @(current or preset or vpre);
+        @(current or load or preset or vpre);
       join_any
       disable fork;
     end

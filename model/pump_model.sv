@@ -1,14 +1,17 @@
 `timescale 1ps/1fs
 
 // Charge pump: current into vctrl = share * (up * i_up(vctrl) - dn * i_dn(vctrl) + i_idle(vctrl)),
-// each a table over vctrl at three temperatures, linear between points.
+// each a table over vctrl at three temperatures, linear between points. A switch that is on
+// also hangs its current source's drain on vctrl (switched), which moves with vctrl through
+// the pulse and keeps that charge when the switch opens.
 module pump_model (
   input  logic up,
   input  logic dn,
   input  real  vctrl,
   input  real  temp_c,
   input  real  share,
-  output real  current
+  output real  current,
+  output real  switched
 );
   import diavern_pkg::*;
 
@@ -23,7 +26,7 @@ module pump_model (
   real up_now [0:POINTS-1];
   real dn_now [0:POINTS-1];
   real idle_now [0:POINTS-1];
-  real ready, table_temp;
+  real ready, table_temp, up_load, dn_load;
 
   // segment of v in the table, and the share of the way along it
   int at;
@@ -64,6 +67,9 @@ module pump_model (
   initial begin
     ready = 0.0;
     current = 0.0;
+    switched = 0.0;
+    up_load = loop_param("pump_switched_up_f");
+    dn_load = loop_param("pump_switched_dn_f");
     count = int'(loop_param("pump_points"));
     if (count < 2 || count > POINTS)
       $fatal(1, "pump_points must be 2 to %0d", POINTS);
@@ -90,6 +96,7 @@ module pump_model (
       end
       locate(vctrl);
       current = share * ((up === 1'b1 ? up_at() : 0.0) - (dn === 1'b1 ? dn_at() : 0.0) + idle_at());
+      switched = (up === 1'b1 ? up_load : 0.0) + (dn === 1'b1 ? dn_load : 0.0);
     end
 
 endmodule

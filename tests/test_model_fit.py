@@ -325,3 +325,79 @@ def test_balanced_reset_zeroes_the_charge_at_the_offset():
         assert pfd_charge(209e-12, 204e-12, 191e-12, reset, zero + 10e-12, 501e-6, 503e-6) == pytest.approx(5.03e-15, rel=0.01)
     with pytest.raises(FitError):
         model_fit.balanced_reset(209e-12, 204e-12, 191e-12, -600e-12, 501e-6, 503e-6)
+
+
+def test_period_mean_takes_whole_periods_of_a_ripple():
+    t = np.arange(0, 5e-9, 1e-12)
+    period = 1 / 3.2e9
+    values = 0.6 + 0.03 * np.sin(2 * np.pi * t / period) + 0.02 * np.sin(4 * np.pi * t / period)
+    edges = np.arange(0, 5e-9, period)
+    assert model_fit.period_mean(t, values, edges, 1.1e-9, 3.9e-9) == pytest.approx(0.6, abs=2e-5)
+    # a single sample of the same ripple is off by up to 45 mV
+    assert abs(values[np.argmin(np.abs(t - 1.9e-9))] - 0.6) > 0.01
+    assert model_fit.period_mean(t, 2 * values, edges, 1.1e-9, 3.9e-9) == pytest.approx(1.2, abs=4e-5)
+
+
+def test_period_mean_fails_without_two_edges_or_on_garbled_input():
+    t = np.arange(0, 5e-9, 1e-12)
+    values = np.full(t.size, 0.6)
+    with pytest.raises(FitError):
+        model_fit.period_mean(t, values, [1.2e-9], 1e-9, 2e-9)
+    with pytest.raises(FitError):
+        model_fit.period_mean(t, values, [], 1e-9, 2e-9)
+    values[100] = np.nan
+    with pytest.raises(FitError):
+        model_fit.period_mean(t, values, [1.2e-9, 1.5e-9], 1e-9, 2e-9)
+
+
+def pump_windows(c_up, c_dn, lost=0.0):
+    """Six windows with an up and a dn pulse each and vctrl moving under them, the current
+    short of the static one by each switch's load times vctrl's slope while it is on, and by
+    lost a window (a timing skew)."""
+    step = 1e-12
+    t = np.arange(0, 60e-9 + 2 * step, step)
+    vctrl = 0.6 + 0.08 * np.sin(2 * np.pi * t / 17e-9) + 0.03 * np.sin(2 * np.pi * t / 3.1e-9)
+    slope = np.gradient(vctrl, t)
+    starts = np.arange(6) * 10e-9
+    stops = starts + 10e-9
+    up_rise = starts + 2e-9 + np.arange(6) * 0.3e-9
+    up_fall = up_rise + np.array([0.5, 0.2, 0.8, 0.3, 0.6, 0.4]) * 1e-9
+    dn_rise = starts + 4e-9
+    dn_fall = dn_rise + np.array([0.2, 0.7, 0.3, 0.9, 0.25, 0.5]) * 1e-9
+    up = np.zeros(t.size, dtype=bool)
+    dn = np.zeros(t.size, dtype=bool)
+    for a, b in zip(up_rise, up_fall):
+        up |= (t >= a) & (t < b)
+    for a, b in zip(dn_rise, dn_fall):
+        dn |= (t >= a) & (t < b)
+    static = 500e-6 * up - 480e-6 * dn + 1e-9
+    measured = static - (c_up * up + c_dn * dn) * slope
+    for a in starts:
+        measured[(t >= a + 6e-9) & (t < a + 6e-9 + 100 * step)] -= lost / (100 * step)
+    return t, measured, static, vctrl, [(up_rise, up_fall), (dn_rise, dn_fall)], starts, stops
+
+
+@pytest.mark.parametrize("c_up, c_dn", [(250e-15, 450e-15), (450e-15, 250e-15)])
+def test_switched_loads_either_way_round(c_up, c_dn):
+    found = model_fit.switched_loads(*pump_windows(c_up, c_dn, lost=3e-15))
+    assert found[0] == pytest.approx(c_up, rel=0.02)
+    assert found[1] == pytest.approx(c_dn, rel=0.02)
+
+
+def test_switched_loads_of_an_ideal_pump_are_nil():
+    found = model_fit.switched_loads(*pump_windows(0.0, 0.0))
+    assert found == pytest.approx((0.0, 0.0), abs=2e-16)
+
+
+def test_switched_loads_fail_on_cut_pulses_few_windows_or_garbled_input():
+    t, measured, static, vctrl, switches, starts, stops = pump_windows(250e-15, 450e-15)
+    (up_rise, up_fall), dn = switches
+    with pytest.raises(FitError):
+        model_fit.switched_loads(t, measured, static, vctrl, [(up_rise, up_fall[1:]), dn], starts, stops)
+    with pytest.raises(FitError):
+        model_fit.switched_loads(t, measured, static, vctrl, switches, starts[:2], stops[:2])
+    with pytest.raises(FitError):
+        model_fit.switched_loads(t, -measured, static, vctrl, switches, starts, stops)
+    measured[5] = np.nan
+    with pytest.raises(FitError):
+        model_fit.switched_loads(t, measured, static, vctrl, switches, starts, stops)

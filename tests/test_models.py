@@ -39,6 +39,7 @@ def synthetic():
             values[f"pump_up_t{j}_{i}"] = 500e-6
             values[f"pump_dn_t{j}_{i}"] = 500e-6
             values[f"pump_idle_t{j}_{i}"] = 0.0
+    values.update(pump_switched_up_f=0.0, pump_switched_dn_f=0.0)
     values.update(filter_r_ohm=R, filter_c1_f=C1, filter_c2_f=C2, filter_gate_ohm=GATE,
                   filter_busy_current_a=20e-6, filter_busy_pace_ps=100.0, filter_idle_pace_ps=20000.0)
     values.update(vco_levels=len(VOLTS), vco_bands=len(BANDS), vco_sweep_level=0.6, vco_sweep_temp=1,
@@ -79,11 +80,11 @@ def run(tmp_path, top, plusargs, values=None):
     return modelsim.run(command, dict(plusargs, loop_params=params, monitor_params=monitor), tmp_path, top)
 
 
-def network(v0, current, seconds, gate=False, vpre=0.6):
+def network(v0, current, seconds, gate=False, vpre=0.6, c2=C2):
     """The filter's two node voltages after seconds from (v0, v0), by the matrix exponential."""
     g = 1 / GATE if gate else 0.0
-    a = np.array([[-(1 / R + g) / C2, 1 / (R * C2)], [1 / (R * C1), -1 / (R * C1)]])
-    b = np.array([(current + g * vpre) / C2, 0.0])
+    a = np.array([[-(1 / R + g) / c2, 1 / (R * c2)], [1 / (R * C1), -1 / (R * C1)]])
+    b = np.array([(current + g * vpre) / c2, 0.0])
     augmented = np.zeros((3, 3))
     augmented[:2, :2] = a
     augmented[:2, 2] = b
@@ -103,6 +104,19 @@ def test_filter_model_follows_the_network(tmp_path):
         assert v == pytest.approx(network(gate_on, 0.0, (t_ps - 21200) * 1e-12, gate=True)[0], abs=1e-6)
     # the pulse's charge lands on C2 first: 100 fC on 0.55 pF, then shared with C1
     assert rows[0, 1] > rows[19, 1] > 100e-15 / (C1 + C2) * 0.99
+
+
+def test_filter_model_keeps_no_charge_of_the_switched_load(tmp_path):
+    load = 300e-15
+    rows = np.array([[float(x) for x in row]
+                     for row in modelsim.records(run(tmp_path, "filter_step", {"load_f": load}), "v")])
+    after_pulse = network((0.0, 0.0), 500e-6, 200e-12, c2=C2 + load)
+    for t_ps, v in rows[:20]:
+        assert v == pytest.approx(network(after_pulse, 0.0, (t_ps - 1200) * 1e-12)[0], abs=1e-6)
+    # the load takes its share of the pulse and leaves with it: C1 ends lower by about that share
+    plain = network((0.0, 0.0), 500e-6, 200e-12)
+    settled = network(after_pulse, 0.0, 20e-9)[1]
+    assert settled == pytest.approx(network(plain, 0.0, 20e-9)[1] * C2 / (C2 + load), rel=0.02)
 
 
 @pytest.mark.parametrize("code, temp", [(16, 27.0), (13, 80.0), (31, -40.0)])

@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -100,3 +101,21 @@ def test_nodesets_missing_short_or_garbled_fails(tmp_path):
     path.write_text("".join(f"n{k} = 0.{k}\n" for k in range(30)) + "bad = 1.2.3\n")
     with pytest.raises(sim.SimError):
         sim.nodesets(path)
+
+
+def test_dev_netlist_takes_extracted_cell(tmp_path):
+    extracted = tmp_path / "bank.spice"
+    extracted.write_text("* bank from its layout\n.subckt bank a b\nc1 a b 1f\n.ends\n")
+    config = tmp_path / "config.toml"
+    config.write_text(f'[[cell]]\nname = "bank"\nextracted = "{extracted}"\n\n[[cell]]\nname = "pfd"\n')
+    text = sim.dev_netlist(config)
+    assert "* bank from its layout" in text
+    assert len(re.findall(r"^\.subckt bank\b", text, re.M | re.I)) == 1
+    assert re.search(r"^\.subckt pfd\b", text, re.M | re.I)
+
+
+def test_dev_netlist_missing_extraction_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(f'[[cell]]\nname = "bank"\nextracted = "{tmp_path / "none.spice"}"\n')
+    with pytest.raises(sim.SimError, match="make bank-extracted"):
+        sim.dev_netlist(config)

@@ -44,6 +44,20 @@ def test_frequency_raises_without_oscillation():
         tuning.frequency(time[:10], flat, flat, 0, 4e-9)
 
 
+def test_frequency_of_one_cycle_only_when_asked():
+    time, positive, negative = tank(3.2e9)
+    period = 1 / 3.2e9
+    start = 2e-9 + 0.3 * period
+    assert tuning.frequency(time, positive, negative, start, start + 1.9 * period, cycles=1) == pytest.approx(
+        3.2e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        tuning.frequency(time, positive, negative, start, start + 1.9 * period)
+    with pytest.raises(MeasureError):
+        tuning.frequency(time, positive, negative, start, start + 0.9 * period, cycles=1)
+    with pytest.raises(MeasureError):
+        tuning.frequency(time, positive, negative, start, start + 5 * period, cycles=0)
+
+
 def test_duty_cycle_of_a_pulse_train():
     time = np.arange(0, 10e-9, 1e-12)
     period = 312.5e-12

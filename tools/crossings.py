@@ -6,6 +6,7 @@ build/crossings/results.csv; doc/crossings.md records what was run and each verd
 
 import argparse
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -14,13 +15,17 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from diavern import sim  # noqa: E402
+
 OUT = ROOT / "build" / "crossings"
 
 CROSSINGS = {
-    "ss_cold": ["--corner", "ss", "--temp", "-40", "--vdd", "1.14"],
-    "ff_hot_low": ["--corner", "ff", "--temp", "125", "--vdd", "1.14"],
-    "ss_bcs": ["--corner", "ss", "--res", "bcs", "--cap", "bcs"],
-    "ff_wcs": ["--corner", "ff", "--res", "wcs", "--cap", "wcs"],
+    "ss_cold": dict(corner="ss", temp=-40, vdd=1.14),
+    "ff_hot_low": dict(corner="ff", temp=125, vdd=1.14),
+    "ss_bcs": dict(corner="ss", res="bcs", cap="bcs"),
+    "ff_wcs": dict(corner="ff", res="wcs", cap="wcs"),
 }
 
 # bench, its command, and the crossings it runs at, longest first
@@ -39,39 +44,86 @@ def figures(text):
     return [(match.group(1), match.group(2)) for match in map(FIGURE.match, text.splitlines()) if match]
 
 
-def run(bench, command, crossing):
+def corner_values(crossing):
+    where = dict(CROSSINGS[crossing])
+    values = dict(sim.CORNERS[where.pop("corner")])
+    values.update(where)
+    return values
+
+
+def run(bench, command, crossing, cells):
     folder = OUT / crossing / bench
     folder.mkdir(parents=True, exist_ok=True)
+    values = corner_values(crossing)
+    (folder / "header.spice").write_text(sim.dev_header(values))
+    (folder / "cells.spice").write_text(cells)
+
+    # header and netlist handed over as the sign-off does it
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_CORNER=CROSSINGS[crossing]["corner"], SIGNOFF_PROCESS=values["process"],
+                       SIGNOFF_VDD=str(values["vdd"]), SIGNOFF_TEMP=str(values["temp"]),
+                       SIGNOFF_RES=values["res"], SIGNOFF_CAP=values["cap"], SIGNOFF_SEED="")
+
     started = time.time()
-    done = subprocess.run([sys.executable, *command, *CROSSINGS[crossing], "--dir", str(folder)], cwd=ROOT,
-                          capture_output=True, text=True)
-    (folder / "stdout.txt").write_text(done.stdout)
-    (folder / "stderr.txt").write_text(done.stderr)
-    return bench, crossing, done.returncode, time.time() - started, figures(done.stdout)
+    with open(folder / "stdout.txt", "w") as out, open(folder / "stderr.txt", "w") as err:
+        process = subprocess.Popen([sys.executable, *command, "--dir", str(folder)], cwd=ROOT, env=environment,
+                                   stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    found = figures((folder / "stdout.txt").read_text())
+    return bench, crossing, process.returncode, time.time() - started, cpu, found
+
+
+def kept_rows(done):
+    """Rows of an earlier results file for the runs that this one leaves out."""
+    path = OUT / "results.csv"
+    if not path.is_file():
+        return []
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["crossing", "bench", "figure", "value"]:
+        raise SystemExit(f"{path} is not a results table; remove it or run every bench")
+    return [row for row in rows[1:] if (row[1], row[0]) not in done]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("-j", type=int, default=4, help="runs at a time")
-    parser.add_argument("--only", help="benches, with commas between them")
+    parser.add_argument("-j", type=int, default=2, help="runs at a time")
+    parser.add_argument("--only", help="benches, with commas between them, whose rows replace their own in an earlier results file")
     args = parser.parse_args()
-    chosen = [entry for entry in BENCHES if not args.only or entry[0] in args.only.split(",")]
-    jobs = [(bench, command, crossing) for bench, command, where in chosen for crossing in where]
-    with ThreadPoolExecutor(max_workers=args.j) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+    names = args.only.split(",") if args.only else [entry[0] for entry in BENCHES]
+    unknown = set(names) - {entry[0] for entry in BENCHES}
+    if unknown:
+        parser.error(f"unknown bench {', '.join(sorted(unknown))}")
+
+    try:
+        cells = sim.dev_netlist()
+    except sim.SimError as error:
+        raise SystemExit(str(error))
+    jobs = [(bench, command, crossing) for bench, command, where in BENCHES if bench in names for crossing in where]
     OUT.mkdir(parents=True, exist_ok=True)
+    earlier = kept_rows({(bench, crossing) for bench, _, crossing in jobs}) if args.only else []
+    with ThreadPoolExecutor(max_workers=args.j) as pool:
+        results = list(pool.map(lambda job: run(*job, cells), jobs))
+
     failed = 0
+    total = 0.0
     with open(OUT / "results.csv", "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(["crossing", "bench", "figure", "value"])
-        for bench, crossing, code, seconds, found in results:
-            print(f"{crossing} {bench}: exit {code}, {seconds / 60:.1f} min, {len(found)} figures")
-            if code != 0:
+        table.writerows(earlier)
+        for bench, crossing, code, seconds, cpu, found in results:
+            print(f"{crossing} {bench}: exit {code}, {seconds / 60:.1f} min, {cpu:.0f} CPU-s, {len(found)} figures")
+            if code != 0 or not found:
                 failed += 1
+            total += cpu
             table.writerow([crossing, bench, "exit_code", code])
             table.writerow([crossing, bench, "minutes", f"{seconds / 60:.2f}"])
+            table.writerow([crossing, bench, "cpu_s", f"{cpu:.0f}"])
             table.writerows([crossing, bench, name, value] for name, value in found)
-    print(f"figures in {OUT / 'results.csv'}; {failed} runs failed")
+    print(f"figures in {OUT / 'results.csv'}, {total / 60:.1f} CPU-minutes, {failed} runs failed")
     return 1 if failed else 0
 
 

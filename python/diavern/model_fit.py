@@ -251,6 +251,48 @@ def balanced_reset(up_delay, dn_delay, up_reset, zero, i_up, i_dn):
     return float(reset)
 
 
+def switched_loads(time, measured, static, vctrl, switches, starts, stops):
+    """Capacitance that each pump switch hangs on vctrl while it is on, from the charge that
+    the pump delivers short of its static currents in each window [starts[i], stops[i]].
+
+    A switch's load follows vctrl from the switch's rising edge to its falling edge and keeps
+    that charge, so a window's shortfall is the sum over switches of load * (vctrl at the fall
+    less vctrl at the rise). switches holds (rising edges, falling edges) of each switch; a
+    constant shortfall a window (from the switches' timing) is fitted beside the loads."""
+    time = _finite("time", time)
+    measured = _finite("measured current", measured)
+    static = _finite("static current", static)
+    vctrl = _finite("vctrl", vctrl)
+    if not (time.shape == measured.shape == static.shape == vctrl.shape) or time.size < 3:
+        raise FitError("time, currents and vctrl must be arrays of one length")
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    stops = np.atleast_1d(np.asarray(stops, dtype=float))
+    if not switches:
+        raise FitError("no switches")
+    shortfall = cycle_charges(time, static - measured, starts, stops)
+    columns = []
+    for rises, falls in switches:
+        rises = np.asarray(rises, dtype=float)
+        falls = np.asarray(falls, dtype=float)
+        column = []
+        for start, stop in zip(starts, stops):
+            on = rises[(rises > start) & (rises < stop)]
+            off = falls[(falls > start) & (falls < stop)]
+            if on.size != off.size or np.any(off <= on):
+                raise FitError(f"a switch pulse is cut by the window {start:.4g} to {stop:.4g} s")
+            column.append(float(np.sum(np.interp(off, time, vctrl) - np.interp(on, time, vctrl))))
+        columns.append(column)
+    columns.append([1.0] * starts.size)
+    matrix = np.array(columns).T
+    if starts.size < matrix.shape[1] + 1 or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise FitError("too few windows, or too little movement of vctrl, to tell the loads apart")
+    solution, *_ = np.linalg.lstsq(matrix, shortfall, rcond=None)
+    loads = solution[:-1]
+    if np.any(loads < 0):
+        raise FitError(f"a switched load is negative: {', '.join(f'{c:.3g}' for c in loads)} F")
+    return tuple(float(c) for c in loads)
+
+
 def settle_time(time, values, start, tolerance):
     """Time after start from which values stay within tolerance (a share of the step) of
     their final value."""
@@ -275,6 +317,22 @@ def settle_time(time, values, start, tolerance):
     if outside.size == 0:
         return 0.0
     return float(t[outside[-1] + 1] - start)
+
+
+def period_mean(time, values, edges, start, stop):
+    """Mean of values over the whole periods between the first and last of edges inside
+    [start, stop], so that a ripple at the period or its harmonics averages out."""
+    time = _finite("time", time)
+    values = _finite("values", values)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != values.shape or time.size < 3:
+        raise FitError("time and values must be arrays of one length")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise FitError(f"fewer than two edges between {start:.4g} and {stop:.4g} s")
+    if inside[0] < time[0] or inside[-1] > time[-1]:
+        raise FitError("the periods lie outside the run")
+    return _integral(time, values, inside[0], inside[-1]) / (inside[-1] - inside[0])
 
 
 def _integral(time, values, start, stop):

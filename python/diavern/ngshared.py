@@ -112,6 +112,14 @@ class Session:
             data[name] = self.vector(name)
         return data
 
+    def iterations(self):
+        """Newton iterations of the loaded circuit so far, every analysis included."""
+        for line in self.command("rusage totiter"):
+            match = re.search(r"Total iterations\s*=\s*(\d+)", line)
+            if match:
+                return int(match.group(1))
+        raise SessionError("rusage gave no count of iterations")
+
     def tran(self, step, stop, max_step, stop_when=None):
         """One transient from the operating point; stop_when is a list of 'stop when' conditions
         that end it early."""

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -98,12 +99,24 @@ def dev_header(values):
     return "\n".join(lines) + "\n"
 
 
-def dev_netlist():
-    """Every leaf netlist built from cells/ plus the hand-written leaves in spice/leaves."""
-    parts = []
+def extracted_cells(config=None):
+    """Cells that the sign-off simulates from their extraction, with the netlist of each."""
+    config = Path(config or ROOT / "signoff" / "diavern.toml")
+    cells = tomllib.loads(config.read_text()).get("cell", [])
+    found = {cell["name"]: ROOT / cell["extracted"] for cell in cells if cell.get("extracted")}
+    missing = [str(path) for path in found.values() if not path.is_file()]
+    if missing:
+        raise SimError(f"no extracted netlist {', '.join(missing)}; run make bank-extracted")
+    return found
+
+
+def dev_netlist(config=None):
+    """The leaves as the sign-off gives them: every extracted cell in place of its schematic, then
+    the netlists built from cells/ and the hand-written leaves in spice/leaves."""
+    extracted = extracted_cells(config)
+    parts = [path.read_text() for path in extracted.values()]
     for folder in (ROOT / "build" / "netlist", ROOT / "spice" / "leaves"):
-        for path in sorted(folder.glob("*.spice")):
-            parts.append(path.read_text())
+        parts += [path.read_text() for path in sorted(folder.glob("*.spice")) if path.stem not in extracted]
     return "\n".join(parts)
 
 

@@ -21,12 +21,15 @@ def _window(time, values, start, stop):
     return time[keep], values[keep]
 
 
-def frequency(time, positive, negative, start, stop):
-    """Mean frequency of positive - negative from its rising zero crossings in [start, stop]."""
+def frequency(time, positive, negative, start, stop, cycles=2):
+    """Mean frequency of positive - negative over the whole cycles between its rising zero
+    crossings in [start, stop], of which there must be at least cycles."""
+    if cycles < 1:
+        raise MeasureError(f"a frequency needs at least one whole cycle, not {cycles}")
     diff = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
     time, diff = _window(time, diff, start, stop)
     edges = crossings(time, diff, 0.0, "rise")
-    if edges.size < 3:
+    if edges.size < cycles + 1:
         raise MeasureError(f"only {edges.size} rising crossings between {start} and {stop}")
     return (edges.size - 1) / (edges[-1] - edges[0])
 

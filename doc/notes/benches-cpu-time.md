@@ -30,7 +30,7 @@ An operating point of the whole loop found from scratch fails direct Newton and 
 
 A nodeset only changes where Newton starts, so the operating point moves by the solver's tolerance. The divider's latches are bistable, and every run that shares a nodeset starts in the state that it holds. The stop and resume in the prerun move its feedback edges by about 10 fs.
 
-KLU is left out of the oscillator session and the pump's tank deck, because there a transient after `reset` stops with "doAnalyses: out of memory". It is also left out of the loop's operating-point deck, where with KLU gmin and source stepping both failed at ss, -40 C and 1.14 V, while the default solver converged by source stepping. On the pump's small decks KLU gains nothing, and on the vco band runs it gains 2%.
+KLU is left out of the oscillator session, and at first of the pump's tank deck, because there a transient after `reset` stops with "doAnalyses: out of memory". It is also left out of the loop's operating-point deck, where with KLU gmin and source stepping both failed at ss, -40 C and 1.14 V, while the default solver converged by source stepping. On the pump's small decks KLU gains nothing, and on the vco band runs it gains 2%.
 
 ## Results
 
@@ -60,3 +60,5 @@ Runs marked paired were made at the same time with the same netlist, so that the
 The loop runs at tt, ss and ff found the loop's operating point with KLU, and the run at ss, -40 C and 1.14 V without it. The bench as it now stands ran again at tt and printed the figures of the paired run, in 744 CPU-s on a machine with less load. Elsewhere only the sixth digit of vctrl_locked_v, vctrl_release_v, fc_mhz, step_error_pct and pfd_power_mw moved. The tolerances are small against the limits' margins: 10 mV for search_hold against 0.04 mV, 20% for model_agreement against 17.1%, 2% for pump_charge against 0.94%, -42 dBc for ref_spur against -55.9 dBc, and 20 ps for static_phase_error against -18.65 ps at sample 1. The search deck's figure is the peak of spikes of tens of microvolts, and it read 0.0280, 0.0237 and 0.0253 mV at steps of 10, 20 and 40 ps.
 
 The loop bench gains 5 to 10% a run and the vco bench 2%. The pump bench gains about 27% a corner, and a few percent a sample, where each transient's operating point took 0.7 s of 7 to 9 s. Scaled to the sign-off run, the four benches come to about 110 CPU-minutes instead of 116 (loop 45, vco 33, pump 15, model 18). The rest is the transient analysis itself, which only a shorter simulated time or a coarser step than 6.25 ps could cut.
+
+Later changes are in pump-tank-decks-klu.md (one tank deck a code, with KLU), vco-bench-idle-loads.md and monitor-bench-run-time.md.
