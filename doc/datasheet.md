@@ -2,7 +2,7 @@
 
 DIAVERN multiplies a 100 MHz reference to 3.2 GHz with a charge-pump PLL built around an LC oscillator in IHP SG13G2 (sg13_lv devices, 1.14 to 1.26 V, -40 to 125 °C). A 5-bit capacitor bank sets the band. After a band search at start-up, a band controller steps the bank whenever the control voltage leaves a window that tracks the supply, so that the loop stays locked as the die warms or cools. A hierarchical Vernier monitor beside the loop compares the reference and feedback edges at the PFD inputs and reports their difference as a 16-bit thermometer code, and a calibration sequencer trims it at start-up and again at intervals in run.
 
-Every analog block is a transistor schematic with estimated wire loads, apart from the capacitor bank, which is drawn and simulated from its extraction. The logic is synthesisable SystemVerilog. Real-number models of every block are fitted to block measurements at each corner and run the cold start, the calibration and the temperature ramp around the same logic. Each figure below names the run that made it and whether it comes from the schematic or the model. "The sign-off run" is the run that `bash .ci/run` made on a clean clone of commit f8cc9d4, whose figures are also in the README's table of results. It ended SIGNOFF FAIL, because the model bench stopped at ss in an operating point and model_agreement was missed at tt, both now on the pending list; the bank's own configuration ended SIGNOFF PASS in the same run.
+Every analog block is a transistor schematic with estimated wire loads, apart from the capacitor bank, which is drawn and simulated from its extraction. The logic is synthesisable SystemVerilog. Real-number models of every block are fitted to block measurements at each corner and run the cold start, the calibration and the temperature ramp around the same logic. Each figure below names the run that made it and whether it comes from the schematic or the model. "The sign-off run" is the run that `bash .ci/run` made on a clean clone of commit 221c8cb, whose figures are also in the README's table of results. Every row it failed was on the pending list. It ended SIGNOFF FAIL only because the planted lock-detector fault could not be judged while the logic bench failed two cases without it, and that fault now stands on the pending list as well. The bank's own configuration ended SIGNOFF PASS in the same run.
 
 ## Pins
 
@@ -46,13 +46,13 @@ The filter was sized from the oscillator gain, pump current and control-node cap
 
 | Corner | Band | Kvco (MHz/V) | Icp (µA) | Node (fF) | fc (MHz) | Margin | Lock time | Held cycles | Power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 27 °C, 1.2 V | 10 | 82.1 | 492 | 526 | 3.70 | 55.3° | 277 ns | 24 | 8.44 mW |
-| ss, 125 °C, 1.14 V | 8 | 97.7 | 420 | 538 | 4.10 | 55.3° | 198 ns | 32 | 6.61 mW |
-| ff, -40 °C, 1.26 V | 10 | 73.2 | 629 | 531 | 3.80 | 53.1° | 67 ns | 45 | 10.83 mW |
+| tt, 27 °C, 1.2 V | 11 | 90.9 | 517 | 525 | 4.23 | 54.5° | 127 ns | 39 | 8.54 mW |
+| ss, 125 °C, 1.14 V | 8 | 97.8 | 420 | 538 | 4.10 | 55.3° | 199 ns | 32 | 6.61 mW |
+| ff, -40 °C, 1.26 V | 10 | 73.1 | 629 | 530 | 3.79 | 53.1° | 67 ns | 45 | 10.83 mW |
 
-The filter is R = 19.5 kΩ (rppd) and C1 = 8.0 pF (cap_cmim), with the control node's own capacitance as C2. The margin includes the PFD's sampling lag. The loop starts from the band that the model's search chose at the same corner in the same run, from a 200 ps reference lead, and the held cycles are the reference cycles at the end of the run in which every feedback edge has the right count and lies within 50 ps of its reference edge. Lock time runs from the release to the first of them. Power is the whole supply current of the transistor loop deck with the monitor idle, averaged over the locked cycles. At the crossings (ss at -40 °C and 1.14 V, ff at 125 °C and 1.14 V) the loop locked as well in the earlier crossings run, with 41 and 44 held cycles (`make crossings`, doc/crossings.md, before the edge buffer and bank changes).
+The filter is R = 19.5 kΩ (rppd) and C1 = 8.0 pF (cap_cmim), with the control node's own capacitance as C2. The margin includes the PFD's sampling lag. The loop starts from the band that the model's search chose at the same corner in the same run, from a 200 ps reference lead, and the held cycles are the reference cycles at the end of the run in which every feedback edge has the right count and lies within 50 ps of its reference edge. Lock time runs from the release to the first of them. Power is the whole supply current of the transistor loop deck with the monitor idle, averaged over the locked cycles. At ff, 125 °C and 1.14 V the loop locks in band 12 with 29 held cycles and a margin of 52.3° (`make crossings` on commit 37c28a5 with the extracted bank, doc/crossings.md). At ss, -40 °C and 1.14 V the whole loop's operating point found from scratch does not converge, so the loop and pump benches give no figure there (doc/notes/crossing-ss-cold-operating-point.md); the earlier crossings run, before the edge buffer and bank changes, locked there with 41 held cycles.
 
-The model agrees with the transistors on the response to the same phase step: step_error_pct, the largest difference between the two phase-error trajectories as a share of the initial error, was 21.7%, 18.9% and 19.1% (limit 20%) at tt, ss and ff, so the row is missed at tt since the edge buffer gained two inverters and the bank became its extraction (pending model_agreement).
+The model agrees with the transistors on the response to the same phase step: step_error_pct, the largest difference between the two phase-error trajectories as a share of the initial error, was 14.1%, 15.1% and 17.8% (limit 20%) at tt, ss and ff. It had risen to 21.7% at tt after the edge buffer gained two inverters and the bank became its extraction, and came back once the model started from the mean control voltage over whole tank periods, read the oscillator law after the tail gate had settled, and gave the pump the charge that its current sources' drains hold during a pulse (doc/notes/model-agreement-after-edgebuf.md).
 
 ## Oscillator and bank
 
@@ -60,9 +60,9 @@ The oscillator is a cross-coupled NMOS pair (384 µm) with an NMOS tail from the
 
 | Figure (vco bench, sign-off run, schematic with the extracted bank) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lowest frequency, -40 / 125 °C (GHz) | 2.872 / 2.871 | 2.818 / 2.805 | 2.891 / 2.907 | at most 3.12 |
+| lowest frequency, -40 / 125 °C (GHz) | 2.872 / 2.871 | 2.818 / 2.805 | 2.890 / 2.907 | at most 3.12 |
 | highest frequency, -40 / 125 °C (GHz) | 3.425 / 3.435 | 3.413 / 3.411 | 3.407 / 3.429 | at least 3.28 |
-| smallest band overlap (MHz) | 22.8 | 24.3 | 19.8 | at least 0 |
+| smallest band overlap (MHz) | 22.7 | 24.3 | 19.8 | at least 0 |
 | largest single-ended swing, -40 / 125 °C (V) | 0.404 / 0.309 | 0.344 / 0.263 | 0.469 / 0.361 | at most 0.5 |
 | start-up margin, -40 / 125 °C | 3.89 / 2.64 | 3.36 / 2.26 | 4.69 / 3.16 | at least 2 |
 | bands that do not divide by 32 | 0 | 0 | 0 | at most 0 |
@@ -107,9 +107,9 @@ The pump steers its currents, and a replica branch with an op-amp sets UP equal 
 
 ## Band control over temperature
 
-The model bench ramps the die from -40 to 125 °C and back, 2 ms each way, with the band controller active, after a cold start at -40 °C. In the sign-off run no loss-of-lock flag was raised at tt or ff (ramp_lol_flags 0 in the model bench's logs). At ss the model bench stopped in its oscillator session before the ramp, so the ramp has no ss figure in this run (pending temperature_ramp); the earlier run of commit 5290f10, on the schematic bank and the two-inverter edge buffer, raised none at ss either.
+The model bench ramps the die from -40 to 125 °C and back, 2 ms each way, with the band controller active, after a cold start at -40 °C. In the sign-off run no loss-of-lock flag was raised at any corner (temperature_ramp), and the phase error at the PFD stayed within 1.4, 4.1 and 4.1 ps at tt, ss and ff (ramp_max_phase_error_ps, model). The model bench measures the oscillator at each temperature in a session of its own, because at ss the -40 °C operating point did not converge from the 125 °C one (doc/notes/model-oscillator-op-at-ss-cold.md).
 
-A band step lands vctrl inside the window with margin at every corner and temperature end (band_landing, vco bench). A trip of either window comparator gives exactly one band step of the sign that brings vctrl back (model_trip_above and model_trip_below, at tt and ff in this run).
+A band step lands vctrl inside the window with margin at every corner and temperature end (band_landing, vco bench). A trip of either window comparator gives exactly one band step of the sign that brings vctrl back (model_trip_above and model_trip_below, at every corner). After the release vctrl lies 224, 283 and 325 mV inside the window at tt, ss and ff (model_release_landing).
 
 ## Monitor
 
@@ -120,8 +120,8 @@ The monitor bench measures the tables of the transistor monitor of its own corne
 | Figure (monitor bench, sign-off run, schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | step (ps) | 2.970 | 3.059 | 2.702 | 2 to 6 |
-| reading error over the span after calibration (steps) | 1.507 | 1.254 | 1.499 | at most 1.5 |
-| reading error on the replayed loop edges (steps) | 1.187 | 0.905 | 1.253 | at most 1.5 |
+| reading error over the span after calibration (steps) | 1.507 | 1.241 | 1.499 | at most 1.5 |
+| reading error on the replayed loop edges (steps) | 0.931 | 0.973 | 1.023 | at most 1.5 |
 | INL before trim (steps) | 0.016 | 0.025 | 0.036 | |
 | reading error on the real paths at 0 and ±10 steps (steps) | 0.147 | 0.314 | 0.525 | |
 | largest cell trim as a share of its range | 0.43 | 0.57 | 0.43 | |
@@ -131,7 +131,7 @@ The monitor bench measures the tables of the transistor monitor of its own corne
 | idle power (µW) | 0.56 | 0.73 | 0.68 | at most 10 |
 | codes found at -40 °C, judged at 125 °C (steps, monitor_drift) | 1.219 | 1.456 | 1.416 | at most 1.5 |
 
-Under the 8 fixed-seed mismatch samples at tt, the calibration fails in six (moncal flags k1, k3, k9, k11 or k13, whose nulls need more than the 3.5 steps of trim and code they hold), the bench stops in a seventh because moncal loaded codes whose thresholds were not measured in place, and sample 2 reads within 1.599 steps over the span and 1.296 steps on the replayed edges. Measured in place, a cell's path mismatch spreads by 0.7 to 0.9 step, twice what the cells were sized for (doc/notes/monitor-cell-mismatch-beyond-trim.md), so the mismatch rows are not met.
+Under the 8 fixed-seed mismatch samples at tt, the calibration fails in six (moncal flags k1, k3, k9, k11 or k13, whose nulls need more than the 3.5 steps of trim and code they hold), the bench stops in a seventh because moncal loaded codes whose thresholds were not measured in place, and sample 2 reads within 1.599 steps over the span and 1.119 steps on the replayed edges. Measured in place, a cell's path mismatch spreads by 0.7 to 0.9 step, twice what the cells were sized for (doc/notes/monitor-cell-mismatch-beyond-trim.md), so the mismatch rows are not met. Cells resized to about four times the gate area (doc/notes/moncell-mismatch-sizing.md) brought it to 0.33 to 0.43 step in place. In monitor bench runs on those cells (schematic, outside the sign-off run) they read within 1.162, 1.269 and 1.154 steps over the span at tt, ss and ff, and calibrated mismatch sample 1, which then read within 1.534 steps over the span and 1.196 on the replayed edges (with the fine difference load 5% below its final value and the earlier edge file). They double the active power (2.3 mW at tt) and slow the line reset at ss, -40 °C and 1.14 V past the period, and their mismatch samples were not run to the end, so they are not in this design yet.
 
 At tt the calibrated thresholds lie within 0.35 step of their ideal places except k16, 0.51 step high at -14.49, which sets the span error. Before the edge buffer was given four inverters, the feedback edge reached the monitor slower than the reference edge, which calibration cannot see, and every threshold sat about one step low (2.147 steps at tt, doc/notes/monitor-fb-edge-slew.md).
 
@@ -153,11 +153,11 @@ All at tt from the sign-off run (schematic). The output and edge buffers and the
 | bias | 0.08 | pump bench |
 | PFD | 0.11 | pump bench |
 | monitor, active / idle | 1.02 / 0.0006 | monitor bench |
-| whole loop deck, monitor idle | 8.53 | loop bench, row power (at most 36) |
+| whole loop deck, monitor idle | 8.54 | loop bench, row power (at most 36) |
 
 ## Logic
 
-The logic synthesises with Yosys onto sg13g2_stdcell into 8,526 cells and about 118,400 µm² with no latch (`make rtl-check`, typical library), of which the calibration sequencer takes 6,806 cells. The logic bench passes its 20 cases and the reset test leaves no unknown output (sign-off run). It has not been placed and routed, so its timing and power are not given.
+The logic synthesises with Yosys onto sg13g2_stdcell into 8,526 cells and about 118,400 µm² with no latch (`make rtl-check`, typical library), of which the calibration sequencer takes 6,806 cells. In the sign-off run 18 of the logic bench's 20 cases pass and the reset test leaves no unknown output. case_tracking and case_cal_spread fail on the typical models refitted to the current blocks (doc/notes/logic-cases-after-model-refit.md). It has not been placed and routed, so its timing and power are not given.
 
 ## Plots
 
@@ -165,4 +165,6 @@ tools/plots.py writes doc/plots/tuning.png from the vco bench's run folders (ss 
 
 ## Not met or not yet characterised
 
-The items below stand in signoff/pending with their reasons. The monitor's span error misses its 1.5 steps at tt by 0.007 step, and its calibration fails in mismatch sample 1 because a cell's path mismatch (0.7 to 0.9 step) is twice what the cells were sized for, so the mismatch rows are not met; the copy with drawn deviations misses its 1.45 steps in the same way. The jitter budget and the logic's place and route with its timing rows are not built, two of the four planted faults are not written, finding C2 of the review of the calibration change is open, and the sign-off spends more than the 180 CPU-minutes of the plan.
+The items below stand in signoff/pending with their reasons. The monitor's span error misses its 1.5 steps at tt by 0.007 step, and its calibration fails in six of the eight mismatch samples because a cell's path mismatch (0.7 to 0.9 step) is twice what the cells were sized for, so the mismatch rows are not met; the copy with drawn deviations misses its 1.45 steps in the same way. Two logic bench cases fail on the refitted typical models, so the lock detector's planted fault cannot be judged. The jitter budget and the logic's place and route with its timing rows are not built, two of the four planted faults are not written, and finding C2 of the review of the calibration change is open.
+
+Outside the sign-off, at the crossings (doc/crossings.md, run on commit 37c28a5 before the model and bench changes of the sign-off run): at ss, -40 °C and 1.14 V the loop's and the pump bench's operating points do not converge from scratch, so neither gives a figure there, and the monitor bench stopped before its line reset could be read; its power run now goes on past the period, which has not been run there again.
