@@ -141,8 +141,8 @@ figure's bench says.
      - The loop deck carries only the monitor's input stage; the monitor bench measures arrival
        times and offsets in short transients; every bench sets its minutes.
      - ``loop.wall_s`` at every corner; the wall time of the whole sign-off run in CI. The monitor
-       bench measures everything on the whole transistor monitor in one ngspice session, about 4 to
-       5 CPU-minutes a corner run, and the whole sign-off run took 168.6 CPU-minutes against the
+       bench measures everything on the whole transistor monitor in one ngspice session, about 5 to
+       6.5 CPU-minutes a corner run, and the whole sign-off run took 168.6 CPU-minutes against the
        180 of F8, printed by CI.
    * - R1
      - Slow corner, start-up with the reference leading: the first DN pulse takes vctrl to ground;
