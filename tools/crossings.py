@@ -22,10 +22,10 @@ from diavern import sim  # noqa: E402
 OUT = ROOT / "build" / "crossings"
 
 CROSSINGS = {
-    "ss_cold": dict(corner="ss", temp=-40, vdd=1.14),
-    "ff_hot_low": dict(corner="ff", temp=125, vdd=1.14),
-    "ss_bcs": dict(corner="ss", res="bcs", cap="bcs"),
-    "ff_wcs": dict(corner="ff", res="wcs", cap="wcs"),
+    "ss_cold": ["--corner", "ss", "--temp", "-40", "--vdd", "1.14"],
+    "ff_hot_low": ["--corner", "ff", "--temp", "125", "--vdd", "1.14"],
+    "ss_bcs": ["--corner", "ss", "--res", "bcs", "--cap", "bcs"],
+    "ff_wcs": ["--corner", "ff", "--res", "wcs", "--cap", "wcs"],
 }
 
 # bench, its command, and the crossings it runs at, longest first
@@ -44,31 +44,14 @@ def figures(text):
     return [(match.group(1), match.group(2)) for match in map(FIGURE.match, text.splitlines()) if match]
 
 
-def corner_values(crossing):
-    where = dict(CROSSINGS[crossing])
-    values = dict(sim.CORNERS[where.pop("corner")])
-    values.update(where)
-    return values
-
-
-def run(bench, command, crossing, cells):
+def run(bench, command, crossing):
     folder = OUT / crossing / bench
     folder.mkdir(parents=True, exist_ok=True)
-    values = corner_values(crossing)
-    (folder / "header.spice").write_text(sim.dev_header(values))
-    (folder / "cells.spice").write_text(cells)
-
-    # header and netlist handed over as the sign-off does it
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", SIGNOFF_HEADER=str(folder / "header.spice"),
-                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
-                       SIGNOFF_CORNER=CROSSINGS[crossing]["corner"], SIGNOFF_PROCESS=values["process"],
-                       SIGNOFF_VDD=str(values["vdd"]), SIGNOFF_TEMP=str(values["temp"]),
-                       SIGNOFF_RES=values["res"], SIGNOFF_CAP=values["cap"], SIGNOFF_SEED="")
-
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     started = time.time()
     with open(folder / "stdout.txt", "w") as out, open(folder / "stderr.txt", "w") as err:
-        process = subprocess.Popen([sys.executable, *command, "--dir", str(folder)], cwd=ROOT, env=environment,
-                                   stdout=out, stderr=err)
+        process = subprocess.Popen([sys.executable, *command, *CROSSINGS[crossing], "--dir", str(folder)], cwd=ROOT,
+                                   env=environment, stdout=out, stderr=err)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
@@ -98,15 +81,16 @@ def main():
     if unknown:
         parser.error(f"unknown bench {', '.join(sorted(unknown))}")
 
+    # the benches take the extracted cells through sim.dev_netlist; a missing one stops here
     try:
-        cells = sim.dev_netlist()
+        sim.extracted_cells()
     except sim.SimError as error:
         raise SystemExit(str(error))
     jobs = [(bench, command, crossing) for bench, command, where in BENCHES if bench in names for crossing in where]
     OUT.mkdir(parents=True, exist_ok=True)
     earlier = kept_rows({(bench, crossing) for bench, _, crossing in jobs}) if args.only else []
     with ThreadPoolExecutor(max_workers=args.j) as pool:
-        results = list(pool.map(lambda job: run(*job, cells), jobs))
+        results = list(pool.map(lambda job: run(*job), jobs))
 
     failed = 0
     total = 0.0
