@@ -114,7 +114,8 @@ class Stage:
         self.preamble = f".include {header}\n.include {self.ctx.netlist}\n"
 
     def head(self, title):
-        return f"* {title}\n{self.preamble}.options method=trap klu\n" + montables.supplies(self.vdd)
+        return (f"* {title}\n{self.preamble}.include {montables.STDCELLS}\n.options method=trap klu\n"
+                + montables.supplies(self.vdd))
 
     def path_stage(self, ref_points, clock_points):
         # every deck places both edge buffers and then the divider stage first, so that they
@@ -124,8 +125,12 @@ class Stage:
                 "xebr ref_a ref_m vdrv 0 edgebuf\nxebf fb_a fb_m vdrv 0 edgebuf\n"
                 "xdiv clk fb_a fb_b vdrv 0 tspc2\n"
                 f"cbr ref_m 0 {PATH_LOAD}\ncbf fb_m 0 {PATH_LOAD}\n"
-                "xin ref_m fb_m lo hi ir is vmon 0 moninbuf\n"
-                "xo ir is or os lo hi hi lo lo lo vmon 0 moncell_fine\n"
+                + self.input_stage("lo hi hi lo lo lo") + montables.logic_drivers({"cal": "lo", "en": "hi"}))
+
+    @staticmethod
+    def input_stage(o1_codes):
+        return ("xin ref_m fb_m cal en ir is vmon 0 moninbuf\n"
+                f"xo ir is or os {o1_codes} vmon 0 moncell_fine\n"
                 "xlr1 or vmon 0 monload\nxlr2 or vmon 0 monload\nxls1 os vmon 0 monload\nxls2 os vmon 0 monload\n")
 
     def delays(self):
@@ -184,6 +189,53 @@ class Stage:
                              f"for {len(pairs)} pairs")
         return fb - ref
 
+    def mode_skew(self):
+        """Skew of the input stage's outputs (sig less ref) with one edge on both inputs, in
+        calibration and in run: cal high for the first two reference cycles and low for the next
+        two, o1 at difference off and trim 8. Returns the skews of the second edge of each."""
+        vdd = self.vdd
+        period = 10e-9
+        rises = [0.3e-9 + k * period for k in range(4)]
+        ref = pulses(rises, period / 2, REF_EDGE, vdd)
+        switch = rises[1] + 0.75 * period
+        cal = [(0.0, vdd), (switch, vdd), (switch + FB_EDGE, 0.0), (1.0, 0.0)]
+        stop = rises[-1] + 1.5e-9
+        deck = (self.head("input stage skew in calibration and in run")
+                + f"vref ref_s 0 pwl({pwl_text(ref)})\nrref ref_s ref_a {SOURCE_OHMS}\nrfb ref_s fb_a {SOURCE_OHMS}\n"
+                "xebr ref_a ref_m vdrv 0 edgebuf\nxebf fb_a fb_m vdrv 0 edgebuf\n" + montables.IDLE_DIVIDER
+                + f"cbr ref_m 0 {PATH_LOAD}\ncbf fb_m 0 {PATH_LOAD}\n" + self.input_stage(montables.MID_OFF)
+                + f"vcal cal_d 0 pwl({pwl_text(cal)})\n" + montables.logic_drivers({"cal": "cal_d", "en": "hi"})
+                + f".tran 1p {stop:.6e} 0 {MAX_STEP}\n.control\nrun\n"
+                + montables.wrdata(self.ctx.folder, "monitor_mode", ["ref_m", "fb_m", "ir", "is", "cal"])
+                + ".endc\n.end\n")
+        sim.run(deck, self.ctx.folder, "monitor_mode")
+        names = ["ref_m", "ir", "is", "cal"]
+        data = sim.read_wrdata(self.ctx.folder / "monitor_mode.dat", [f"v({net})" for net in names])
+        data = {"time": data["time"], **{net: data[f"v({net})"] for net in names}}
+        inputs = crossings(data, "ref_m", vdd)
+        if inputs.size != len(rises):
+            raise BenchError(f"the edge buffer gave {inputs.size} edges for {len(rises)} source edges")
+
+        # each output edge is the first after its input edge; the select switching between the
+        # cycles may put a pulse of its own on an output, which is logged and not taken
+        skews = []
+        for net in ("ir", "is"):
+            found = crossings(data, net, vdd)
+            if found.size > len(rises):
+                self.log.write(f"input stage: {found.size - len(rises)} extra rising edges on {net} at "
+                               + ", ".join(f"{t * 1e9:.3f}" for t in found if np.min(np.abs(t - inputs)) > 1e-9)
+                               + " ns, where cal switches at {:.3f} ns\n".format(switch * 1e9))
+            after = [found[(found > rise) & (found < rise + 1e-9)] for rise in inputs]
+            if any(times.size == 0 for times in after):
+                raise BenchError(f"{net} does not follow every input edge within 1 ns")
+            skews.append(np.array([times[0] for times in after]))
+        skews = skews[1] - skews[0]
+        sag = vdd - np.min(data["cal"][data["time"] < switch])
+        self.log.write("input stage skew, sig less ref, one edge on both inputs: "
+                       + ", ".join(f"{skew * 1e12:+.3f} ps" for skew in skews)
+                       + f" (cal high, high, low, low); cal dips {sag * 1e3:.1f} mV at most while high\n")
+        return skews[1], skews[3]
+
 
 class Monitor:
     """The whole transistor monitor in one ngspice session, with every code pin on a source."""
@@ -216,13 +268,14 @@ class Monitor:
         vdd = self.vdd
         # Each transient's operating point fails its plain Newton iterations (100 of them, a
         # twentieth of the run) and then converges by gmin stepping, so noopiter goes there first.
-        lines = [f"* {title}", self.ctx.preamble().strip(), f".include {self.monitor_file}",
+        lines = [f"* {title}", self.ctx.preamble().strip(), f".include {montables.STDCELLS}",
+                 f".include {self.monitor_file}",
                  ".options method=trap klu noopiter", montables.supplies(vdd).strip(),
                  "vref ref_s 0 pwl(0 0 1 0)", f"rref ref_s ref_a {SOURCE_OHMS}",
                  "vclk clk_s 0 pwl(0 0 1 0)", f"rclk clk_s clk {CLOCK_OHMS}",
                  "xebr ref_a ref_m vdrv 0 edgebuf", "xebf fb_a fb_m vdrv 0 edgebuf", "xdiv clk fb_a fb_b vdrv 0 tspc2",
                  f"cbr ref_m 0 {PATH_LOAD}", f"cbf fb_m 0 {PATH_LOAD}",
-                 f"ven en 0 pwl(0 {vdd} 1 {vdd})", "vcal cal 0 pwl(0 0 1 0)", "vgate gate 0 pwl(0 0 1 0)"]
+                 f"ven en_d 0 pwl(0 {vdd} 1 {vdd})", "vcal cal_d 0 pwl(0 0 1 0)", "vgate gate 0 pwl(0 0 1 0)"]
         nets = []
         for port in self.ports:
             if port in ("ref", "fb"):
@@ -238,6 +291,7 @@ class Monitor:
                 lines.append(f"v_{port} p_{port} 0 pwl(0 0 1 0)")
         lines.append("xmon " + " ".join(nets) + " monitor")
         lines += [f"cq{i} q{i} 0 {Q_LOAD}" for i in range(1, 17)]
+        lines.append(montables.logic_drivers({"cal": "cal_d", "en": "en_d"}).strip())
 
         # A source that counts the comparators holding a decision, gated by vgate. Each comparator
         # gets a source of its own: one expression over all 64 nets cost about a tenth of every
@@ -914,6 +968,8 @@ def run_bench(args, ctx, log, netlist_text=None):
         for n, (difference, reading, error) in enumerate(zip(differences, readings, errors)):
             log.write(f"  pair {n}: {difference / step:+8.3f} steps, reading {reading:+3d}, error {error:.3f}\n")
         figures["replay_error_steps"] = float(np.max(errors))
+        calibrating, running = bench.stage.mode_skew()
+        figures["inbuf_mode_skew_steps"] = (running - calibrating) / step
         if check is not None:
             case = cases[-1]
             expected = inplace.reading_errors(levels, [case["difference"]], step)[0][0]
