@@ -1099,7 +1099,7 @@ def idle_monitor(path):
     values = {}
     for name in montables.CELLS:
         values.update({f"{name}_ref": 20e-12, f"{name}_sig": 20e-12, f"{name}_ref_load": 3e-12,
-                       f"{name}_sig_load": 3e-12})
+                       f"{name}_sig_load": 3e-12, f"{name}_ref_after": 0.0, f"{name}_sig_after": 0.0})
         values.update({f"{name}_trim{bit}": 0.2e-12 * 2**bit for bit in range(4)})
     for name in montables.CMPS:
         values.update({f"{name}_code{code}": (code - 4) * 1e-12 for code in range(montables.CODES)})

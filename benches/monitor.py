@@ -21,6 +21,7 @@ from diavern.montables import (CELLS, CMPS, FB_EDGE, FINE, OFFSET, Q_LOAD, REF_E
                                monitor_ports, topology)
 
 CLOCK_OHMS = 4000
+TABLE_KEYS = ("ref", "sig", "ref_load", "sig_load", "ref_after", "sig_after", "trim0", "trim1", "trim2", "trim3")
 PATH_LOAD = "6f"
 MAX_STEP = "5p"
 PATH_CASES = (0, 10, -10)
@@ -79,6 +80,20 @@ def steps_of(values, switches, vdd, edge=10e-12):
 
 def code_bits(sel, trim):
     return {"sel1": sel >> 1 & 1, "sel0": sel & 1, **{f"trim{k}": trim >> k & 1 for k in range(4)}}
+
+
+def edges_after(found, inputs, window):
+    """The first of the found edges within window after each input edge, and the found edges
+    that follow no input edge."""
+    found, inputs = np.asarray(found, dtype=float), np.asarray(inputs, dtype=float)
+    taken = []
+    for rise in inputs:
+        near = found[(found > rise) & (found < rise + window)]
+        if near.size == 0:
+            raise BenchError(f"no output edge within {window * 1e9:g} ns of the input edge at {rise * 1e9:.3f} ns")
+        taken.append(near[0])
+    taken = np.array(taken)
+    return taken, found[~np.isin(found, taken)]
 
 
 def read_edges(path):
@@ -216,20 +231,17 @@ class Stage:
         if inputs.size != len(rises):
             raise BenchError(f"the edge buffer gave {inputs.size} edges for {len(rises)} source edges")
 
-        # each output edge is the first after its input edge; the select switching between the
-        # cycles may put a pulse of its own on an output, which is logged and not taken
-        skews = []
+        # the select switching between the cycles may put a pulse of its own on an output, which
+        # is logged and not taken
+        outputs = {}
         for net in ("ir", "is"):
             found = crossings(data, net, vdd)
-            if found.size > len(rises):
-                self.log.write(f"input stage: {found.size - len(rises)} extra rising edges on {net} at "
-                               + ", ".join(f"{t * 1e9:.3f}" for t in found if np.min(np.abs(t - inputs)) > 1e-9)
-                               + " ns, where cal switches at {:.3f} ns\n".format(switch * 1e9))
-            after = [found[(found > rise) & (found < rise + 1e-9)] for rise in inputs]
-            if any(times.size == 0 for times in after):
-                raise BenchError(f"{net} does not follow every input edge within 1 ns")
-            skews.append(np.array([times[0] for times in after]))
-        skews = skews[1] - skews[0]
+            outputs[net], stray = edges_after(found, inputs, 1e-9)
+            if stray.size:
+                self.log.write(f"input stage: a rising edge on {net} at "
+                               + ", ".join(f"{time * 1e9:.3f}" for time in stray)
+                               + f" ns that no input edge made; cal switches at {switch * 1e9:.3f} ns\n")
+        skews = outputs["is"] - outputs["ir"]
         sag = vdd - np.min(data["cal"][data["time"] < switch])
         self.log.write("input stage skew, sig less ref, one edge on both inputs: "
                        + ", ".join(f"{skew * 1e12:+.3f} ps" for skew in skews)
@@ -530,15 +542,21 @@ class Bench:
     # the tables
     def tables(self):
         count = len(TABLE_SETTINGS)
-        codes = {name: list(TABLE_SETTINGS) for name in CELLS}
+        try:
+            loaded = inplace.alternate_loaded(self.cells)
+        except inplace.InPlaceError as error:
+            raise BenchError(str(error)) from None
+        codes = {name: list(TABLE_SETTINGS) + [inplace.ALTERNATE_ON if loaded[name] else inplace.ALTERNATE_OFF]
+                 for name in CELLS}
         # the first pulse seeds the threshold search, the second gives early leans and the fourth
         # the decision time, so only the others may end with the edge
-        runs = self.cal_runs("tables", codes, {name: 4 for name in CMPS}, count, 0.1e-9, early=(2, 4, 5))
+        runs = self.cal_runs("tables", codes, {name: 4 for name in CMPS}, count + 1, 0.1e-9, early=(2, 4, 5, 6))
         delays, rises = self.delays_by_pulse(runs)
         tables = {}
         for name in CELLS:
             try:
-                tables[name] = inplace.cell_table(dict(zip(TABLE_SETTINGS, delays[name])))
+                tables[name] = inplace.cell_table(dict(zip(TABLE_SETTINGS, delays[name][:count])),
+                                                  delays[name][count], loaded[name])
             except inplace.InPlaceError as error:
                 raise BenchError(f"cell {name}: {error}") from None
         spread = max(entry["ref_spread"] for entry in tables.values())
@@ -569,12 +587,10 @@ class Bench:
         self.fine_step = float(np.mean([tables[name]["sig_load"] for line in FINE for name in line]))
         self.log.write(f"step {self.step * 1e12:.4f} ps (a quarter of c1's difference), fine difference "
                        f"{self.fine_step * 1e12:.4f} ps, decision {self.decision * 1e12:.1f} ps\n")
-        self.log.write("cell tables (ps): ref sig ref_load sig_load trim0 trim1 trim2 trim3\n")
+        self.log.write("cell tables (ps): " + " ".join(TABLE_KEYS) + "\n")
         for name in CELLS:
             entry = tables[name]
-            self.log.write(f"  {name:5s} " + " ".join(f"{entry[key] * 1e12:8.3f}" for key in
-                                                      ("ref", "sig", "ref_load", "sig_load", "trim0", "trim1",
-                                                       "trim2", "trim3")) + "\n")
+            self.log.write(f"  {name:5s} " + " ".join(f"{entry[key] * 1e12:8.3f}" for key in TABLE_KEYS) + "\n")
         self.tables_measured = tables
         return tables
 
@@ -704,7 +720,7 @@ class Bench:
     def parameters(self, tables, measured):
         values = {}
         for name in CELLS:
-            for key in ("ref", "sig", "ref_load", "sig_load", "trim0", "trim1", "trim2", "trim3"):
+            for key in TABLE_KEYS:
                 values[f"{name}_{key}"] = tables[name][key]
         for name in CMPS:
             for code in range(8):

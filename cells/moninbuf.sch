@@ -70,7 +70,7 @@ C {lab_pin.sym} 340 200 0 0 {name=l36 lab=vss}
 T {fb in normal use} 360 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=M10 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 370 0 0 {name=l37 lab=rn}
-C {lab_pin.sym} 300 400 0 0 {name=l38 lab=cal}
+C {lab_pin.sym} 300 400 0 0 {name=l38 lab=cal_gate}
 C {lab_pin.sym} 340 430 0 0 {name=l39 lab=sn}
 C {lab_pin.sym} 340 400 0 0 {name=l40 lab=vss}
 T {ref in calibration} 360 340 0 0 0.2 0.2 {}
@@ -157,3 +157,18 @@ T {static control} 1320 740 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1280 1000 0 0 {name=C11 gnd=vss value=2f m=1}
 C {lab_pin.sym} 1280 990 0 0 {name=l83 lab=en}
 T {to both feet} 1320 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=M19 w=16u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1030 0 0 {name=l84 lab=cal_gate}
+C {lab_pin.sym} 300 1000 0 0 {name=l85 lab=calb}
+C {lab_pin.sym} 340 970 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 340 1000 0 0 {name=l87 lab=vdd}
+T {calibration pass gate, held here as calb is, not by the cal driver} 360 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=M20 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1170 0 0 {name=l88 lab=cal_gate}
+C {lab_pin.sym} 300 1200 0 0 {name=l89 lab=calb}
+C {lab_pin.sym} 340 1230 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 340 1200 0 0 {name=l91 lab=vss}
+T {as the calb inverter's} 360 1140 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1280 1200 0 0 {name=C12 gnd=vss value=2f m=1}
+C {lab_pin.sym} 1280 1190 0 0 {name=l92 lab=cal_gate}
+T {to the calibration pass} 1320 1140 0 0 0.2 0.2 {}

@@ -23,6 +23,8 @@ module monitor_model (
     real sig_delay [0:CELLS-1];
     real ref_load [0:CELLS-1];
     real sig_load [0:CELLS-1];
+    real ref_after [0:CELLS-1];
+    real sig_after [0:CELLS-1];
     real trim_step [0:CELLS-1][0:3];
     real threshold [0:COMPARATORS-1][0:7];
     real decision [0:COMPARATORS-1];
@@ -144,6 +146,8 @@ module monitor_model (
             sig_delay[i] = lookup(path, {cell_name(i), "_sig"});
             ref_load[i] = lookup(path, {cell_name(i), "_ref_load"});
             sig_load[i] = lookup(path, {cell_name(i), "_sig_load"});
+            ref_after[i] = lookup(path, {cell_name(i), "_ref_after"});
+            sig_after[i] = lookup(path, {cell_name(i), "_sig_after"});
             for (int b = 0; b < 4; b++)
                 trim_step[i][b] = lookup(path, $sformatf("%s_trim%0d", cell_name(i), b));
         end
@@ -166,14 +170,23 @@ module monitor_model (
         load(path);
     end
 
-    // path delays for the present codes
-    function automatic real ref_path(input int i);
-        return ref_delay[i] + (sel[2*i+1] ? ref_load[i] : 0.0);
+    // Path delays for the present codes, prior being the cell ahead (-1 for the input stage).
+    // A load was measured with the cell ahead loaded too, so it holds the after term that the
+    // cell ahead's slower edge adds. Where the two differ, as behind the reversed offset, the
+    // after term follows the cell ahead's load instead.
+    function automatic real ref_path(input int i, input int prior);
+        real delay;
+        delay = ref_delay[i] + (sel[2*i+1] ? ref_load[i] - ref_after[i] : 0.0);
+        if (prior >= 0 && sel[2*prior+1])
+            delay += ref_after[i];
+        return delay;
     endfunction
 
-    function automatic real sig_path(input int i);
+    function automatic real sig_path(input int i, input int prior);
         real delay;
-        delay = sig_delay[i] + (sel[2*i] ? sig_load[i] : 0.0);
+        delay = sig_delay[i] + (sel[2*i] ? sig_load[i] - sig_after[i] : 0.0);
+        if (prior >= 0 && sel[2*prior])
+            delay += sig_after[i];
         for (int b = 0; b < 4; b++)
             if (trim[4*i+b])
                 delay += trim_step[i][b];
@@ -191,22 +204,22 @@ module monitor_model (
         ref_branch = 0.0;
         sig_branch = 0.0;
         for (int i = 0; i < 5; i++) begin
-            ref_branch += ref_path(i);
-            sig_branch += sig_path(i);
+            ref_branch += ref_path(i, i - 1);
+            sig_branch += sig_path(i, i - 1);
         end
 
         // fine line j branches after coarse cell j (o5 for the first line)
         for (int line = 0; line < 8; line++) begin
             if (line > 0) begin
-                ref_branch += ref_path(4 + line);
-                sig_branch += sig_path(4 + line);
+                ref_branch += ref_path(4 + line, 3 + line);
+                sig_branch += sig_path(4 + line, 3 + line);
             end
             ref_line = ref_branch;
             sig_line = sig_branch;
             for (int n = 0; n < 4; n++) begin
                 i = 13 + 4 * line + n;
-                ref_line += ref_path(i);
-                sig_line += sig_path(i);
+                ref_line += ref_path(i, n == 0 ? 4 + line : i - 1);
+                sig_line += sig_path(i, n == 0 ? 4 + line : i - 1);
                 if (n % 2 == 1) begin
                     ref_tap[2 * line + n / 2] = ref_line;
                     sig_tap[2 * line + n / 2] = sig_line;

@@ -7,7 +7,7 @@ from diavern import inplace, moncases, montables
 from diavern.inplace import TABLE_SETTINGS
 from diavern.montables import CELLS, CMPS
 
-KNOWN = dict(ref=100e-12, sig=95e-12, ref_load=3.0e-12, sig_load=3.2e-12,
+KNOWN = dict(ref=100e-12, sig=95e-12, ref_load=3.0e-12, sig_load=3.2e-12, ref_after=0.2e-12, sig_after=0.35e-12,
              trim0=0.3e-12, trim1=0.8e-12, trim2=2.2e-12, trim3=4.5e-12)
 
 
@@ -15,17 +15,51 @@ def delays_for(entry):
     return {setting: inplace.path_delays(entry, *setting) for setting in TABLE_SETTINGS}
 
 
-def test_cell_table_recovers_known_entry():
-    table = inplace.cell_table(delays_for(KNOWN))
+def alternate_for(entry, loaded):
+    """The cell in the alternating pulse: its loads on where the cell ahead's are off, or off
+    where they are on."""
+    return inplace.path_delays(entry, 0b11 if loaded else 0b00, 8, prior=0b00 if loaded else 0b11)
+
+
+@pytest.mark.parametrize("loaded", [True, False])
+def test_cell_table_recovers_known_entry(loaded):
+    table = inplace.cell_table(delays_for(KNOWN), alternate_for(KNOWN, loaded), loaded)
     for key, value in KNOWN.items():
         assert table[key] == pytest.approx(value, abs=1e-18), key
     assert table["ref_spread"] == pytest.approx(0.0, abs=1e-18)
 
 
-def test_cell_table_keeps_each_path_apart():
-    entry = dict(KNOWN, ref_load=6e-12, sig_load=1e-12)
-    table = inplace.cell_table(delays_for(entry))
+@pytest.mark.parametrize("loaded", [True, False])
+def test_cell_table_keeps_each_path_apart(loaded):
+    entry = dict(KNOWN, ref_load=6e-12, sig_load=1e-12, ref_after=0.9e-12, sig_after=0.1e-12)
+    table = inplace.cell_table(delays_for(entry), alternate_for(entry, loaded), loaded)
     assert table["ref_load"] == pytest.approx(6e-12) and table["sig_load"] == pytest.approx(1e-12)
+    assert table["ref_after"] == pytest.approx(0.9e-12) and table["sig_after"] == pytest.approx(0.1e-12)
+
+
+def test_cell_table_needs_the_alternating_pulse():
+    with pytest.raises(inplace.InPlaceError):
+        inplace.cell_table(delays_for(KNOWN), (100e-12,), True)
+    with pytest.raises(inplace.InPlaceError):
+        inplace.cell_table(delays_for(KNOWN), (math.nan, 95e-12), False)
+
+
+def test_alternating_pulse_loads_every_other_cell():
+    cells, _, _ = montables.topology()
+    ahead = inplace.predecessors(cells)
+    assert ahead["o1"] is None and ahead["c1"] == "o5" and ahead["f1_1"] == "o5" and ahead["f3_1"] == "c2"
+    assert ahead["f3_2"] == "f3_1" and ahead["c8"] == "c7"
+    loaded = inplace.alternate_loaded(cells)
+    assert [loaded[name] for name in ("o1", "o2", "o5", "c1", "c2")] == [False, True, False, True, False]
+    assert [loaded[name] for name in ("f1_1", "f1_2", "f2_1", "f2_2")] == [True, False, False, True]
+    assert all(loaded[name] != loaded[before] for name, before in ahead.items() if before)
+
+
+def test_alternating_pulse_refuses_a_loop():
+    cells = {"a": dict(ref_in="rb", sig_in="sb", ref_out="ra", sig_out="sa"),
+             "b": dict(ref_in="ra", sig_in="sa", ref_out="rb", sig_out="sb")}
+    with pytest.raises(inplace.InPlaceError):
+        inplace.alternate_loaded(cells)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -35,7 +69,7 @@ def test_reference_spread_in_either_order(order):
     delays[(0b00, 0)] = (ref + order * 0.2e-12, sig)
     ref, sig = delays[(0b00, 12)]
     delays[(0b00, 12)] = (ref - order * 0.1e-12, sig)
-    assert inplace.cell_table(delays)["ref_spread"] == pytest.approx(0.3e-12)
+    assert inplace.cell_table(delays, alternate_for(KNOWN, True), True)["ref_spread"] == pytest.approx(0.3e-12)
 
 
 @pytest.mark.parametrize("change", ["missing", "nan", "negative"])
@@ -48,7 +82,7 @@ def test_cell_table_rejects_bad_delays(change):
     else:
         delays[(0b00, 9)] = (1e-10, -1e-12)
     with pytest.raises(inplace.InPlaceError):
-        inplace.cell_table(delays)
+        inplace.cell_table(delays, alternate_for(KNOWN, False), False)
 
 
 def flat_tables():
@@ -78,6 +112,20 @@ def test_tap_skews_with_the_operating_codes():
     expected = [0.5e-12 - 5 * KNOWN["ref_load"] + line * load + (2 + 2 * tap) * load
                 for line in range(8) for tap in range(2)]
     assert skews == pytest.approx(expected)
+
+
+def test_tap_skews_at_the_reversed_offset_end():
+    tables = flat_tables()
+    for name in ("c1", "f1_1"):
+        tables[name].update(ref_after=0.4e-12, sig_after=0.5e-12)
+    uniform = {name: (0b01, 0) for name in CELLS}
+    operating = {name: (0b10 if name in montables.OFFSET else 0b01, 0) for name in CELLS}
+    # in a line of like cells the after terms are part of the loads
+    assert np.allclose(inplace.tap_skews(tables, uniform), inplace.tap_skews(flat_tables(), uniform))
+    # behind the reversed o5, c1 and f1_1 lose their share of the signal load and gain o5's
+    # share on the reference path, 0.9 ps off every tap
+    shift = inplace.tap_skews(tables, operating) - inplace.tap_skews(flat_tables(), operating)
+    assert np.allclose(shift, -0.9e-12)
 
 
 def test_knob_choices_are_sorted_and_nearest_is_found():

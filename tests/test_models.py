@@ -62,7 +62,8 @@ def monitor_params(path):
     cells += [f"f{j}_{k}" for j in range(1, 9) for k in range(1, 5)]
     lines = ["# made up for the loop model's tests"]
     for cell in cells:
-        lines += [f"{cell}_ref 2e-11", f"{cell}_sig 2e-11", f"{cell}_ref_load 3e-12", f"{cell}_sig_load 3e-12"]
+        lines += [f"{cell}_ref 2e-11", f"{cell}_sig 2e-11", f"{cell}_ref_load 3e-12", f"{cell}_sig_load 3e-12",
+                  f"{cell}_ref_after 0", f"{cell}_sig_after 0"]
         lines += [f"{cell}_trim{b} {0.2e-12 * 2 ** b:g}" for b in range(4)]
     for k in range(1, 17):
         lines += [f"k{k}_code{c} {(c - 4) * 1e-12:g}" for c in range(8)] + [f"k{k}_delay 5e-10"]

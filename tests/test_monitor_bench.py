@@ -152,3 +152,22 @@ def test_session_iterations_parsed_or_failed(lines, count):
             session.iterations()
     else:
         assert session.iterations() == count
+
+
+def test_edges_after_skips_a_stray_pulse():
+    inputs = [1e-9, 11e-9, 21e-9]
+    found = [1.4e-9, 11.45e-9, 18.2e-9, 21.5e-9]
+    taken, stray = bench.edges_after(found, inputs, 1e-9)
+    assert np.allclose(taken, [1.4e-9, 11.45e-9, 21.5e-9])
+    assert np.allclose(stray, [18.2e-9])
+
+
+def test_edges_after_takes_the_first_of_two():
+    taken, stray = bench.edges_after([1.6e-9, 1.2e-9], [1e-9], 1e-9)
+    assert np.allclose(taken, [1.2e-9]) and np.allclose(stray, [1.6e-9])
+
+
+@pytest.mark.parametrize("found", [[1.4e-9, 12.5e-9], [0.9e-9, 11.4e-9], []])
+def test_edges_after_fails_on_a_missing_edge(found):
+    with pytest.raises(bench.BenchError):
+        bench.edges_after(found, [1e-9, 11e-9], 1e-9)

@@ -50,6 +50,8 @@ def test_deck_bridges_every_element_alone(tmp_path):
     assert logic.startswith("alogic [d_clk d_q16 d_q15 ")
     assert logic.endswith("d_k16_off0 d_finished] sequencer")
     assert '"+limit30"' in deck and "v(xmon.qb7)=1.2" in deck and "v(xmon.r_f8_4)=0" in deck
+    assert "acal [d_cal] [cal_d] drive" in bridges
+    assert "xlogic_cal cal cal_d vdrv 0 sg13g2_buf_1" in deck and "xlogic_en en en_d vdrv 0 sg13g2_buf_1" in deck
 
 
 def test_rest_nodesets_need_cells():

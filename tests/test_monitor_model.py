@@ -19,6 +19,8 @@ CELL = 20.0
 REF_LOAD = 3.0
 SIG_LOAD = 5.0
 TRIM_BIT0 = 0.25
+# shares of a load that the cell ahead's load adds, on the cells of the loaded scenario alone
+AFTER = {"o2_ref_after": 0.6, "f2_1_sig_after": 1.0, "f2_2_sig_after": 1.25}
 INBUF = 50.0
 INBUF_CAL_REF = 60.0
 INBUF_CAL_SIG = 64.0
@@ -39,6 +41,8 @@ def monitor_values():
     for cell in CELLS:
         values.update({f"{cell}_ref": CELL * 1e-12, f"{cell}_sig": CELL * 1e-12,
                        f"{cell}_ref_load": REF_LOAD * 1e-12, f"{cell}_sig_load": SIG_LOAD * 1e-12})
+        for path in ("ref", "sig"):
+            values[f"{cell}_{path}_after"] = AFTER.get(f"{cell}_{path}_after", 0.0) * 1e-12
         values.update({f"{cell}_trim{b}": TRIM_BIT0 * 2**b * 1e-12 for b in range(4)})
     for k in range(COMPARATORS):
         values.update({f"k{k + 1}_code{c}": threshold(k, c) * 1e-12 for c in range(8)})
@@ -112,8 +116,11 @@ def expected_writes(starts):
     """The decisions of tests/cases/monitor_edges.sv, from its evaluation list."""
     tap = [140.0 + 20.0 * (k // 2) + 40.0 * (k % 2) for k in range(COMPARATORS)]
     plain = dict(ref_extra=[0.0] * COMPARATORS, sig_extra=[0.0] * COMPARATORS, codes=[4] * COMPARATORS)
-    # o1 reference load on every tap, f1_1 trim bit 2 on k1 and k2, f2_1 signal load on k3 and k4
-    loaded = dict(ref_extra=[REF_LOAD] * COMPARATORS, sig_extra=[4 * TRIM_BIT0] * 2 + [SIG_LOAD] * 2 + [0.0] * 12,
+    # o1 reference load on every tap, f1_1 trim bit 2 on k1 and k2, f2_1 signal load on k3 and k4;
+    # o1 and f2_1 keep their loads less their own after terms, and o2 and f2_2 add theirs
+    ref_load = REF_LOAD + AFTER["o2_ref_after"]
+    sig_load = SIG_LOAD - AFTER["f2_1_sig_after"] + AFTER["f2_2_sig_after"]
+    loaded = dict(ref_extra=[ref_load] * COMPARATORS, sig_extra=[4 * TRIM_BIT0] * 2 + [sig_load] * 2 + [0.0] * 12,
                   codes=[4] * 9 + [0] + [4] * 6)
     moved = dict(loaded, codes=[5] + loaded["codes"][1:])
     writes = []

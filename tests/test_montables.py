@@ -129,7 +129,8 @@ def parameter_set():
 
 def test_parameter_file_round_trip(tmp_path):
     values = parameter_set()
-    assert len(values) == 45 * 8 + 16 * 9 + 4
+    assert len(values) == 45 * 10 + 16 * 9 + 4
+    assert values["c2_ref_after"] == 0.0 and values["f1_1_sig_after"] == 0.0
     assert values["k3_code0"] == pytest.approx(6e-12) and values["k3_code7"] == pytest.approx(-4.5e-12)
     assert values["c2_ref_load"] == pytest.approx(12e-12) and values["f1_1_sig_load"] == pytest.approx(3.1e-12)
     path = tmp_path / "params.txt"

@@ -103,14 +103,16 @@ def deck(ctx, limit, step=MAX_STEP, vvp="moncal_cosim.vvp"):
     lines = [
         "* moncal co-simulated with the transistor monitor",
         ctx.preamble().strip(),
+        f".include {montables.STDCELLS}",
         f".include {MONITOR}",
         ".options method=trap klu",
         montables.supplies(vdd).strip(),
         montables.input_stage(rises, FB_SKEW, vdd, PERIOD / 2).strip(),
-        f"ven en 0 {vdd}",
+        f"ven en_d 0 {vdd}",
         monitor_line(ports).strip(),
     ]
     lines += [f"cq{k} q{k} 0 {Q_LOAD}" for k in range(1, 17)]
+    lines.append(montables.logic_drivers({"cal": "cal_d", "en": "en_d"}).strip())
     lines += [
         "aclock [ref_m] [d_clk] sense",
         f"abits [{' '.join(outputs)}] [{digital(outputs)}] sense",
@@ -121,7 +123,10 @@ def deck(ctx, limit, step=MAX_STEP, vvp="moncal_cosim.vvp"):
     # its own.
     groups = {"cal": ["cal"], "finished": ["finished"]}
     groups.update({name: [pin for pin in pins if pin.rsplit("_", 1)[0] == name] for name in CELLS + CMPS})
-    lines += [f"a{name} [{digital(nets)}] [{' '.join(nets)}] drive" for name, nets in groups.items()]
+    # cal reaches the monitor through a logic output cell, as in the IP
+    analog = {"cal": ["cal_d"]}
+    lines += [f"a{name} [{digital(nets)}] [{' '.join(analog.get(name, nets))}] drive"
+              for name, nets in groups.items()]
     lines += [
         f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12",
         f".model drive dac_bridge out_low=0 out_high={vdd:g} out_undef=0 t_rise={PIN_EDGE:g} t_fall={PIN_EDGE:g}",

@@ -11,6 +11,10 @@ from .montables import CELLS, CMPS, FINE, OFFSET
 # settings of the table pulses, the same in every cell: (sel, trim)
 TABLE_SETTINGS = ((0b00, 8), (0b11, 8), (0b00, 0), (0b00, 12), (0b00, 9), (0b00, 10))
 
+# One more pulse takes both loads on in every other cell along each path, so that each cell
+# is loaded where the cell ahead is not, or the other way round.
+ALTERNATE_ON, ALTERNATE_OFF = (0b11, 8), (0b00, 8)
+
 
 class InPlaceError(ValueError):
     pass
@@ -23,17 +27,52 @@ def _finite(values, what):
     return array
 
 
-def cell_table(delays):
+def predecessors(cells):
+    """The cell whose outputs drive each cell's inputs, None for the input stage's."""
+    drivers = {cell["ref_out"]: name for name, cell in cells.items()}
+    found = {}
+    for name, cell in cells.items():
+        driver = drivers.get(cell["ref_in"])
+        if driver is not None and cells[driver]["sig_out"] != cell["sig_in"]:
+            raise InPlaceError(f"cell {name}: its inputs come from two cells")
+        found[name] = driver
+    return found
+
+
+def alternate_loaded(cells):
+    """Whether each cell takes both loads in the alternating pulse: every other cell along each
+    path, counted from the first cell after the input stage, which is left off."""
+    ahead = predecessors(cells)
+    depth = {}
+    for name in cells:
+        chain, current = [], name
+        while current is not None and current not in depth:
+            if current in chain:
+                raise InPlaceError(f"cell {current} drives itself through the line")
+            chain.append(current)
+            current = ahead[current]
+        start = 0 if current is None else depth[current]
+        for offset, member in enumerate(reversed(chain), 1):
+            depth[member] = start + offset
+    return {name: depth[name] % 2 == 0 for name in cells}
+
+
+def cell_table(delays, alternate, loaded):
     """One cell's table from its delays in the table settings: delays maps (sel, trim) to
-    (ref, sig). Returns ref and sig at difference off and trim 0, both loads and the four
-    trim bits, and the spread of the reference path over the settings that leave it alone."""
+    (ref, sig), alternate is (ref, sig) in the alternating pulse, where the cell had both loads
+    on if loaded and the cell ahead had them otherwise. Returns ref and sig at difference off
+    and trim 0, both loads, the share of each load that the cell ahead's load adds to this one
+    (after), the four trim bits, and the spread of the reference path over the settings that
+    leave it alone."""
     try:
         ref = {setting: delays[setting][0] for setting in TABLE_SETTINGS}
         sig = {setting: delays[setting][1] for setting in TABLE_SETTINGS}
-    except (KeyError, TypeError, IndexError):
+        alternate_ref, alternate_sig = alternate
+    except (KeyError, TypeError, IndexError, ValueError):
         raise InPlaceError("a table setting has no delays") from None
-    _finite(list(ref.values()) + list(sig.values()), "cell delays")
-    if min(list(ref.values()) + list(sig.values())) <= 0:
+    values = list(ref.values()) + list(sig.values()) + [alternate_ref, alternate_sig]
+    _finite(values, "cell delays")
+    if min(values) <= 0:
         raise InPlaceError("a cell delay is not positive")
     plain = [ref[setting] for setting in TABLE_SETTINGS if not setting[0] & 0b10]
     base = sig[(0b00, 0)]
@@ -42,11 +81,17 @@ def cell_table(delays):
     # The reference delay comes from the first setting, where the comparators sit near their
     # null as in calibration: a comparator far from it kicks back onto its taps and moves the
     # crossings of the cell that drives them by up to 0.6 ps at tt.
+    if loaded:
+        ref_after, sig_after = ref[(0b11, 8)] - alternate_ref, sig[(0b11, 8)] - alternate_sig
+    else:
+        ref_after, sig_after = alternate_ref - ref[(0b00, 8)], alternate_sig - mid
     return {
         "ref": ref[(0b00, 8)],
         "sig": base,
         "ref_load": ref[(0b11, 8)] - ref[(0b00, 8)],
         "sig_load": sig[(0b11, 8)] - mid,
+        "ref_after": ref_after,
+        "sig_after": sig_after,
         "trim0": sig[(0b00, 9)] - mid,
         "trim1": sig[(0b00, 10)] - mid,
         "trim2": sig[(0b00, 12)] - mid,
@@ -55,10 +100,17 @@ def cell_table(delays):
     }
 
 
-def path_delays(entry, sel, trim):
-    """Reference and signal delay of a cell from its table, as the model sums them."""
-    ref = entry["ref"] + (entry["ref_load"] if sel & 0b10 else 0.0)
-    sig = entry["sig"] + (entry["sig_load"] if sel & 0b01 else 0.0)
+def path_delays(entry, sel, trim, prior=None):
+    """Reference and signal delay of a cell from its table, as the model sums them, with the
+    cell ahead in sel prior (None: in the same sel, as in a line of like cells)."""
+    if prior is None:
+        ref = entry["ref"] + (entry["ref_load"] if sel & 0b10 else 0.0)
+        sig = entry["sig"] + (entry["sig_load"] if sel & 0b01 else 0.0)
+    else:
+        ref = entry["ref"] + (entry["ref_load"] - entry["ref_after"] if sel & 0b10 else 0.0)
+        ref += entry["ref_after"] if prior & 0b10 else 0.0
+        sig = entry["sig"] + (entry["sig_load"] - entry["sig_after"] if sel & 0b01 else 0.0)
+        sig += entry["sig_after"] if prior & 0b01 else 0.0
     sig += sum(entry[f"trim{bit}"] for bit in range(4) if trim >> bit & 1)
     return ref, sig
 
@@ -66,19 +118,22 @@ def path_delays(entry, sel, trim):
 def tap_skews(tables, codes, stage_skew=0.0):
     """Skew at each comparator's inputs (k1 first) for cell codes {name: (sel, trim)}, the
     paths of spice/monitor.spice as model/monitor_model.sv sums them."""
+    def difference(name, ahead):
+        prior = codes[ahead][0] if ahead else 0b00
+        ref, sig = path_delays(tables[name], *codes[name], prior=prior)
+        return sig - ref
+
     skew = stage_skew
-    for name in OFFSET:
-        ref, sig = path_delays(tables[name], *codes[name])
-        skew += sig - ref
+    for n, name in enumerate(OFFSET):
+        skew += difference(name, OFFSET[n - 1] if n else None)
     skews = []
     for line in range(8):
+        branch = "o5" if line == 0 else f"c{line}"
         if line > 0:
-            ref, sig = path_delays(tables[f"c{line}"], *codes[f"c{line}"])
-            skew += sig - ref
+            skew += difference(branch, "o5" if line == 1 else f"c{line - 1}")
         running = skew
         for position, name in enumerate(FINE[line]):
-            ref, sig = path_delays(tables[name], *codes[name])
-            running += sig - ref
+            running += difference(name, FINE[line][position - 1] if position else branch)
             if position % 2 == 1:
                 skews.append(running)
     return np.array(skews)

@@ -295,6 +295,9 @@ def parameters(bases, table, thresholds, decision, inbuf):
         values[f"{name}_ref"], values[f"{name}_sig"] = bases[name]
         values[f"{name}_ref_load"] = entry["ref_load"]
         values[f"{name}_sig_load"] = entry["sig_load"]
+        # the chains charge a load with what it does to the cell after it, so no after terms
+        values[f"{name}_ref_after"] = 0.0
+        values[f"{name}_sig_after"] = 0.0
         for bit in range(4):
             values[f"{name}_trim{bit}"] = entry[f"trim{bit}"]
     thresholds = np.asarray(thresholds, dtype=float)
