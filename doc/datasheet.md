@@ -113,13 +113,13 @@ A band step lands vctrl inside the window with margin at every corner and temper
 
 ## Monitor
 
-The monitor's input stage gates both paths off when idle and in calibration drives both from the reference edge. Coarse cells add a difference of about four steps and the fine lines one step, and 16 self-precharged comparators read the result. The step is a quarter of the first coarse cell's difference after calibration.
+The monitor's input stage gates both paths off when idle and in calibration drives both from the reference edge. Coarse cells add a difference of about four steps and the fine lines one step, and 16 self-precharged comparators read the result. The step is a quarter of the first coarse cell's difference after calibration. A positive reading means that the feedback edge reaches the PFD inputs after the reference edge.
 
 The monitor bench measures the tables of the transistor monitor of its own corner or mismatch sample in place (every cell's delays with its difference off, +d, -d and each trim bit, and every comparator's threshold on its own taps), runs moncal against the monitor model built from them, loads the codes it finds into the transistor monitor and measures the thresholds again in operation. The span error is the largest reading error over the whole span from these thresholds. The replay sends the edges of tests/cases/loop_edges_tt.csv (recorded from the typical transistor loop) through the transistor input stage, from a 50 Ω source and a tspc2 stage, and reads them against the calibrated thresholds; `make monitor-replay` sends every pair through the whole transistor monitor instead.
 
 | Figure (monitor bench, sign-off run, schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| step (ps) | 2.970 | 3.059 | 2.702 | 2 to 6 |
+| step, first edge from rest (ps) | 2.970 | 3.059 | 2.702 | 2 to 6 |
 | reading error over the span after calibration (steps) | 1.507 | 1.241 | 1.499 | at most 1.5 |
 | reading error on the replayed loop edges (steps) | 0.931 | 0.973 | 1.023 | at most 1.5 |
 | INL before trim (steps) | 0.016 | 0.025 | 0.036 | |
@@ -130,6 +130,8 @@ The monitor bench measures the tables of the transistor monitor of its own corne
 | active power (µW) | 1017 | 890 | 1146 | |
 | idle power (µW) | 0.56 | 0.73 | 0.68 | at most 10 |
 | codes found at -40 °C, judged at 125 °C (steps, monitor_drift) | 1.219 | 1.456 | 1.416 | at most 1.5 |
+
+At ss the step in continuous operation is larger than this figure, because at 125 °C a disabled load node leaks to ground at rest and loads the first edge.
 
 Under the 8 fixed-seed mismatch samples at tt, the calibration fails in six (moncal flags k1, k3, k9, k11 or k13, whose nulls need more than the 3.5 steps of trim and code they hold), the bench stops in a seventh because moncal loaded codes whose thresholds were not measured in place, and sample 2 reads within 1.599 steps over the span and 1.119 steps on the replayed edges. Measured in place, a cell's path mismatch spreads by 0.7 to 0.9 step, twice what the cells were sized for (doc/notes/monitor-cell-mismatch-beyond-trim.md), so the mismatch rows are not met. Cells resized to about four times the gate area (doc/notes/moncell-mismatch-sizing.md) brought it to 0.33 to 0.43 step in place. In monitor bench runs on those cells (schematic, outside the sign-off run) they read within 1.162, 1.269 and 1.154 steps over the span at tt, ss and ff, and calibrated mismatch sample 1, which then read within 1.534 steps over the span and 1.196 on the replayed edges (with the fine difference load 5% below its final value and the earlier edge file). They double the active power (2.3 mW at tt) and slow the line reset at ss, -40 °C and 1.14 V past the period, and their mismatch samples were not run to the end, so they are not in this design yet.
 

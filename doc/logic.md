@@ -90,7 +90,7 @@ The difference is taken from release, when lockdet is enabled. Its value at the 
 
 ## Monitor readings
 
-The reading is 2 x ones - 16 of the 16 captured bits, so bubbles count as their number of ones. It lies between -16 and +16 in steps of 2. A reading is valid while mon_en is high, moncal has a good calibration (done) and is not busy, and mon_cal is low, and only from the third cycle after these conditions last changed, so that the first evaluation with the run codes has been captured. Valid readings update the last reading, the minimum, the maximum, and the count of readings at -16 or +16 (saturating at 65535). After reset or a clear command the minimum reads +16 and the maximum -16 until a valid reading arrives. Readings are not valid after a failed calibration.
+The reading is 2 x ones - 16 of the 16 captured bits, so bubbles count as their number of ones. It lies between -16 and +16 in steps of 2. A positive reading means that the feedback edge reaches the PFD inputs after the reference edge. A reading is valid while mon_en is high, moncal has a good calibration (done) and is not busy, and mon_cal is low, and only from the third cycle after these conditions last changed, so that the first evaluation with the run codes has been captured. Valid readings update the last reading, the minimum, the maximum, and the count of readings at -16 or +16 (saturating at 65535). After reset or a clear command the minimum reads +16 and the maximum -16 until a valid reading arrives. Readings are not valid after a failed calibration.
 
 ## Registers
 
