@@ -378,3 +378,22 @@ simulated on transistors yet.
      - None. busy and the readings' valid flag follow the calibration whatever its length; the
        datasheet gives the measured count on the typical model.
      - ``case_cal_repeat`` (readings invalid while busy).
+
+Findings in the landed design
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With cal from sg13g2_buf_1 the calibration path is 4.6 ps slow at tt, and the replay
+       reads 2.02 steps.
+     - high
+     - The calibration pass's gate from a local inverter of calb.
+     - ``monitor.inbuf_mode_skew_steps`` (row monitor_mode_skew).

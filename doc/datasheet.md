@@ -113,33 +113,34 @@ A band step lands vctrl inside the window with margin at every corner and temper
 
 ## Monitor
 
-The monitor's input stage gates both paths off when idle and in calibration drives both from the reference edge. Coarse cells add a difference of about four steps and the fine lines one step, and 16 self-precharged comparators read the result. The step is a quarter of the first coarse cell's difference after calibration. A positive reading means that the feedback edge reaches the PFD inputs after the reference edge.
+The monitor's input stage gates both paths off when idle and in calibration drives both from the reference edge. The gates of both select passes are driven by inverters inside the stage, so the calibration path does not depend on the cell that drives mon_cal (the benches drive it from sg13g2_buf_1). Coarse cells add a difference of about four steps and the fine lines one step, and 16 self-precharged comparators read the result. The step is a quarter of the first coarse cell's difference after calibration. A positive reading means that the feedback edge reaches the PFD inputs after the reference edge.
 
-The monitor bench measures the tables of the transistor monitor of its own corner or mismatch sample in place (every cell's delays with its difference off, +d, -d and each trim bit, and every comparator's threshold on its own taps), runs moncal against the monitor model built from them, loads the codes it finds into the transistor monitor and measures the thresholds again in operation. The span error is the largest reading error over the whole span from these thresholds. The replay sends the edges of tests/cases/loop_edges_tt.csv (recorded from the typical transistor loop) through the transistor input stage, from a 50 Ω source and a tspc2 stage, and reads them against the calibrated thresholds; `make monitor-replay` sends every pair through the whole transistor monitor instead.
+The monitor bench measures the tables of the transistor monitor of its own corner or mismatch sample in place (every cell's delays with its difference off, +d, -d and each trim bit, with every other cell along each path loaded to give the share of a load that the cell behind it takes, and every comparator's threshold on its own taps), runs moncal against the monitor model built from them, loads the codes it finds into the transistor monitor and measures the thresholds again in operation. The span error is the largest reading error over the whole span from these thresholds. The replay sends the edges of tests/cases/loop_edges_tt.csv (recorded from the typical transistor loop) through the transistor input stage, from a 50 Ω source and a tspc2 stage, and reads them against the calibrated thresholds; `make monitor-replay` sends every pair through the whole transistor monitor instead.
 
 | Figure (monitor bench, sign-off run, schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | step, first edge from rest (ps) | 2.970 | 3.059 | 2.702 | 2 to 6 |
-| reading error over the span after calibration (steps) | 1.507 | 1.241 | 1.499 | at most 1.5 |
-| reading error on the replayed loop edges (steps) | 0.931 | 0.973 | 1.023 | at most 1.5 |
-| INL before trim (steps) | 0.016 | 0.025 | 0.036 | |
-| reading error on the real paths at 0 and ±10 steps (steps) | 0.147 | 0.314 | 0.525 | |
-| largest cell trim as a share of its range | 0.43 | 0.57 | 0.43 | |
+| reading error over the span after calibration (steps) | 1.445 | 1.426 | 1.493 | at most 1.5 |
+| reading error on the replayed loop edges (steps) | 0.931 | 0.974 | 1.024 | at most 1.5 |
+| INL before trim (steps) | 0.027 | 0.034 | 0.034 | |
+| reading error on the real paths at 0 and ±10 steps (steps) | 0.147 | 0.313 | 0.525 | |
+| input stage skew in run less calibration, one edge on both inputs (steps) | -0.050 | -0.051 | -0.045 | -0.1 to 0.1 |
+| largest cell trim as a share of its range | 0.71 | 0.43 | 0.43 | |
 | largest comparator code as a share of its range | 0 | 0 | 0 | |
-| line reset after the falling edge (ns) | 2.13 | 2.96 | 1.51 | at most 5 |
-| active power (µW) | 1017 | 890 | 1146 | |
-| idle power (µW) | 0.56 | 0.73 | 0.68 | at most 10 |
-| codes found at -40 °C, judged at 125 °C (steps, monitor_drift) | 1.219 | 1.456 | 1.416 | at most 1.5 |
+| line reset after the falling edge (ns) | 2.12 | 2.97 | 1.51 | at most 5 |
+| active power (µW) | 1016 | 891 | 1147 | |
+| idle power (µW) | 0.57 | 0.74 | 0.70 | at most 10 |
+| codes found at -40 °C, judged at 125 °C (steps, monitor_drift) | 1.223 | 1.272 | 1.381 | at most 1.5 |
 
 At ss the step in continuous operation is larger than this figure, because at 125 °C a disabled load node leaks to ground at rest and loads the first edge.
 
-Under the 8 fixed-seed mismatch samples at tt, the calibration fails in six (moncal flags k1, k3, k9, k11 or k13, whose nulls need more than the 3.5 steps of trim and code they hold), the bench stops in a seventh because moncal loaded codes whose thresholds were not measured in place, and sample 2 reads within 1.599 steps over the span and 1.119 steps on the replayed edges. Measured in place, a cell's path mismatch spreads by 0.7 to 0.9 step, twice what the cells were sized for (doc/notes/monitor-cell-mismatch-beyond-trim.md), so the mismatch rows are not met. Cells resized to about four times the gate area (doc/notes/moncell-mismatch-sizing.md) brought it to 0.33 to 0.43 step in place. In monitor bench runs on those cells (schematic, outside the sign-off run) they read within 1.162, 1.269 and 1.154 steps over the span at tt, ss and ff, and calibrated mismatch sample 1, which then read within 1.534 steps over the span and 1.196 on the replayed edges (with the fine difference load 5% below its final value and the earlier edge file). They double the active power (2.3 mW at tt) and slow the line reset at ss, -40 °C and 1.14 V past the period, and their mismatch samples were not run to the end, so they are not in this design yet.
+Under the 8 fixed-seed mismatch samples at tt no calibration completes. moncal flags a failure in six (at c2, k1, k3, k11 twice and k15, whose nulls or matches need more than the trim and code they hold), the thresholds of six comparators of sample 4 lie beyond the reach of their knobs, and in sample 2 k13 lies beyond its knobs and k16's calibration threshold is bracketed only within 2.82 steps. Measured in place, a cell's path mismatch spreads by 0.7 to 0.9 step, twice what the cells were sized for (doc/notes/monitor-cell-mismatch-beyond-trim.md), so the mismatch rows are not met. Cells resized to about four times the gate area (doc/notes/moncell-mismatch-sizing.md) brought it to 0.33 to 0.43 step in place. In monitor bench runs on those cells (schematic, outside the sign-off run) they read within 1.162, 1.269 and 1.154 steps over the span at tt, ss and ff, and calibrated mismatch sample 1, which then read within 1.534 steps over the span and 1.196 on the replayed edges (with the fine difference load 5% below its final value and the earlier edge file). They double the active power (2.3 mW at tt) and slow the line reset at ss, -40 °C and 1.14 V past the period, and their mismatch samples were not run to the end, so they are not in this design yet.
 
-At tt the calibrated thresholds lie within 0.35 step of their ideal places except k16, 0.51 step high at -14.49, which sets the span error. Before the edge buffer was given four inverters, the feedback edge reached the monitor slower than the reference edge, which calibration cannot see, and every threshold sat about one step low (2.147 steps at tt, doc/notes/monitor-fb-edge-slew.md).
+At tt the calibrated thresholds lie within 0.36 step of their ideal places except k16, 0.44 step high at -14.56, which sets the span error. They fall short of the span's ends by about 1.7% (a straight-line gain of 0.983), and the tap-4 thresholds sit about 0.1 step above the tap-2 ones. Before the edge buffer was given four inverters, the feedback edge reached the monitor slower than the reference edge, which calibration cannot see, and every threshold sat about one step low (2.147 steps at tt, doc/notes/monitor-fb-edge-slew.md).
 
-On a copy of the transistor monitor with three deviations drawn into it and one calibration (monitor_cases, tt), fine line 2 with its loads 25% large ends within 0.199 and 0.076 step at its two thresholds, fine line 3 drawn 0.4 step long within 0.067 and 0.070 step, and c3 drawn 7.5% large moves k9 to k16 by 0.009 step on average and at most 0.179 step. The copy's reading error is 1.507 steps against the 1.45 of its row.
+On a copy of the transistor monitor with three deviations drawn into it and one calibration (monitor_cases, tt), fine line 2 with its loads 25% large ends within 0.125 and 0.043 step at its two thresholds, fine line 3 drawn 0.4 step long within 0.084 and 0.070 step, and c3 drawn 7.5% large moves k9 to k16 by 0.013 step on average and at most 0.135 step. The copy's reading error is 1.279 steps against the 1.45 of its row.
 
-The monitor holds 1870 MOSFETs. It is not drawn, so its area is an estimate from its devices, not a measurement: their diffusion and gate fingers cover about 7,100 µm² (33 fine and 12 coarse cells, 16 comparators, 56 dummy loads and the input stage, from the schematic sizes), and with the usual factor of about three for wells, taps and wiring the monitor would take about 0.02 mm².
+The monitor holds 1872 MOSFETs. It is not drawn, so its area is an estimate from its devices, not a measurement: their diffusion and gate fingers cover about 7,100 µm² (33 fine and 12 coarse cells, 16 comparators, 56 dummy loads and the input stage, from the schematic sizes), and with the usual factor of about three for wells, taps and wiring the monitor would take about 0.02 mm².
 
 The calibration sequencer takes about 800 reference cycles on the typical model. `make monitor-cosim` co-simulates it with the transistor monitor at tt through d_cosim. It costs about 118 CPU-seconds a reference cycle, so a whole calibration takes about a day; the run started here had passed 110 cycles when this datasheet was written, following the same schedule of codes as on the model, and gave no final codes to compare with the table route.
 
@@ -159,7 +160,7 @@ All at tt from the sign-off run (schematic). The output and edge buffers and the
 
 ## Logic
 
-The logic synthesises with Yosys onto sg13g2_stdcell into 8,526 cells and about 118,400 µm² with no latch (`make rtl-check`, typical library), of which the calibration sequencer takes 6,806 cells. In the sign-off run 18 of the logic bench's 20 cases pass and the reset test leaves no unknown output. case_tracking and case_cal_spread fail on the typical models refitted to the current blocks (doc/notes/logic-cases-after-model-refit.md). It has not been placed and routed, so its timing and power are not given.
+The logic synthesises with Yosys onto sg13g2_stdcell into 8,526 cells and about 118,400 µm² with no latch (`make rtl-check`, typical library), of which the calibration sequencer takes 6,806 cells. In the sign-off run 19 of the logic bench's 20 cases pass and the reset test leaves no unknown output. case_tracking fails on the typical models refitted to the current blocks (doc/notes/logic-cases-after-model-refit.md). It has not been placed and routed, so its timing and power are not given.
 
 ## Plots
 
@@ -167,6 +168,6 @@ tools/plots.py writes doc/plots/tuning.png from the vco bench's run folders (ss 
 
 ## Not met or not yet characterised
 
-The items below stand in signoff/pending with their reasons. The monitor's span error misses its 1.5 steps at tt by 0.007 step, and its calibration fails in six of the eight mismatch samples because a cell's path mismatch (0.7 to 0.9 step) is twice what the cells were sized for, so the mismatch rows are not met; the copy with drawn deviations misses its 1.45 steps in the same way. Two logic bench cases fail on the refitted typical models, so the lock detector's planted fault cannot be judged. The jitter budget and the logic's place and route with its timing rows are not built, two of the four planted faults are not written, and finding C2 of the review of the calibration change is open.
+The items below stand in signoff/pending with their reasons. The monitor's calibration completes in none of the eight mismatch samples, mainly because a cell's path mismatch (0.7 to 0.9 step) is twice what the cells were sized for, so the mismatch rows are not met. One logic bench case fails on the refitted typical models, so the lock detector's planted fault cannot be judged. The jitter budget and the logic's place and route with its timing rows are not built, two of the four planted faults are not written, and finding C2 of the review of the calibration change is open.
 
 Outside the sign-off, at the crossings (doc/crossings.md, run on commit 37c28a5 before the model and bench changes of the sign-off run): at ss, -40 °C and 1.14 V the loop's and the pump bench's operating points do not converge from scratch, so neither gives a figure there, and the monitor bench stopped before its line reset could be read; its power run now goes on past the period, which has not been run there again.
