@@ -221,7 +221,7 @@ class Stage:
                 + f"cbr ref_m 0 {PATH_LOAD}\ncbf fb_m 0 {PATH_LOAD}\n" + self.input_stage(montables.MID_OFF)
                 + f"vcal cal_d 0 pwl({pwl_text(cal)})\n" + montables.logic_drivers({"cal": "cal_d", "en": "hi"})
                 + f".tran 1p {stop:.6e} 0 {MAX_STEP}\n.control\nrun\n"
-                + montables.wrdata(self.ctx.folder, "monitor_mode", ["ref_m", "fb_m", "ir", "is", "cal"])
+                + montables.wrdata(self.ctx.folder, "monitor_mode", ["ref_m", "ir", "is", "cal"])
                 + ".endc\n.end\n")
         sim.run(deck, self.ctx.folder, "monitor_mode")
         names = ["ref_m", "ir", "is", "cal"]

@@ -78,13 +78,14 @@ def cell_table(delays, alternate, loaded):
     base = sig[(0b00, 0)]
     mid = sig[(0b00, 8)]
 
-    # The reference delay comes from the first setting, where the comparators sit near their
-    # null as in calibration: a comparator far from it kicks back onto its taps and moves the
-    # crossings of the cell that drives them by up to 0.6 ps at tt.
     if loaded:
         ref_after, sig_after = ref[(0b11, 8)] - alternate_ref, sig[(0b11, 8)] - alternate_sig
     else:
         ref_after, sig_after = alternate_ref - ref[(0b00, 8)], alternate_sig - mid
+
+    # The reference delay comes from the first setting, where the comparators sit near their
+    # null as in calibration: a comparator far from it kicks back onto its taps and moves the
+    # crossings of the cell that drives them by up to 0.6 ps at tt.
     return {
         "ref": ref[(0b00, 8)],
         "sig": base,

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parents[2]
 MONITOR = ROOT / "spice" / "monitor.spice"
 STDCELLS = sim.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-# cal and en come from synthesised outputs of the logic, so each is driven by the kit's weakest
-# buffer, never by a source: the select passes kick these nets at every edge
+# cal and en come from the logic's synthesised outputs, so a deck drives each from the kit's
+# weakest buffer and never from a source, because the select passes kick these nets at every edge
 LOGIC_DRIVER = "sg13g2_buf_1"
 
 OFFSET = ["o1", "o2", "o3", "o4", "o5"]
