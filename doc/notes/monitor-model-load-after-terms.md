@@ -17,4 +17,4 @@ At tt the after terms are 0.23 to 0.32 ps behind a coarse cell and -0.03 to 0.15
 
 The copy with three drawn deviations (monitor_cases, tt) read within 1.578 steps before and 1.279 after, against the 1.45 of its row, and its six case rows stayed met. The thresholds still fall short of the span ends by about 1.5% (gain 0.983 at tt), and the tap-4 thresholds sit about 0.1 step above the tap-2 ones. Neither was looked into further here.
 
-Runs: benches/monitor.py at tt, ss and ff, with --drift at each, and with --cases at tt, before and after the change, with cal from sg13g2_buf_1 and the mended input stage, by hand outside the sign-off.
+Runs: benches/monitor.py at tt, ss and ff, with --drift at each, and with --cases at tt, before and after the change, with cal from sg13g2_buf_1 and the mended input stage, by hand outside the sign-off, on the schematic netlists. The figures after the change are the same as those of the sign-off run named in the README.
