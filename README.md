@@ -89,7 +89,7 @@ Figures from the sign-off run that `bash .ci/run` made on a clean clone of commi
 
 <!-- end of results -->
 
-By bench, the run above spent 47.0 CPU-minutes in the monitor bench (11 runs, of which the eight mismatch samples stop where their calibration or threshold search fails), 27.9 in the loop bench, 15.2 in monitor_drift, 12.8 in the vco bench, 10.6 in the model bench, 9.4 in the pump bench, 7.2 in monitor_cases, 2.0 in the logic bench and 1.5 in the divider bench, with 1.9 more for the logic fault's rerun: 135.7 CPU-minutes by tools/cpu_minutes.py over the run's folders. That is under the 150 CPU-minutes that the plan's bench budgets sum to, but the monitor bench (36 in the plan) and monitor_drift with monitor_cases (12 together) exceed theirs. The bank's own configuration (signoff/bank.toml) ended SIGNOFF PASS in the same run, in 10 s.
+By bench, the run above spent 47.0 CPU-minutes in the monitor bench (11 runs, of which the eight mismatch samples stop where their calibration or threshold search fails), 27.9 in the loop bench, 15.2 in monitor_drift, 12.8 in the vco bench, 10.6 in the model bench, 9.4 in the pump bench, 7.2 in monitor_cases, 2.0 in the logic bench and 1.5 in the divider bench, with 1.9 more for the logic fault's rerun: 135.7 CPU-minutes by tools/cpu_minutes.py over the run's folders. That is under the 150 CPU-minutes that the plan's bench budgets sum to, but the monitor bench (36 in the plan) and monitor_drift with monitor_cases (12 together) exceed theirs. The bank's own configuration (signoff/bank.toml) ended SIGNOFF PASS in the same run, in 10 s. A second clean-clone run, on commit a1ee00b, gave the same table and SIGNOFF OPEN, and logged 168.9 CPU-minutes because four monitor runs at the crossings shared the machine with it, so the CPU-minutes depend on the machine's load as well as its speed.
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow devices with high temperature and fast devices with low temperature. The crossings below pair them the other way, and the passives against the devices, which the supply and temperature ranges allow as well. Each block's shortest bench ran once at each crossing with `make crossings` (tools/crossings.py, two runs at a time, one ngspice thread a run) on commit 37c28a5. Every leaf is simulated from its schematic netlist except the capacitor bank, which is simulated from its Magic extraction with the parallel fingers merged (build/extracted/bank.merged.spice), as in the sign-off. The transistor loop ran at the first two crossings, and the monitor ran last. Every figure below is from that run and is read from build/crossings/results.csv. The 18 runs took 104.3 CPU-minutes.
+The sign-off corners pair slow devices with high temperature and fast devices with low temperature. The crossings below pair them the other way, and the passives against the devices, which the supply and temperature ranges allow as well. Each block's shortest bench ran once at each crossing with `make crossings` (tools/crossings.py, two runs at a time, one ngspice thread a run) on commit 37c28a5. Every leaf is simulated from its schematic netlist except the capacitor bank, which is simulated from its Magic extraction with the parallel fingers merged (build/extracted/bank.merged.spice), as in the sign-off. The transistor loop ran at the first two crossings, and the monitor ran last. Every figure below is from that run and is read from build/crossings/results.csv, except the monitor's, which ran again at all four crossings on commit a1ee00b (`tools/crossings.py --only monitor -j 4`, 28.9 CPU-minutes) after its input stage and its model changed. The 18 runs of the first took 104.3 CPU-minutes.
 
 | Crossing | Devices | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
@@ -9,14 +9,13 @@ The sign-off corners pair slow devices with high temperature and fast devices wi
 | ss_bcs | ss | 125 °C | 1.14 V | bcs |
 | ff_wcs | ff | -40 °C | 1.26 V | wcs |
 
-Fourteen runs ended normally, and every row that their benches carry is met at every crossing where they ran. Four runs stopped before they printed a figure, so their rows have no value at that crossing:
+Of the first run's 14 runs apart from the monitor's, eleven ended normally, and every row that their benches carry is met at every crossing where they ran. Three stopped before they printed a figure, so their rows have no value at that crossing. The monitor's four later runs ended normally, and one row misses at one crossing (see Monitor).
 
 | Bench | Crossing | Where it stopped | Note |
 |---|---|---|---|
 | loop | ss_cold | operating point of the whole loop (loop_op) | crossing-ss-cold-operating-point |
 | pump | ss_cold | operating point of the tank runs (tank_op) | crossing-ss-cold-operating-point |
 | vco | ff_wcs | frequency window of code 9 with two rising crossings | crossing-vco-window-ff-wcs |
-| monitor | ss_cold | last fine taps not reset by the end of the power run | crossing-monitor-reset-ss-cold |
 
 At ss_cold the resistors and capacitors are those of the ss corner, so for the vco bench, whose rows the sign-off runs at both temperature ends, this crossing is the ss corner at -40 °C. The divider divides by 32 at ss, -40 °C, 1.14 V, both as a chain on the tank (divider bench) and at every band of the oscillator (vco bench, row divider_count).
 
@@ -67,15 +66,16 @@ The extracted bank adds its wiring capacitance to the tank, which lowers the top
 
 | Figure | Row and limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| step_ps | monitor_step, 2 to 6 | stopped | 2.168 | 3.059 | 2.702 |
-| span_error_steps | monitor_accuracy, at most 1.5 | stopped | 1.426 | 1.254 | 1.499 |
-| replay_error_steps | monitor_replay, at most 1.5 | stopped | 1.071 | 0.905 | 1.253 |
-| line_reset_ns | monitor_reset, at most 5 | stopped | 1.754 | 2.958 | 1.508 |
-| power_idle_uw | monitor_idle, at most 10 | stopped | 6.444 | 0.732 | 0.683 |
-| power_active_uw | - | stopped | 989 | 890 | 1146 |
-| inl_untrimmed_steps | - | stopped | 0.023 | 0.025 | 0.036 |
+| step_ps | monitor_step, 2 to 6 | 4.448 | 2.168 | 3.059 | 2.702 |
+| span_error_steps | monitor_accuracy, at most 1.5 | 1.346 | **1.529** | 1.426 | 1.493 |
+| replay_error_steps | monitor_replay, at most 1.5 | 0.806 | 1.210 | 0.974 | 1.024 |
+| inbuf_mode_skew_steps | monitor_mode_skew, -0.1 to 0.1 | -0.042 | -0.054 | -0.051 | -0.045 |
+| line_reset_ns | monitor_reset, at most 5 | 4.835 | 1.753 | 2.965 | 1.509 |
+| power_idle_uw | monitor_idle, at most 10 | 0.341 | 6.685 | 0.741 | 0.696 |
+| power_active_uw | - | 829 | 990 | 891 | 1147 |
+| inl_untrimmed_steps | - | 0.043 | 0.023 | 0.034 | 0.034 |
 
-The monitor has no resistors or capacitors of the kit, so ss_bcs and ff_wcs repeat the ss and ff corners' figures. The span error at ff_wcs (1.499 steps) is therefore the ff corner's own, and meets monitor_accuracy by 0.001 step. The step at ss_bcs (3.059 ps) is above the 3 ps of the stretch row monitor_step_stretch, which is a goal and not a limit. At ss_cold the bench calibrated the monitor and judged its operating pairs, and then stopped because the last fine taps were not yet low when its power run ended.
+The monitor has no resistors or capacitors of the kit, so ss_bcs and ff_wcs repeat the ss and ff corners' figures of the sign-off run. At ff_hot_low the calibrated monitor reads within 1.529 steps over the span, 0.029 step beyond monitor_accuracy's limit. This is not mended and stands in signoff/pending as crossing_monitor_ff_hot_low. At ss_cold the line reset now completes within the run, 0.165 ns inside monitor_reset's 5 ns. The step at ss_bcs (3.059 ps) is above the 3 ps of the stretch row monitor_step_stretch, which is a goal and not a limit.
 
 ## Transistor loop
 

@@ -170,4 +170,4 @@ tools/plots.py writes doc/plots/tuning.png from the vco bench's run folders (ss 
 
 The items below stand in signoff/pending with their reasons. The monitor's calibration completes in none of the eight mismatch samples, mainly because a cell's path mismatch (0.7 to 0.9 step) is twice what the cells were sized for, so the mismatch rows are not met. One logic bench case fails on the refitted typical models, so the lock detector's planted fault cannot be judged. The jitter budget and the logic's place and route with its timing rows are not built, two of the four planted faults are not written, and finding C2 of the review of the calibration change is open.
 
-Outside the sign-off, at the crossings (doc/crossings.md, run on commit 37c28a5 before the model and bench changes of the sign-off run): at ss, -40 °C and 1.14 V the loop's and the pump bench's operating points do not converge from scratch, so neither gives a figure there, and the monitor bench stopped before its line reset could be read; its power run now goes on past the period, which has not been run there again.
+Outside the sign-off, at the crossings (doc/crossings.md, run on commit 37c28a5 before the model and bench changes of the sign-off run, the monitor again later): at ss, -40 °C and 1.14 V the loop's and the pump bench's operating points do not converge from scratch, so neither gives a figure there. The monitor bench ran again at all four crossings on commit a1ee00b (schematic). It met every row except monitor_accuracy at ff devices, 125 °C and 1.14 V, where it reads within 1.529 steps, and its line reset at ss, -40 °C and 1.14 V is 4.835 ns against 5.

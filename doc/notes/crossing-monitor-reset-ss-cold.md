@@ -17,3 +17,5 @@ At the spacing of the taps before it (about 0.11 ns), the last tap falls at abou
 The design was not changed. The bench's power run now goes on 1.5 ns past the period, so that a reset later than the period's end is measured and judged by the row's 5 ns instead of stopping the bench. The crossing has not been run again with it.
 
 Runs: tools/crossings.py at ss_cold (monitor bench, 823 CPU-s, stopped); the waveforms of its power run (power.npz) read again for the fall of each tap.
+
+Rerun on commit a1ee00b, with the power run going 1.5 ns past the period: the bench ended normally at ss_cold, and the last fine taps were low 4.835 ns after the falling reference edge, 0.165 ns inside the 5 ns of monitor_reset (doc/crossings.md).
